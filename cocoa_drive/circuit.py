@@ -1,0 +1,131 @@
+"""Circuit description and SPICE writer"""
+
+from dataclasses import dataclass, field
+
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    width: float
+    length: float = 0.5
+    fingers: int = 1
+
+    @property
+    def total_width(self):
+        return self.width * self.fingers
+
+    def spice(self):
+        line = (f"XM{self.name} {self.drain} {self.gate} {self.source} {self.body} "
+                f"{MODELS[self.kind]} W={self.width:g} L={self.length:g}")
+        if self.fingers > 1:
+            line += f" m={self.fingers}"
+        return line
+
+
+@dataclass
+class Gate:
+    """A logic gate, shifter core or leg: the unit that layout places."""
+    name: str
+    kind: str
+    pins: dict
+    supply: str
+    ground: str
+    well: str
+    devices: list = field(default_factory=list)
+    group: str = ""
+
+
+@dataclass
+class Cell:
+    name: str
+    ports: list
+    gates: list = field(default_factory=list)
+    probes: list = field(default_factory=list)
+
+    @property
+    def devices(self):
+        return [device for gate in self.gates for device in gate.devices]
+
+    def nets(self):
+        found = set(self.ports)
+        for device in self.devices:
+            found.update((device.drain, device.gate, device.source, device.body))
+        return sorted(found)
+
+    def spice(self, title=None):
+        lines = [f"* {title or self.name}", f".subckt {self.name} {' '.join(self.ports)}"]
+        for gate in self.gates:
+            lines.append(f"* {gate.kind} {gate.name}")
+            lines.extend(device.spice() for device in gate.devices)
+        lines.append(f".ends {self.name}")
+        return "\n".join(lines) + "\n"
+
+
+# gate builders
+
+def _mos(kind, name, drain, gate, source, body, width, length, fingers):
+    return Device(name, kind, drain, gate, source, body, width, length, fingers)
+
+
+def inverter(name, a, y, supply, ground, well, wn, wp, length=0.5, nf=1, pf=1, group=""):
+    devices = [
+        _mos("nfet", f"{name}_n", y, a, ground, "VSS", wn, length, nf),
+        _mos("pfet", f"{name}_p", y, a, supply, well, wp, length, pf),
+    ]
+    return Gate(name, "inv", {"A": a, "Y": y}, supply, ground, well, devices, group)
+
+
+def nand(name, inputs, y, supply, ground, well, wn, wp, group=""):
+    devices = []
+    node = ground
+    for index, a in enumerate(reversed(inputs)):
+        top = y if index == len(inputs) - 1 else f"{name}_s{index}"
+        devices.append(_mos("nfet", f"{name}_n{index}", top, a, node, "VSS", wn, 0.5, 1))
+        node = top
+    for index, a in enumerate(inputs):
+        devices.append(_mos("pfet", f"{name}_p{index}", y, a, supply, well, wp, 0.5, 1))
+    pins = {f"A{index}": a for index, a in enumerate(inputs)}
+    pins["Y"] = y
+    return Gate(name, f"nand{len(inputs)}", pins, supply, ground, well, devices, group)
+
+
+def nor(name, inputs, y, supply, ground, well, wn, wp, group=""):
+    devices = []
+    node = supply
+    for index, a in enumerate(inputs):
+        bottom = y if index == len(inputs) - 1 else f"{name}_s{index}"
+        devices.append(_mos("pfet", f"{name}_p{index}", bottom, a, node, well, wp, 0.5, 1))
+        node = bottom
+    for index, a in enumerate(inputs):
+        devices.append(_mos("nfet", f"{name}_n{index}", y, a, ground, "VSS", wn, 0.5, 1))
+    pins = {f"A{index}": a for index, a in enumerate(inputs)}
+    pins["Y"] = y
+    return Gate(name, f"nor{len(inputs)}", pins, supply, ground, well, devices, group)
+
+
+def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, group=""):
+    """Cross-coupled pair: A high pulls OUTB low and lets OUT rise to the supply."""
+    devices = [
+        _mos("nfet", f"{name}_n0", outbar, a, ground, "VSS", wn, 0.5, 1),
+        _mos("nfet", f"{name}_n1", out, abar, ground, "VSS", wn, 0.5, 1),
+        _mos("pfet", f"{name}_p0", outbar, out, supply, well, wp, lp, 1),
+        _mos("pfet", f"{name}_p1", out, outbar, supply, well, wp, lp, 1),
+    ]
+    pins = {"A": a, "AB": abar, "Y": out, "YB": outbar}
+    return Gate(name, "shifter", pins, supply, ground, well, devices, group)
+
+
+def leg(name, kind, pad, gate, source, body, width, fingers, group=""):
+    device = _mos(kind, name, pad, gate, source, body, width, 0.5, fingers)
+    return Gate(name, f"{kind[0]}leg", {"D": pad, "G": gate, "S": source, "B": body},
+                source, source, body, [device], group)
