@@ -1,0 +1,237 @@
+"""I/O specification reader"""
+
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+UNITS = {
+    "voltage": {"V": 1.0, "mV": 1e-3},
+    "capacitance": {"F": 1.0, "nF": 1e-9, "pF": 1e-12, "fF": 1e-15},
+    "slew": {"V/s": 1.0, "V/us": 1e6, "V/ns": 1e9, "mV/ns": 1e6},
+    "frequency": {"Hz": 1.0, "kHz": 1e3, "MHz": 1e6, "GHz": 1e9},
+    "time": {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12},
+    "fraction": {"%": 1e-2},
+    "temperature": {"C": 1.0},
+}
+
+MODE_FIELDS = {
+    "vddio": "voltage",
+    "tolerance": "fraction",
+    "slew_min": "slew",
+    "slew_max": "slew",
+}
+
+SCHEMA = {
+    "kit": "kit",
+    "load": "capacitance",
+    "vdd": {"nominal": "voltage", "tolerance": "fraction"},
+    "temperature": {"min": "temperature", "max": "temperature"},
+    "mode": {"1v8": MODE_FIELDS, "3v3": MODE_FIELDS},
+    "crowbar": {"max": "fraction"},
+    "nonoverlap": {"gap_min": "time"},
+    "detector": {"clock": "frequency"},
+}
+
+QUANTITY = re.compile(r"^\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(\S*)\s*$")
+
+# tolerance on a voltage match between a table point and a supply edge
+VOLT_MATCH = 1e-6
+
+
+class SpecError(ValueError):
+    def __init__(self, key, reason):
+        self.key = key
+        super().__init__(f"{key}: {reason}" if key else reason)
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    vddio: float
+    tolerance: float
+    slew_min: float
+    slew_max: float
+
+    @property
+    def key(self):
+        return f"mode.{self.name}"
+
+    @property
+    def vddio_low(self):
+        return self.vddio * (1 - self.tolerance)
+
+    @property
+    def vddio_high(self):
+        return self.vddio * (1 + self.tolerance)
+
+
+@dataclass(frozen=True)
+class Spec:
+    """Values in SI units, temperatures in degrees Celsius and shares as fractions."""
+    path: Path
+    kit: str
+    kit_root: Path
+    load: float
+    vdd: float
+    vdd_tolerance: float
+    temp_min: float
+    temp_max: float
+    modes: dict
+    crowbar_max: float
+    gap_min: float
+    clock: float
+
+
+def _type_name(value):
+    if isinstance(value, dict):
+        return "a table"
+    if isinstance(value, bool):
+        return f"boolean {value}"
+    if isinstance(value, (int, float)):
+        return f"number {value}"
+    if isinstance(value, list):
+        return "an array"
+    return type(value).__name__
+
+
+def parse_quantity(key, text, kind):
+    units = UNITS[kind]
+    examples = ", ".join(units)
+    if not isinstance(text, str):
+        raise SpecError(key, f"expected a string with a unit ({examples}), got {_type_name(text)}")
+    match = QUANTITY.match(text)
+    if not match:
+        raise SpecError(key, f"cannot read {text!r} as a number with a unit ({examples})")
+    number, unit = match.groups()
+    if not unit:
+        raise SpecError(key, f"{text!r} has no unit, expected one of {examples}")
+    if unit not in units:
+        raise SpecError(key, f"unit {unit!r} in {text!r} is not a {kind} unit, expected one of {examples}")
+    return float(number) * units[unit]
+
+
+def _walk(table, schema, prefix, values):
+    for name in table:
+        if name not in schema:
+            raise SpecError(prefix + name, "unknown key")
+    for name, kind in schema.items():
+        key = prefix + name
+        if name not in table:
+            raise SpecError(key, "missing")
+        value = table[name]
+        if isinstance(kind, dict):
+            if not isinstance(value, dict):
+                raise SpecError(key, f"expected a table, got {_type_name(value)}")
+            _walk(value, kind, key + ".", values)
+        elif kind == "kit":
+            if not isinstance(value, str):
+                raise SpecError(key, f"expected a kit name as a string, got {_type_name(value)}")
+            values[key] = value
+        else:
+            values[key] = parse_quantity(key, value, kind)
+
+
+def _require(values, key, test, reason):
+    if not test(values[key]):
+        raise SpecError(key, reason)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+    except OSError as error:
+        raise SpecError(None, f"{path}: cannot read the specification ({error.strerror})") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(None, f"{path}: not valid TOML ({error})") from error
+
+    values = {}
+    _walk(document, SCHEMA, "", values)
+
+    # kit on this machine
+    try:
+        root = kit.kit_root(values["kit"])
+    except kit.KitError as error:
+        raise SpecError("kit", str(error)) from error
+
+    # value ranges
+    positive = lambda value: value > 0
+    share = lambda value: 0 <= value < 1
+    _require(values, "load", positive, "the load must be positive")
+    _require(values, "vdd.nominal", positive, "the supply must be positive")
+    _require(values, "vdd.tolerance", share, "the tolerance must lie in 0 to 100 %")
+    _require(values, "crowbar.max", positive, "the crowbar limit must be positive")
+    _require(values, "nonoverlap.gap_min", positive, "the gap must be positive")
+    _require(values, "detector.clock", positive, "the clock must be positive")
+    if values["temperature.min"] >= values["temperature.max"]:
+        raise SpecError("temperature.min", "must be below temperature.max")
+
+    modes = {}
+    for name in SCHEMA["mode"]:
+        key = f"mode.{name}"
+        _require(values, f"{key}.vddio", positive, "the supply must be positive")
+        _require(values, f"{key}.tolerance", share, "the tolerance must lie in 0 to 100 %")
+        _require(values, f"{key}.slew_min", positive, "the slew rate must be positive")
+        if values[f"{key}.slew_min"] >= values[f"{key}.slew_max"]:
+            raise SpecError(f"{key}.slew_min", f"must be below {key}.slew_max "
+                            f"({document['mode'][name]['slew_min']} against "
+                            f"{document['mode'][name]['slew_max']})")
+        modes[name] = Mode(name, values[f"{key}.vddio"], values[f"{key}.tolerance"],
+                           values[f"{key}.slew_min"], values[f"{key}.slew_max"])
+
+    return Spec(
+        path=path,
+        kit=values["kit"],
+        kit_root=root,
+        load=values["load"],
+        vdd=values["vdd.nominal"],
+        vdd_tolerance=values["vdd.tolerance"],
+        temp_min=values["temperature.min"],
+        temp_max=values["temperature.max"],
+        modes=modes,
+        crowbar_max=values["crowbar.max"],
+        gap_min=values["nonoverlap.gap_min"],
+        clock=values["detector.clock"],
+    )
+
+
+def _mode_points(spec, mode, table):
+    return [point for point in table.points
+            if mode.vddio_low - VOLT_MATCH <= point.vddio <= mode.vddio_high + VOLT_MATCH
+            and spec.temp_min <= point.temp <= spec.temp_max]
+
+
+def check_window(spec, table):
+    from . import characterise
+
+    results = []
+    for mode in spec.modes.values():
+        points = _mode_points(spec, mode, table)
+
+        # the table must hold every process at the edges of temperature and supply
+        for process in kit.PROCESSES:
+            for temp in (spec.temp_min, spec.temp_max):
+                for vddio in (mode.vddio_low, mode.vddio_high):
+                    if not any(point.process == process and point.temp == temp
+                               and abs(point.vddio - vddio) <= VOLT_MATCH for point in points):
+                        raise characterise.CharacteriseError(
+                            f"{mode.key}: the drive table has no point at {process} {temp:g} C "
+                            f"{vddio:.4g} V, so the slew window cannot be checked")
+
+        # window against the spread left after the process correction
+        window = mode.slew_max / mode.slew_min
+        for device in kit.DEVICES:
+            spread = characterise.process_spread(table, points, device)
+            results.append((mode.key, device, window, spread))
+            if window < spread.ratio:
+                raise SpecError(
+                    mode.key,
+                    f"slew window {mode.slew_min / 1e9:g} to {mode.slew_max / 1e9:g} V/ns spans a "
+                    f"ratio of {window:.2f}, less than the {device} drive spread of "
+                    f"{spread.ratio:.2f} within process {spread.process} "
+                    f"({spread.weakest.label()} to {spread.strongest.label()})")
+    return results
