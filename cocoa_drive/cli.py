@@ -1,0 +1,37 @@
+"""Command line of cocoa-drive"""
+
+import argparse
+import sys
+
+from . import flow
+from .spec import SpecError
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="cocoa-drive")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, text in (("size", "size, write the netlist and lay out"),
+                       ("check", "read and check the specification"),
+                       ("characterise", "sweep the unit devices"),
+                       ("views", "write the netlist and layout from the saved sizes")):
+        command = commands.add_parser(name, help=text)
+        command.add_argument("spec")
+        command.add_argument("--out", default="build/outbuf")
+        command.add_argument("--workers", type=int, default=None)
+    compare = commands.add_parser("compare", help="compare signoff figures with the hand values")
+    compare.add_argument("out")
+    compare.add_argument("report")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "compare":
+            from .compare import compare_crowbar
+            return compare_crowbar(args.out, args.report)
+        run = flow.Flow(args.spec, args.out, workers=args.workers)
+        steps = {"size": flow.STEPS, "check": ["check"], "characterise": ["check", "characterise"],
+                 "views": ["check", "views"]}[args.command]
+        run.run(steps)
+    except SpecError as error:
+        print(f"cocoa-drive: {error}", file=sys.stderr)
+        return 2
+    return 0

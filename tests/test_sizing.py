@@ -1,0 +1,121 @@
+"""Sizing equations and the schematic slew check"""
+
+import math
+
+import pytest
+
+from cocoa_drive import sizing, slewcheck
+from cocoa_drive.driver import DriverSizes
+
+
+class FlatTable:
+    """Drive table with one current per process, the same for both devices."""
+
+    def __init__(self, currents):
+        self.currents = currents
+
+    def average_current(self, device, point):
+        return self.currents[point[0]]
+
+
+def make_point(name, process, p_code=1, n_code=1, mode="1v8"):
+    return sizing.Point(name, mode, process, 25, 1.8, 1.8, p_code, n_code)
+
+
+WINDOWS = {"1v8": (0.5e9, 1.5e9), "3v3": (0.8e9, 2.4e9)}
+
+
+def test_step_count_follows_the_code():
+    print("checking s(code)")
+    assert [sizing.step_count(code) for code in (0, 1, 2)] == [2, 1, 0]
+    with pytest.raises(sizing.SizingError):
+        sizing.step_count(3)
+    with pytest.raises(sizing.SizingError):
+        sizing.step_count("1")
+
+
+def test_hand_size_centres_the_window():
+    print("checking geometric centring")
+    table = FlatTable({"ss": 1e-5, "ff": 3e-5})
+    points = [make_point("ss", "ss", 0, 0), make_point("ff", "ff", 2, 2)]
+    model = sizing.hand_size(table, points, {"1v8": WINDOWS["1v8"]}, 2e-11)
+    weak = model.slew(table, points[0], "rise", 2e-11)
+    strong = model.slew(table, points[1], "rise", 2e-11)
+    assert math.isclose(weak * strong, 0.5e9 * 1.5e9, rel_tol=1e-9)
+    assert weak < strong
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_extremes_in_both_orders(order):
+    print(f"checking extremes, order {order}")
+    table = FlatTable({"ss": 1e-5, "ff": 3e-5, "tt": 2e-5})
+    points = [make_point("ss", "ss", 1, 1), make_point("ff", "ff", 1, 1), make_point("tt", "tt")][::order]
+    model = sizing.HandModel(0.1, {("1v8", "p"): 100.0, ("1v8", "n"): 100.0})
+    weak, strong = sizing.extremes(model, table, points, 2e-11)[("1v8", "rise")]
+    assert (weak.name, strong.name) == ("ss", "ff")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_choice_does_not_depend_on_order(order):
+    print(f"checking the step search, order {order}")
+    groups = {("1v8", "rise"): ([1e-5, 3.3e-5][::order], [2, 0][::order])}
+    a, margin = sizing.choose_step(groups, {"1v8": WINDOWS["1v8"]})
+    assert a > 0.06
+    assert margin > 1
+
+
+def test_step_just_below_the_needed_value_leaves_no_margin():
+    print("checking a spread just past the window")
+    groups = {("1v8", "rise"): ([1e-5, 3.01e-5], [0, 0])}
+    a, margin = sizing.choose_step(groups, {"1v8": WINDOWS["1v8"]})
+    assert margin < 1
+
+
+def test_legs_add_up_to_the_mode_widths():
+    print("checking the leg split")
+    model = sizing.HandModel(0.2, {("3v3", "p"): 200.0, ("1v8", "p"): 600.0,
+                                   ("3v3", "n"): 100.0, ("1v8", "n"): 200.0})
+    sizes = sizing.driver_sizes(model, DriverSizes())
+    for mode, device in (("3v3", "p"), ("1v8", "p"), ("3v3", "n"), ("1v8", "n")):
+        for code in (0, 1, 2):
+            wanted = model.width(mode, device, code)
+            got = sizing.enabled_width(sizes, device, mode, code)
+            assert abs(got - wanted) <= 3 * 5.0, (mode, device, code, got, wanted)
+
+
+def test_a_1v8_mode_narrower_than_the_3v3_mode_is_refused():
+    print("checking a refused split")
+    model = sizing.HandModel(0.2, {("3v3", "p"): 200.0, ("1v8", "p"): 150.0,
+                                   ("3v3", "n"): 100.0, ("1v8", "n"): 200.0})
+    with pytest.raises(sizing.SizingError):
+        sizing.driver_sizes(model, DriverSizes())
+
+
+def test_code_levels():
+    print("checking thermometer levels")
+    assert slewcheck.code_levels(2, 1.8) == (1.8, 1.8)
+    assert slewcheck.code_levels(1, 1.8) == (1.8, 0.0)
+    assert slewcheck.code_levels(0, 1.8) == (0.0, 0.0)
+    with pytest.raises(slewcheck.SlewCheckError):
+        slewcheck.code_levels(5, 1.8)
+
+
+def test_parse_gives_the_hand_slew():
+    print("checking the slew from crossing times")
+    text = "slew_rise = 1e-9 3e-9\nslew_fall = 22e-9 23e-9\ncharge = -1e-13 -2e-13\n"
+    result = slewcheck.parse(text, 3.3, 2e-11)
+    assert math.isclose(result["slew_rise"], 0.6 * 3.3 / 2e-9)
+    assert math.isclose(result["slew_fall"], 0.6 * 3.3 / 1e-9)
+    assert result["crowbar_rise_signed"] < 0 < result["crowbar_fall_signed"]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "slew_rise = 1e-9 3e-9\nslew_fall = 22e-9 23e-9\n",
+    "slew_rise = 3e-9 1e-9\nslew_fall = 22e-9 23e-9\ncharge = 0 0\n",
+    "slew_rise = 1e-9 x\nslew_fall = 22e-9 23e-9\ncharge = 0 0\n",
+])
+def test_parse_refuses_garbled_output(text):
+    print("checking garbled ngspice output")
+    with pytest.raises((slewcheck.SlewCheckError, ValueError)):
+        slewcheck.parse(text, 3.3, 2e-11)
