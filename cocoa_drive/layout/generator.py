@@ -1,0 +1,606 @@
+"""Placement and routing of the driver cell"""
+
+import math
+from dataclasses import dataclass, field
+
+from . import legs as leg_arrays
+from . import tech
+from .tech import COLUMN_PITCH, TRACK_PITCH, TRUNK_PITCH, box
+
+GATE_KINDS = {"inv", "nand2", "nand3", "nor2", "nor3", "shifter", "pleg", "nleg"}
+LEG_KINDS = {"pleg": "pfet", "nleg": "nfet"}
+TERMINALS = {"G": "gate", "D": "drain", "S": "source"}
+
+RAIL = 480
+DIFF_FROM_BASE = 1020
+ROW_GAP = 660
+SUPPLY_STRAP = 2000
+IO_STRAP = 4000
+STRAP_GAP = 300
+WIDE_METAL3_GAP = 420
+LEGS_GAP = 2000
+LEG_ROWS = 3
+
+
+class LayoutError(ValueError):
+    pass
+
+
+def nanometres(value, what):
+    scaled = round(value * 1000)
+    if abs(scaled - value * 1000) > 1e-6 or scaled % tech.RESOLUTION:
+        raise LayoutError(f"{what} of {value} um is off the {tech.RESOLUTION} nm grid")
+    return scaled
+
+
+@dataclass
+class Placed:
+    """One logic transistor, placed in a row."""
+    device: object
+    kind: str
+    width: int
+    length: int
+    pad: int
+    source: str
+    bar: tuple = (0, 0)
+    slots: dict = field(default_factory=dict)
+
+    @property
+    def x0(self):
+        return self.pad * COLUMN_PITCH - (tech.PAD_OFFSET + tech.PAD_WIDTH // 2)
+
+    @property
+    def footprint(self):
+        return (self.x0 + tech.FOOT_LEFT,
+                self.x0 + tech.diffusion_width(self.length, self.device.fingers) + tech.FOOT_RIGHT)
+
+
+@dataclass
+class Row:
+    supply: str
+    ground: str
+    well: str
+    gates: list
+    devices: list = field(default_factory=list)
+    left: int = 0
+    right: int = 0
+    base: int = 0
+    height: int = 0
+    nmos_bottom: int = DIFF_FROM_BASE
+    pmos_top: int = 0
+    well_bottom: int = 0
+    tracks: dict = field(default_factory=dict)
+    spans: dict = field(default_factory=dict)
+    track_count: int = 0
+
+    def pin_y(self, placed, terminal):
+        offset = tech.mos_pins(placed.kind, placed.width)[terminal]
+        edge = self.nmos_bottom if placed.kind == "nfet" else self.pmos_top
+        return self.base + edge + offset
+
+
+@dataclass
+class Plan:
+    """Everything the layout draws, before export."""
+    instances: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    ports: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    leg_widths: dict = field(default_factory=dict)
+    leg_heads: list = field(default_factory=list)
+    rows: list = field(default_factory=list)
+    trunks: dict = field(default_factory=dict)
+    bbox: tuple = (0, 0, 0, 0)
+
+    def place(self, template, origin, **params):
+        self.instances.append((template, params, origin))
+
+    def flat_shapes(self):
+        """Every box the layout paints, with the instances expanded."""
+        shapes = []
+        for template, params, (x, y) in self.instances:
+            shapes += tech.shift(tech.TEMPLATES[template].draw(**params), x, y)
+        return shapes + self.shapes
+
+
+# checks
+
+def check_cell(cell):
+    if not cell.gates:
+        raise LayoutError(f"cell {cell.name} has no gates")
+    for gate in cell.gates:
+        if gate.kind not in GATE_KINDS:
+            raise LayoutError(f"gate {gate.name}: unknown gate kind {gate.kind!r}")
+        if not gate.devices:
+            raise LayoutError(f"gate {gate.name} has no devices")
+        for device in gate.devices:
+            if device.kind not in tech.LAYERS:
+                raise LayoutError(f"device {device.name}: unknown kind {device.kind!r}")
+            if not device.width or device.width <= 0:
+                raise LayoutError(f"device {device.name}: width {device.width} um is not positive")
+            if not device.length or device.length <= 0:
+                raise LayoutError(f"device {device.name}: length {device.length} um is not positive")
+            width = nanometres(device.width, f"device {device.name} width")
+            length = nanometres(device.length, f"device {device.name} length")
+            try:
+                tech.check_device(device.kind, width, length, device.fingers)
+            except ValueError as error:
+                raise LayoutError(f"device {device.name}: {error}") from None
+        if gate.kind in LEG_KINDS:
+            if len(gate.devices) != 1 or gate.devices[0].kind != LEG_KINDS[gate.kind]:
+                raise LayoutError(f"leg {gate.name} must hold exactly one {LEG_KINDS[gate.kind]}")
+
+
+# logic rows
+
+def pair_devices(gate):
+    """Pair each NMOS with a PMOS on the same gate net, so that both pads share a column."""
+    nmos = [device for device in gate.devices if device.kind == "nfet"]
+    free = [device for device in gate.devices if device.kind == "pfet"]
+    pairs = []
+    for device in nmos:
+        match = next((other for other in free if other.gate == device.gate), None)
+        if match is not None:
+            free.remove(match)
+        pairs.append([device, match])
+    for pair in pairs:
+        if pair[1] is None and free:
+            pair[1] = free.pop(0)
+    return pairs + [[None, device] for device in free]
+
+
+def source_mode(device, row):
+    rail = row.ground if device.kind == "nfet" else row.supply
+    body = "VSS" if device.kind == "nfet" else row.well
+    if device.body != body:
+        raise LayoutError(f"device {device.name}: body {device.body} where its row needs {body}")
+    if device.drain in (row.ground, row.supply):
+        raise LayoutError(f"device {device.name}: drain on the rail {device.drain}")
+    return "rail" if device.source == rail else "bar"
+
+
+def place_column(row, pair, slot):
+    """Place one NMOS/PMOS pair with its pads from the given slot and give every pin a slot."""
+    nmos, pmos = pair
+    placed = []
+    if nmos is not None:
+        placed.append(Placed(nmos, "nfet", nanometres(nmos.width, "width"),
+                             nanometres(nmos.length, "length"), slot, source_mode(nmos, row)))
+    if pmos is not None:
+        shifted = nmos is not None and nmos.gate != pmos.gate
+        placed.append(Placed(pmos, "pfet", nanometres(pmos.width, "width"),
+                             nanometres(pmos.length, "length"), slot + shifted,
+                             source_mode(pmos, row)))
+    left = min(item.footprint[0] for item in placed)
+    right = max(item.footprint[1] for item in placed)
+
+    # widen the column until every bar net finds a slot of its own
+    while True:
+        owner = {item.pad: item.device.gate for item in placed}
+        low = math.ceil((left + 230) / COLUMN_PITCH)
+        high = math.floor((right - 230) / COLUMN_PITCH)
+        assigned = {}
+        for index, item in enumerate(placed):
+            for terminal in ("D", "S"):
+                if terminal == "S" and item.source == "rail":
+                    continue
+                net = getattr(item.device, TERMINALS[terminal])
+                choice = next((s for s in range(low, high + 1) if owner.get(s) == net), None)
+                if choice is None:
+                    choice = next((s for s in range(low, high + 1) if s not in owner), None)
+                if choice is None:
+                    break
+                owner[choice] = net
+                assigned[(index, terminal)] = choice
+            else:
+                continue
+            break
+        else:
+            break
+        right += COLUMN_PITCH
+
+    for index, item in enumerate(placed):
+        item.bar = (left + tech.METAL_MARGIN, right - tech.METAL_MARGIN)
+        item.slots = {"G": item.pad}
+        for terminal in ("D", "S"):
+            if (index, terminal) in assigned:
+                item.slots[terminal] = assigned[(index, terminal)]
+    row.devices += placed
+    return right
+
+
+def place_row(row, start):
+    """Place the gates of a row from left to right and return the row's width."""
+    row.devices = []
+    row.left = start
+    edge = start
+    for gate in row.gates:
+        for pair in pair_devices(gate):
+            slot = math.ceil((edge - tech.FOOT_LEFT + tech.PAD_OFFSET + tech.PAD_WIDTH // 2)
+                             / COLUMN_PITCH)
+            edge = place_column(row, pair, slot)
+    row.right = edge
+    return edge - start
+
+
+def split_logic(gates, left, width):
+    """Gates in netlist order, into rows no wider than width; the core-supply inputs apart."""
+    core = [gate for gate in gates if gate.well == "VDD"]
+    rest = [gate for gate in gates if gate.well != "VDD"]
+    rows = []
+    if core:
+        rows.append(Row(core[0].supply, core[0].ground, "VDD", core))
+    current = []
+    for gate in rest:
+        trial = Row(gate.supply, gate.ground, gate.well, current + [gate])
+        if current and place_row(trial, left) > width:
+            rows.append(Row(current[0].supply, current[0].ground, current[0].well, current))
+            current = []
+        current.append(gate)
+    if current:
+        rows.append(Row(current[0].supply, current[0].ground, current[0].well, current))
+    for row in rows:
+        for gate in row.gates:
+            if (gate.supply, gate.ground, gate.well) != (row.supply, row.ground, row.well):
+                raise LayoutError(f"gate {gate.name}: supplies {gate.supply}/{gate.ground}/"
+                                  f"{gate.well} differ from its row's")
+        if place_row(row, left) > width:
+            raise LayoutError(f"gate {row.gates[0].name} does not fit in a row of {width} nm")
+    return rows
+
+
+def row_nets(row):
+    """Pins of each routed net in a row: net -> list of (slot, y)."""
+    nets = {}
+    for item in row.devices:
+        for terminal, slot in item.slots.items():
+            net = getattr(item.device, TERMINALS[terminal])
+            nets.setdefault(net, []).append((slot, row.pin_y(item, terminal)))
+    return nets
+
+
+def pack_tracks(spans):
+    """Left-edge packing of horizontal segments: net -> track index."""
+    ends = []
+    tracks = {}
+    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
+        for index, end in enumerate(ends):
+            if left >= end + 300:
+                tracks[net] = index
+                ends[index] = right
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(right)
+    return tracks
+
+
+def track_span(xs):
+    left, right = min(xs) - tech.TRACK_END, max(xs) + tech.TRACK_END
+    if right - left < tech.TRACK_MIN_LENGTH:
+        grow = (tech.TRACK_MIN_LENGTH - (right - left) + 1) // 2
+        left, right = left - grow, right + grow
+    return tech.snap(left - 2), tech.snap(right + 2)
+
+
+def size_row(row, trunks):
+    """Vertical plan of a row: diffusion edges, well and enough height for its tracks."""
+    nmos = [item.width for item in row.devices if item.kind == "nfet"] or [tech.MIN_WIDTH]
+    pmos = [item.width for item in row.devices if item.kind == "pfet"] or [tech.MIN_WIDTH]
+    spans = {}
+    for net, pins in row_nets(row).items():
+        xs = [slot * COLUMN_PITCH for slot, _ in pins]
+        if net in trunks:
+            xs.append(trunks[net])
+        if len(set(xs)) > 1 or net in trunks:
+            spans[net] = track_span(xs)
+    row.tracks = pack_tracks(spans)
+    row.track_count = max(row.tracks.values(), default=-1) + 1
+    row.spans = spans
+
+    pmos_top = DIFF_FROM_BASE + max(nmos) + max(pmos) + 2 * tech.DRAIN_BAR[1] + 140
+    height = pmos_top + DIFF_FROM_BASE
+    needed = (row.track_count + 1) * TRACK_PITCH
+    if height < needed:
+        pmos_top += needed - height
+        height = needed
+    row.pmos_top = tech.snap(pmos_top)
+    row.height = tech.snap(height)
+    low = DIFF_FROM_BASE + max(nmos) + tech.WELL_TO_NDIFF
+    high = row.pmos_top - max(pmos) - tech.WELL_ENCLOSURE
+    row.well_bottom = tech.snap((low + high) // 2)
+
+
+# whole cell
+
+def plan_layout(cell, leg_rows=LEG_ROWS):
+    check_cell(cell)
+    pullups = [gate for gate in cell.gates if gate.kind == "pleg"]
+    pulldowns = [gate for gate in cell.gates if gate.kind == "nleg"]
+    logic = [gate for gate in cell.gates if gate.kind not in LEG_KINDS]
+    if not pullups or not pulldowns:
+        raise LayoutError(f"cell {cell.name} needs pull-up and pull-down legs")
+    plan = Plan()
+    shapes = plan.shapes
+
+    # leg arrays and their straps, left to right
+    up = leg_geometry(pullups, leg_rows)
+    down = leg_geometry(pulldowns, leg_rows)
+    gate_nets_up = unique(gate.devices[0].gate for gate in pullups)
+    gate_nets_down = unique(gate.devices[0].gate for gate in pulldowns)
+    trunks = {}
+    for index, net in enumerate(gate_nets_up):
+        trunks[net] = index * TRUNK_PITCH
+    strap = tech.snap(trunks[gate_nets_up[-1]] + tech.TRUNK_WIDTH // 2 + WIDE_METAL3_GAP)
+    source_strap_up = (strap, strap + IO_STRAP)
+    ring_up_left = source_strap_up[1] + STRAP_GAP
+    ring_up_right = ring_up_left + up["ring_width"]
+    pad_strap = (ring_up_right + STRAP_GAP, ring_up_right + STRAP_GAP + IO_STRAP)
+    ring_down_left = pad_strap[1] + STRAP_GAP
+    ring_down_right = ring_down_left + down["ring_width"]
+    source_strap_down = (ring_down_right + STRAP_GAP, ring_down_right + STRAP_GAP + IO_STRAP)
+    first = math.ceil((source_strap_down[1] + WIDE_METAL3_GAP + tech.TRUNK_WIDTH // 2) / TRUNK_PITCH)
+    for index, net in enumerate(gate_nets_down):
+        trunks[net] = (first + index) * TRUNK_PITCH
+
+    # pull-up array: sources left, drains right
+    origin_up = ring_up_left + up["outer"]
+    local = {net: trunks[net] - origin_up for net in gate_nets_up}
+    array_up = leg_arrays.build_array("pfet", up["width"], up["length"], up["rows"],
+                                      source_strap_up[0] - origin_up, pad_strap[1] - origin_up, local)
+    plan.place("shapes", (origin_up, 0), shapes=array_up.shapes)
+
+    # pull-down array, mirrored: sources right, drains left
+    origin_down = ring_down_right - down["outer"]
+    local = {net: origin_down - trunks[net] for net in gate_nets_down}
+    array_down = leg_arrays.build_array("nfet", down["width"], down["length"], down["rows"],
+                                        origin_down - source_strap_down[1],
+                                        origin_down - pad_strap[0], local)
+    plan.place("shapes", (origin_down, 0), shapes=tech.mirror_x(array_down.shapes))
+
+    for net, (x0, y0, x1, y1) in array_up.heads:
+        plan.leg_heads.append((net, (origin_up + x0, y0, origin_up + x1, y1)))
+    for net, (x0, y0, x1, y1) in array_down.heads:
+        plan.leg_heads.append((net, (origin_down - x1, y0, origin_down - x0, y1)))
+
+    # io straps with vias onto the bars
+    legs_top = max(array_up.ring[3], array_down.ring[3])
+    shapes.append(box("metal3", source_strap_up[0], 0, source_strap_up[1], array_up.ring[3]))
+    shapes.append(box("metal3", pad_strap[0], 0, pad_strap[1], legs_top))
+    shapes.append(box("metal3", source_strap_down[0], 0, source_strap_down[1], array_down.ring[3]))
+    for strap, bars in ((source_strap_up, array_up.source_bars), (pad_strap, array_up.drain_bars),
+                        (pad_strap, array_down.drain_bars),
+                        (source_strap_down, array_down.source_bars)):
+        for y0, y1 in bars:
+            shapes.append(box("via2", strap[0] + 100, y0 + 45, strap[1] - 100, y1 - 45))
+
+    up_device = pullups[0].devices[0]
+    down_device = pulldowns[0].devices[0]
+    # io labels over the top rung, where the straps carry no vias
+    plan.ports.append((up_device.source, "metal3", (source_strap_up[0], array_up.ring[3] - tech.TAP,
+                                                    source_strap_up[1], array_up.ring[3])))
+    plan.ports.append((up_device.drain, "metal3", (pad_strap[0], legs_top - tech.TAP, pad_strap[1],
+                                                   legs_top)))
+    plan.ports.append((down_device.source, "metal3",
+                       (source_strap_down[0], array_down.ring[3] - tech.TAP, source_strap_down[1],
+                        array_down.ring[3])))
+    for gate in pullups + pulldowns:
+        fingers = sum(count for groups in (up["rows"] + down["rows"]) for net, count in groups
+                      if net == gate.devices[0].gate)
+        plan.leg_widths[gate.name] = fingers * nanometres(gate.devices[0].width, "leg width") / 1000
+
+    # logic rows above the legs, between the two supply straps
+    well_strap = (ring_up_left + 300, ring_up_left + 300 + SUPPLY_STRAP)
+    ground_strap = (ring_down_right - 300 - SUPPLY_STRAP, ring_down_right - 300)
+    logic_left = well_strap[1] + 1000
+    logic_right = ground_strap[0] - 1000
+    rows = split_logic(logic, logic_left, logic_right - logic_left)
+
+    # trunks for nets that leave a row
+    net_rows = {}
+    for index, row in enumerate(rows):
+        for net in row_nets(row):
+            net_rows.setdefault(net, set()).add(index)
+    for net in gate_nets_up + gate_nets_down:
+        net_rows.setdefault(net, set()).add(len(rows))
+    ports = set(cell.ports)
+    place_trunks(net_rows, trunks, logic_left, logic_right, rows, ports)
+
+    # stack the rows from the legs upwards
+    for row in rows:
+        size_row(row, trunks)
+    base = math.ceil((legs_top + LEGS_GAP) / TRACK_PITCH) * TRACK_PITCH
+    below = None
+    for row in reversed(rows):
+        if below is not None:
+            well_gap = base + row.well_bottom - (below.base + below.height + tech.WELL_ENCLOSURE)
+            if well_gap < tech.WELL_SPACING + 100:
+                base += math.ceil((tech.WELL_SPACING + 100 - well_gap) / TRACK_PITCH) * TRACK_PITCH
+        row.base = base
+        base += math.ceil((row.height + ROW_GAP) / TRACK_PITCH) * TRACK_PITCH
+        below = row
+    for row in rows:
+        draw_row(plan, row, well_strap, ground_strap)
+
+    # routing: columns, tracks and trunks
+    trunk_ys = {}
+    for net, y in array_up.gate_tracks + array_down.gate_tracks:
+        trunk_ys.setdefault(net, []).append(y)
+    for row in rows:
+        shapes += route_row(row, trunks, trunk_ys)
+    for net in sorted(trunk_ys):
+        if len(trunk_ys[net]) > 1 or net in ports:
+            shapes.append(box("metal4", *trunk_box(trunks[net], trunk_ys[net])))
+
+    # logic supply straps down to the rings
+    top = max(row.base + row.height for row in rows)
+    for strap, ring in ((well_strap, array_up.ring), (ground_strap, array_down.ring)):
+        shapes.append(box("metal2", strap[0], ring[3] - tech.TAP, strap[1], top))
+        shapes.append(box("via1", strap[0] + 50, ring[3] - tech.TAP + 15, strap[1] - 50, ring[3] - 15))
+    well_net = rows[-1].supply
+    ground_net = rows[-1].ground
+    plan.ports.append((well_net, "metal2", (well_strap[0], top - 1200, well_strap[1], top - 800)))
+    plan.ports.append((ground_net, "metal2", (ground_strap[0], top - 1200, ground_strap[1], top - 800)))
+    for row in rows:
+        if row.well != well_net:
+            plan.ports.append((row.supply, "metal1",
+                               (row.left, row.base + row.height - 140, row.right,
+                                row.base + row.height)))
+
+    # port and probe labels on trunks or tracks
+    labelled = {name for name, _, _ in plan.ports}
+    for net in cell.ports:
+        if net not in labelled:
+            plan.ports.append((net, *net_label_box(net, trunks, trunk_ys, rows)))
+    for net in cell.probes:
+        plan.labels.append((net, *net_label_box(net, trunks, trunk_ys, rows)))
+
+    flat = plan.flat_shapes()
+    xs = [xy[0] for _, xy in flat] + [xy[2] for _, xy in flat]
+    ys = [xy[1] for _, xy in flat] + [xy[3] for _, xy in flat]
+    plan.bbox = (min(xs), min(ys), max(xs), max(ys))
+    plan.rows = rows
+    plan.trunks = trunks
+    return plan
+
+
+def unique(items):
+    seen = []
+    for item in items:
+        if item not in seen:
+            seen.append(item)
+    return seen
+
+
+def leg_geometry(legs, rows):
+    device = legs[0].devices[0]
+    for gate in legs:
+        other = gate.devices[0]
+        if (other.width, other.length, other.drain, other.source, other.body) != (
+                device.width, device.length, device.drain, device.source, device.body):
+            raise LayoutError(f"leg {gate.name} differs from leg {legs[0].name} in size or nets")
+    width = nanometres(device.width, "leg width")
+    length = nanometres(device.length, "leg length")
+    total = sum(leg_arrays.leg_fingers(gate) for gate in legs)
+    per_row = max(1, math.ceil(total / rows))
+    split = leg_arrays.split_rows(legs, per_row)
+    outer = tech.DIFF_TO_TAP + tech.TAP
+    widest = max(tech.diffusion_width(length, sum(count for _, count in groups)) for groups in split)
+    return {"width": width, "length": length, "rows": split, "outer": outer,
+            "ring_width": widest + 2 * outer}
+
+
+def place_trunks(net_rows, trunks, left, right, rows, ports):
+    """Give every net that spans rows a metal4 trunk; trunks share x where their rows do not meet."""
+    used = {}
+    for net, x in trunks.items():
+        used.setdefault(x, []).append((min(net_rows.get(net, {0})), len(rows)))
+    slots = range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)
+    centres = {}
+    for row in rows:
+        for net, pins in row_nets(row).items():
+            centres.setdefault(net, []).extend(slot * COLUMN_PITCH for slot, _ in pins)
+    for net in sorted(net_rows, key=lambda name: (min(net_rows[name]), name)):
+        if net in trunks or (len(net_rows[net]) < 2 and net not in ports):
+            continue
+        span = (min(net_rows[net]), max(net_rows[net]))
+        centre = sum(centres[net]) / len(centres[net])
+        order = sorted(slots, key=lambda slot: (abs(slot * TRUNK_PITCH - centre), slot))
+        for slot in order:
+            x = slot * TRUNK_PITCH
+            if all(span[1] < low or span[0] > high for low, high in used.get(x, [])):
+                trunks[net] = x
+                used.setdefault(x, []).append(span)
+                break
+        else:
+            raise LayoutError(f"no trunk left for net {net}")
+
+
+def draw_row(plan, row, well_strap, ground_strap):
+    """Devices, rails, taps and the well of one row."""
+    base = row.base
+    for item in row.devices:
+        edge = row.nmos_bottom if item.kind == "nfet" else row.pmos_top
+        plan.place("mos", (item.x0, base + edge), kind=item.kind, width=item.width,
+                   length=item.length, fingers=item.device.fingers,
+                   bar_left=item.bar[0] - item.x0, bar_right=item.bar[1] - item.x0,
+                   source=item.source, rail_gap=DIFF_FROM_BASE - RAIL)
+
+    # rails, taps and well
+    left, right = row.left - 400, row.right + 400
+    top = base + row.height
+    supply_left = well_strap[0] if row.well != "VDD" else left
+    plan.place("tap", (left, base + 95), kind="nfet", x0=0, y0=0, x1=right - left, y1=290)
+    plan.place("tap", (left, top - 385), kind="pfet", x0=0, y0=0, x1=right - left, y1=290)
+    shapes = plan.shapes
+    shapes.append(box("metal1", left, base, ground_strap[1], base + RAIL))
+    shapes.append(box("via1", ground_strap[0] + 50, base + 60, ground_strap[1] - 50, base + RAIL - 60))
+    shapes.append(box("metal1", supply_left, top - RAIL, right, top))
+    if row.well != "VDD":
+        shapes.append(box("via1", well_strap[0] + 50, top - RAIL + 60, well_strap[1] - 50, top - 60))
+    shapes.append(box("nwell", left - tech.WELL_ENCLOSURE, base + row.well_bottom,
+                      right + tech.WELL_ENCLOSURE, top + tech.WELL_ENCLOSURE))
+
+
+def route_row(row, trunks, trunk_ys):
+    """Metal2 column from each pin to its net's track, metal3 tracks, vias to the trunks."""
+    shapes = []
+    half = tech.COLUMN_WIDTH // 2
+    nets = row_nets(row)
+    track_y = {net: row.base + (index + 1) * TRACK_PITCH for net, index in row.tracks.items()}
+    for item in row.devices:
+        for terminal in ("D", "S"):
+            if terminal in item.slots:
+                x = item.slots[terminal] * COLUMN_PITCH
+                y = row.pin_y(item, terminal)
+                size = tech.VIA1 // 2
+                shapes.append(box("via1", x - size, y - size, x + size, y + size))
+    for net in sorted(nets):
+        by_slot = {}
+        for slot, y in nets[net]:
+            by_slot.setdefault(slot, []).append(y)
+        for slot in sorted(by_slot):
+            ys = by_slot[slot] + ([track_y[net]] if net in track_y else [])
+            x = slot * COLUMN_PITCH
+            shapes.append(box("metal2", x - half, min(ys) - tech.COLUMN_END, x + half,
+                              max(ys) + tech.COLUMN_END))
+            if net in track_y:
+                size = tech.VIA2 // 2
+                shapes.append(box("via2", x - size, track_y[net] - size, x + size, track_y[net] + size))
+        if net in track_y:
+            left, right = row.spans[net]
+            y = track_y[net]
+            shapes.append(box("metal3", left, y - tech.TRACK_WIDTH // 2, right, y + tech.TRACK_WIDTH // 2))
+            if net in trunks:
+                x = trunks[net]
+                size = tech.VIA3 // 2
+                shapes.append(box("via3", x - size, y - size, x + size, y + size))
+                trunk_ys.setdefault(net, []).append(y)
+    return shapes
+
+
+def trunk_box(x, ys):
+    low, high = min(ys) - tech.TRUNK_END, max(ys) + tech.TRUNK_END
+    if high - low < 800:
+        low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
+    half = tech.TRUNK_WIDTH // 2
+    return x - half, low, x + half, high
+
+
+def net_label_box(net, trunks, trunk_ys, rows):
+    """A piece of the net's trunk or track clear of vias, so that the label stays on metal."""
+    if net in trunks and net in trunk_ys:
+        x = trunks[net]
+        ys = sorted(trunk_ys[net])
+        half = tech.TRUNK_WIDTH // 2
+        if len(ys) == 1:
+            return "metal4", (x - half, ys[0] + 200, x + half, ys[0] + 390)
+        gap, low = max((upper - lower, lower) for lower, upper in zip(ys, ys[1:]))
+        middle = low + gap // 2
+        return "metal4", (x - half, middle - 100, x + half, middle + 100)
+    for row in rows:
+        if net in row.tracks:
+            left, right = row.spans[net]
+            y = row.base + (row.tracks[net] + 1) * TRACK_PITCH
+            return "metal3", (left, y - tech.TRACK_WIDTH // 2, right, y + tech.TRACK_WIDTH // 2)
+    raise LayoutError(f"net {net} has no metal to label")

@@ -1,0 +1,135 @@
+"""Output legs: finger arrays in a closed tap ring"""
+
+from dataclasses import dataclass, field
+
+from . import tech
+from .tech import TAP, box
+
+
+def leg_fingers(gate):
+    return gate.devices[0].fingers
+
+
+@dataclass
+class LegArray:
+    """Legs of one type in rows of fingers, with a tap rung between rows and a ring around.
+
+    Local coordinates put the first source strip at x = 0 and the ring bottom at y = 0.
+    Sources face negative x, drains positive x, and gate tracks leave towards negative x.
+    """
+    kind: str
+    width: int
+    length: int
+    groups: list
+    shapes: list = field(default_factory=list)
+    source_bars: list = field(default_factory=list)
+    drain_bars: list = field(default_factory=list)
+    gate_tracks: list = field(default_factory=list)
+    heads: list = field(default_factory=list)
+    ring: tuple = (0, 0, 0, 0)
+
+
+def split_rows(legs, per_row):
+    """Fingers of every leg in order, wrapped into rows of at most per_row fingers."""
+    rows = [[]]
+    used = 0
+    for gate in legs:
+        remaining = leg_fingers(gate)
+        while remaining > 0:
+            if used == per_row:
+                rows.append([])
+                used = 0
+            take = min(remaining, per_row - used)
+            rows[-1].append((gate.devices[0].gate, take))
+            used += take
+            remaining -= take
+    return rows
+
+
+def gate_zone(groups):
+    """Height from a rung's top to the diffusion above it."""
+    return 950 + (len(groups) - 1) * tech.COLUMN_PITCH - TAP
+
+
+def build_array(kind, width, length, rows, source_end, drain_end, trunks):
+    """Draw the fingers, gate heads, bars and ring of one leg array.
+
+    source_end and drain_end are the local x where the source and drain bars stop outside the
+    ring, and trunks maps each gate net to the local x of its trunk.
+    """
+    layers = tech.LAYERS[kind]
+    pitch = tech.finger_pitch(length)
+    array = LegArray(kind, width, length, rows)
+    shapes = array.shapes
+    widest = max(tech.diffusion_width(length, sum(count for _, count in groups)) for groups in rows)
+    rungs = []
+    level = 0
+
+    for groups in rows:
+        fingers = sum(count for _, count in groups)
+        right = tech.diffusion_width(length, fingers)
+        bottom = level + TAP + gate_zone(groups)
+        top = bottom + width
+
+        # diffusion, gates and strips
+        shapes.append(box(layers["diff"], 0, bottom, right, top))
+        for index in range(fingers + 1):
+            x = index * pitch
+            cut = (x + tech.CONTACT_MARGIN, bottom + tech.CONTACT_MARGIN,
+                   x + tech.STRIP - tech.CONTACT_MARGIN, top - tech.CONTACT_MARGIN)
+            shapes.append(box(layers["contact"], *cut))
+            shapes.append(box("locali", cut[0], bottom - 20, cut[2], top + 20))
+            shapes.append(box("viali", *cut))
+            shapes.append(box("metal1", x + 15, bottom, x + tech.STRIP - 15, top))
+            middle = (bottom + top) // 2
+            if index % 2:
+                shapes.append(box("via1", x + 15, middle + 180, x + tech.STRIP - 15, top - 30))
+            else:
+                shapes.append(box("via1", x + 15, bottom + 30, x + tech.STRIP - 15, middle - 180))
+
+        # source and drain bars on metal2
+        middle = (bottom + top) // 2
+        shapes.append(box("metal2", source_end, bottom, right + 15, middle - 150))
+        shapes.append(box("metal2", -15, middle + 150, drain_end, top))
+        array.source_bars.append((bottom, middle - 150))
+        array.drain_bars.append((middle + 150, top))
+
+        # gate heads, one per leg group, each with its own metal2 track
+        first = 0
+        for track, (net, count) in enumerate(groups):
+            left = first * pitch + tech.STRIP
+            last = (first + count - 1) * pitch + tech.STRIP + length
+            for finger in range(first, first + count):
+                gate = finger * pitch + tech.STRIP
+                shapes.append(box(layers["gate"], gate, bottom, gate + length, top))
+                shapes.append(box("poly", gate, top, gate + length, top + tech.ENDCAP))
+                shapes.append(box("poly", gate, bottom - 185, gate + length, bottom))
+            shapes.append(box("poly", left, bottom - 455, last, bottom - 185))
+            shapes.append(box("polycont", left + 80, bottom - 405, last - 80, bottom - 235))
+            shapes.append(box("viali", left + 80, bottom - 405, last - 80, bottom - 235))
+            shapes.append(box("locali", left, bottom - 405, last, bottom - 235))
+            shapes.append(box("metal1", left, bottom - 485, last, bottom - 155))
+            via_x = tech.snap((left + last) // 2)
+            centre = bottom - 320 - track * tech.COLUMN_PITCH
+            if track:
+                shapes.append(box("metal1", via_x - 130, centre - 160, via_x + 130, bottom - 485))
+            shapes.append(box("via1", via_x - 130, centre - 130, via_x + 130, centre + 130))
+            trunk = trunks[net]
+            shapes.append(box("metal2", trunk - 185, centre - 130, via_x + 160, centre + 130))
+            shapes += tech.via_stack("metal2", "metal4", trunk, centre)
+            array.gate_tracks.append((net, centre))
+            array.heads.append((net, (left, bottom, last, top)))
+            first += count
+
+        rungs.append(level)
+        level = top + tech.DIFF_TO_TAP
+
+    # ring with a rung under every row
+    outer = tech.DIFF_TO_TAP + TAP
+    array.ring = (-outer, 0, widest + outer, level + TAP)
+    shapes += tech.ring(kind, *array.ring, rungs=rungs)
+    if kind == "pfet":
+        x0, y0, x1, y1 = array.ring
+        margin = tech.WELL_ENCLOSURE
+        shapes.append(box("nwell", x0 - margin, y0 - margin, x1 + margin, y1 + margin))
+    return array

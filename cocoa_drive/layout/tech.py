@@ -1,0 +1,324 @@
+"""SKY130 thick-oxide technology for laygo2"""
+
+import numpy as np
+from laygo2.object.grid import (CircularMapping, CircularMappingArray, OneDimGrid,
+                                PlacementGrid, RoutingGrid)
+from laygo2.object.physical import Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+LIBRARY = "cocoa"
+TECH = "sky130A"
+
+# laygo2 coordinates are nanometres and Magic's internal unit is 5 nm
+MAGIC_SCALE = 0.2
+RESOLUTION = 5
+
+# Magic layer names of each device type
+LAYERS = {
+    "nfet": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndiffc",
+             "tap": "mvpsubdiff", "tap_contact": "mvpsubdiffcont"},
+    "pfet": {"diff": "mvpdiff", "gate": "mvpmos", "contact": "mvpdiffc",
+             "tap": "mvnsubdiff", "tap_contact": "mvnsubdiffcont"},
+}
+WELL_TAP = {"nfet": ("mvpsubdiff", "mvpsubdiffcont"), "pfet": ("mvnsubdiff", "mvnsubdiffcont")}
+
+# source and drain strip: contact with 60 nm of diffusion either side
+STRIP = 290
+CONTACT = 170
+CONTACT_MARGIN = 60
+ENDCAP = 130
+TAP = 290
+# tap past its contact, 120 nm by rule, 150 nm so that ring corners keep the mcon spacing
+TAP_END = 150
+# thick-oxide diffusion to tap, widened from 370 nm so that the HVNTM implant clears the tap
+DIFF_TO_TAP = 420
+WELL_ENCLOSURE = 330
+WELL_TO_NDIFF = 340
+WELL_SPACING = 2000
+MIN_WIDTH = 420
+MIN_LENGTH = 500
+
+# gate head above the diffusion, offsets from the diffusion edge
+POLY_BAR = (185, 455)
+GATE_CUT = (235, 405)
+GATE_PAD = (155, 485)
+GATE_VIA = (190, 450)
+DRAIN_BAR = (625, 885)
+SOURCE_BAR = (-400, -140)
+# gate pad left edge from the diffusion, pad centre from the footprint edge
+PAD_OFFSET = -370
+PAD_WIDTH = 260
+FOOT_LEFT = -510
+FOOT_RIGHT = 150
+METAL_MARGIN = 70
+
+# routing pitches: metal2 columns, metal3 tracks, metal4 trunks
+COLUMN_PITCH = 460
+COLUMN_WIDTH = 280
+TRACK_PITCH = 660
+TRACK_WIDTH = 330
+TRUNK_PITCH = 660
+TRUNK_WIDTH = 330
+VIA1 = 260
+VIA2 = 280
+VIA3 = 320
+# wire ends past a via: metal2 past via1 or via2, metal3 past via3, metal4 past via3
+COLUMN_END = 190
+TRACK_END = 200
+TRUNK_END = 200
+TRACK_MIN_LENGTH = 800
+
+
+def snap(value):
+    return int(RESOLUTION * round(value / RESOLUTION))
+
+
+def box(layer, x0, y0, x1, y1):
+    return (layer, (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
+
+
+def mirror_y(shapes):
+    return [(layer, (x0, -y1, x1, -y0)) for layer, (x0, y0, x1, y1) in shapes]
+
+
+def mirror_x(shapes):
+    return [(layer, (-x1, y0, -x0, y1)) for layer, (x0, y0, x1, y1) in shapes]
+
+
+def shift(shapes, dx, dy):
+    return [(layer, (x0 + dx, y0 + dy, x1 + dx, y1 + dy)) for layer, (x0, y0, x1, y1) in shapes]
+
+
+def finger_pitch(length):
+    return length + STRIP
+
+
+def diffusion_width(length, fingers):
+    return fingers * finger_pitch(length) + STRIP
+
+
+# transistor
+
+def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail", rail_gap=0):
+    """One device in its own diffusion, origin at the bottom-left of the diffusion.
+
+    Gates join in a poly bar above the diffusion with the gate pad to the left. Drain strips
+    rise to a metal1 bar above the pad. Source strips drop to the rail or to a source bar.
+    """
+    check_device(kind, width, length, fingers)
+    layers = LAYERS[kind]
+    pitch = finger_pitch(length)
+    right = diffusion_width(length, fingers)
+    shapes = [box(layers["diff"], 0, 0, right, width)]
+
+    # gates and poly head
+    last_gate = 0
+    for index in range(fingers):
+        gate = index * pitch + STRIP
+        last_gate = gate + length
+        shapes.append(box(layers["gate"], gate, 0, last_gate, width))
+        shapes.append(box("poly", gate, -ENDCAP, last_gate, 0))
+        shapes.append(box("poly", gate, width, last_gate, width + POLY_BAR[0]))
+    pad = PAD_OFFSET
+    shapes.append(box("poly", pad - 35, width + POLY_BAR[0], last_gate, width + POLY_BAR[1]))
+    shapes.append(box("polycont", pad + 45, width + GATE_CUT[0], pad + 215, width + GATE_CUT[1]))
+    shapes.append(box("locali", pad - 40, width + GATE_CUT[0], pad + 300, width + GATE_CUT[1]))
+    shapes.append(box("viali", pad + 45, width + GATE_CUT[0], pad + 215, width + GATE_CUT[1]))
+    shapes.append(box("metal1", pad, width + GATE_PAD[0], pad + PAD_WIDTH, width + GATE_PAD[1]))
+    shapes.append(box("via1", pad, width + GATE_VIA[0], pad + PAD_WIDTH, width + GATE_VIA[1]))
+
+    # source and drain strips
+    for index in range(fingers + 1):
+        x = index * pitch
+        cut = (x + CONTACT_MARGIN, CONTACT_MARGIN, x + STRIP - CONTACT_MARGIN, width - CONTACT_MARGIN)
+        shapes.append(box(layers["contact"], *cut))
+        shapes.append(box("locali", cut[0], -20, cut[2], width + 20))
+        shapes.append(box("viali", *cut))
+        shapes.append(box("metal1", x + 30, 0, x + STRIP - 30, width))
+        if index % 2:
+            shapes.append(box("metal1", x + 30, width, x + STRIP - 30, width + DRAIN_BAR[1]))
+        elif source == "rail":
+            shapes.append(box("metal1", x + 30, -rail_gap - 240, x + STRIP - 30, 0))
+        else:
+            shapes.append(box("metal1", x + 30, SOURCE_BAR[0], x + STRIP - 30, 0))
+
+    # pin bars across the footprint
+    shapes.append(box("metal1", bar_left, width + DRAIN_BAR[0], bar_right, width + DRAIN_BAR[1]))
+    if source != "rail":
+        shapes.append(box("metal1", bar_left, SOURCE_BAR[0], bar_right, SOURCE_BAR[1]))
+    if kind == "pfet":
+        shapes = mirror_y(shapes)
+    return shapes
+
+
+def mos_pins(kind, width):
+    """Pin heights relative to the diffusion edge that faces the pins, and the pad offset."""
+    sign = 1 if kind == "nfet" else -1
+    return {
+        "G": sign * (width + sum(GATE_VIA) // 2),
+        "D": sign * (width + sum(DRAIN_BAR) // 2),
+        "S": sign * (sum(SOURCE_BAR) // 2),
+        "pad": PAD_OFFSET + PAD_WIDTH // 2,
+    }
+
+
+def check_device(kind, width, length, fingers):
+    if kind not in LAYERS:
+        raise ValueError(f"unknown device kind {kind!r}")
+    if not width or width < MIN_WIDTH:
+        raise ValueError(f"device width {width} nm is below {MIN_WIDTH} nm")
+    if not length or length < MIN_LENGTH:
+        raise ValueError(f"device length {length} nm is below {MIN_LENGTH} nm")
+    if int(fingers) != fingers or fingers < 1:
+        raise ValueError(f"finger count {fingers} is not a positive integer")
+    if width % RESOLUTION or length % RESOLUTION:
+        raise ValueError(f"device size {width}/{length} nm is off the {RESOLUTION} nm grid")
+
+
+# taps and rings
+
+def tap_strip(kind, x0, y0, x1, y1, contact=True):
+    """Tap of the well or substrate that holds devices of this kind, contacted to metal1."""
+    tap, cut = WELL_TAP[kind]
+    shapes = [box(tap, x0, y0, x1, y1), box("locali", x0, y0, x1, y1)]
+    if contact:
+        horizontal = x1 - x0 >= y1 - y0
+        if horizontal:
+            inner = (x0 + TAP_END, y0 + CONTACT_MARGIN, x1 - TAP_END, y1 - CONTACT_MARGIN)
+        else:
+            inner = (x0 + CONTACT_MARGIN, y0 + TAP_END, x1 - CONTACT_MARGIN, y1 - TAP_END)
+        shapes += [box(cut, *inner), box("viali", *inner)]
+    shapes.append(box("metal1", x0, y0, x1, y1))
+    return shapes
+
+
+def ring(kind, x0, y0, x1, y1, rungs=()):
+    """Closed tap ring with horizontal rungs at the given heights (bottom edges)."""
+    shapes = []
+    levels = sorted({y0, *rungs, y1 - TAP})
+    for level in levels:
+        shapes += tap_strip(kind, x0, level, x1, level + TAP)
+    for lower, upper in zip(levels, levels[1:]):
+        shapes += tap_strip(kind, x0, lower + TAP, x0 + TAP, upper)
+        shapes += tap_strip(kind, x1 - TAP, lower + TAP, x1, upper)
+    return shapes
+
+
+# vias
+
+def via_shapes(lower, upper, x0, y0, x1, y1):
+    """Via region between two metals with both metals drawn over it."""
+    via = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
+           ("metal3", "metal4"): "via3"}[(lower, upper)]
+    return [box(lower, x0, y0, x1, y1), box(via, x0, y0, x1, y1), box(upper, x0, y0, x1, y1)]
+
+
+def via_stack(bottom, top, x, y):
+    """Square vias from one metal to another centred on a point, with pads that meet the rules."""
+    metals = ["metal1", "metal2", "metal3", "metal4"]
+    stack = metals[metals.index(bottom):metals.index(top) + 1]
+    size = {"via1": VIA1, "via2": VIA2, "via3": VIA3}
+    pads = {"metal1": (VIA1, VIA1 + 60), "metal2": (VIA2, VIA2 + 90),
+            "metal3": (TRACK_WIDTH, 730), "metal4": (TRUNK_WIDTH, 730)}
+    shapes = []
+    for lower, upper in zip(stack, stack[1:]):
+        name = {"metal1": "via1", "metal2": "via2", "metal3": "via3"}[lower]
+        half = size[name] // 2
+        shapes.append(box(name, x - half, y - half, x + half, y + half))
+    for metal in stack:
+        width, height = pads[metal]
+        shapes.append(box(metal, x - width // 2, y - height // 2, x + width // 2, y + height // 2))
+    return shapes
+
+
+# laygo2 templates
+
+def _bbox(shapes):
+    if not shapes:
+        return np.array([[0, 0], [0, 0]])
+    coords = np.array([xy for _, xy in shapes])
+    return np.array([[coords[:, 0].min(), coords[:, 1].min()], [coords[:, 2].max(), coords[:, 3].max()]])
+
+
+class ShapeTemplate(UserDefinedTemplate):
+    """A laygo2 template whose instances paint the boxes that a drawing function returns."""
+
+    def __init__(self, name, draw):
+        self.draw = draw
+
+        def bbox_func(params):
+            return _bbox(draw(**params))
+
+        def pins_func(params):
+            return {}
+
+        def generate_func(name=None, shape=None, pitch=None, transform="R0", params=None):
+            shapes = draw(**params)
+            elements = {f"{index}": Rect(xy=np.array([[x0, y0], [x1, y1]], dtype=int), layer=[layer, "drawing"])
+                        for index, (layer, (x0, y0, x1, y1)) in enumerate(shapes)}
+            size = _bbox(shapes)
+            return VirtualInstance(name=name, libname=LIBRARY, cellname=self.name,
+                                   xy=np.array([0, 0]), native_elements=elements, shape=shape,
+                                   pitch=pitch, transform=transform,
+                                   unit_size=size[1] - size[0], pins={}, params=params)
+
+        super().__init__(bbox_func, pins_func, generate_func, name=name)
+
+
+def shapes_template():
+    return ShapeTemplate("shapes", lambda shapes: shapes)
+
+
+TEMPLATES = {
+    "mos": ShapeTemplate("mos", mos_shapes),
+    "tap": ShapeTemplate("tap", tap_strip),
+    "ring": ShapeTemplate("ring", ring),
+    "via": ShapeTemplate("via", via_stack),
+    "shapes": shapes_template(),
+}
+
+
+# grids
+
+def placement_grid():
+    return PlacementGrid(name="placement",
+                         vgrid=OneDimGrid(name="x", scope=[0, RESOLUTION], elements=[0]),
+                         hgrid=OneDimGrid(name="y", scope=[0, RESOLUTION], elements=[0]))
+
+
+def _routing_grid(name, xpitch, ypitch, vlayer, hlayer, vwidth, hwidth, vend, hend, via):
+    return RoutingGrid(
+        name=name,
+        vgrid=OneDimGrid(name=f"{name}_x", scope=[0, xpitch], elements=[0]),
+        hgrid=OneDimGrid(name=f"{name}_y", scope=[0, ypitch], elements=[0]),
+        vwidth=CircularMapping([vwidth]), hwidth=CircularMapping([hwidth]),
+        vextension=CircularMapping([vend]), hextension=CircularMapping([hend]),
+        vlayer=CircularMapping([[vlayer, "drawing"]], dtype=object),
+        hlayer=CircularMapping([[hlayer, "drawing"]], dtype=object),
+        pin_vlayer=CircularMapping([[vlayer, "pin"]], dtype=object),
+        pin_hlayer=CircularMapping([[hlayer, "pin"]], dtype=object),
+        viamap=CircularMappingArray(elements=np.array([[via]], dtype=object), dtype=object),
+        primary_grid="vertical",
+        vextension0=CircularMapping([vend]), hextension0=CircularMapping([hend]))
+
+
+class _ViaTemplate(ShapeTemplate):
+    """Via template for a routing grid, drawn at the grid point it is placed on."""
+
+    def __init__(self, name, bottom, top):
+        super().__init__(name, lambda: via_stack(bottom, top, 0, 0))
+
+    def generate(self, name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
+        return super().generate(name=name, shape=shape, pitch=pitch, transform=transform, params={})
+
+
+def column_grid():
+    """Metal2 columns on the column pitch, metal3 tracks on the track pitch."""
+    return _routing_grid("m2m3", COLUMN_PITCH, TRACK_PITCH, "metal2", "metal3", COLUMN_WIDTH,
+                         TRACK_WIDTH, COLUMN_END, TRACK_END, _ViaTemplate("via23", "metal2", "metal3"))
+
+
+def trunk_grid():
+    """Metal4 trunks on the trunk pitch, metal3 tracks on the track pitch."""
+    return _routing_grid("m4m3", TRUNK_PITCH, TRACK_PITCH, "metal4", "metal3", TRUNK_WIDTH,
+                         TRACK_WIDTH, TRUNK_END, TRACK_END, _ViaTemplate("via34", "metal3", "metal4"))

@@ -1,0 +1,220 @@
+"""Layout generator of the driver cell"""
+
+import copy
+import re
+
+import pytest
+
+from cocoa_drive import driver
+from cocoa_drive.circuit import Cell, Device, Gate, inverter, leg
+from cocoa_drive.layout import LayoutError, generator, legs, magic, plan_layout, tech
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return driver.build()
+
+
+@pytest.fixture(scope="module")
+def plan(cell):
+    print("planning the driver layout")
+    return plan_layout(cell)
+
+
+@pytest.fixture(scope="module")
+def script(plan, tmp_path_factory):
+    return magic.script(plan, "driver", tmp_path_factory.mktemp("layout"))
+
+
+def small_cell(wn=1.0, wp=2.0, length=0.5):
+    cell = Cell("small", ["A", "PAD", "VDDIO_Q", "VSS", "VDDIO", "VSSIO"])
+    cell.gates = [
+        inverter("drv_p", "A", "gp0", "VDDIO_Q", "VSS", "VDDIO_Q", wn, wp, length),
+        inverter("drv_n", "A", "gn0", "VDDIO_Q", "VSS", "VDDIO_Q", wn, wp, length),
+        leg("pu_leg0", "pfet", "PAD", "gp0", "VDDIO", "VDDIO_Q", 5.0, 4, group="pullup"),
+        leg("pd_leg0", "nfet", "PAD", "gn0", "VSSIO", "VSS", 5.0, 3, group="pulldown"),
+    ]
+    cell.probes = ["gp0", "gn0"]
+    return cell
+
+
+def gate_widths(plan):
+    """Total gate width in nm under each leg's gate head, counted from the drawn transistors."""
+    flat = plan.flat_shapes()
+    widths = {}
+    for net, (x0, y0, x1, y1) in plan.leg_heads:
+        for layer, (a, b, c, d) in flat:
+            if layer in ("mvnmos", "mvpmos") and x0 <= a and c <= x1 and y0 <= b and d <= y1:
+                widths[net] = widths.get(net, 0) + (d - b)
+    return widths
+
+
+# labels in the Magic script
+
+def test_script_labels_every_port(cell, script):
+    print("checking port labels")
+    pins = re.findall(r"^_laygo2_generate_pin (\S+) (metal\d)", script, flags=re.M)
+    assert sorted(name for name, _ in pins) == sorted(cell.ports)
+
+
+def test_script_labels_every_probe_on_metal(cell, script):
+    print("checking probe labels")
+    labels = dict(re.findall(r"^label (\S+) c (metal\d)$", script, flags=re.M))
+    assert set(cell.probes) <= set(labels)
+
+
+def test_script_writes_cell_and_gds(script):
+    assert "cellname rename cocoa_driver driver" in script
+    assert re.search(r"^gds write \S+/driver\.gds$", script, flags=re.M)
+
+
+def test_script_is_repeatable(cell, script, tmp_path_factory):
+    print("planning a second time")
+    again = magic.script(plan_layout(cell), "driver", tmp_path_factory.mktemp("layout"))
+    strip = lambda text: re.sub(r"\S*/layout\d*\S*", "", text)
+    assert strip(again) == strip(script)
+
+
+# legs
+
+def test_leg_widths_match_schematic(cell, plan):
+    print("counting leg fingers in the geometry")
+    drawn = gate_widths(plan)
+    for gate in cell.gates:
+        if gate.group in ("pullup", "pulldown"):
+            device = gate.devices[0]
+            assert drawn[device.gate] == round(device.total_width * 1000), gate.name
+
+
+def test_halving_one_leg_changes_the_layout_only(cell, monkeypatch):
+    original = legs.leg_fingers
+    monkeypatch.setattr(legs, "leg_fingers", lambda gate: original(gate) // 2
+                        if gate.name == "pd_leg0" else original(gate))
+    drawn = gate_widths(plan_layout(cell))
+    device = next(gate for gate in cell.gates if gate.name == "pd_leg0").devices[0]
+    assert drawn[device.gate] == round(device.width * 1000) * (device.fingers // 2)
+    assert device.fingers == driver.DriverSizes().legs_n[0]
+
+
+def test_split_rows_keeps_every_finger():
+    cell = small_cell()
+    pull = [gate for gate in cell.gates if gate.kind == "pleg"]
+    for per_row in (1, 3, 4, 5):
+        rows = legs.split_rows(pull, per_row)
+        assert sum(count for groups in rows for _, count in groups) == 4
+        assert all(sum(count for _, count in groups) <= per_row for groups in rows)
+
+
+def test_small_cell_plans(tmp_path):
+    plan = plan_layout(small_cell())
+    assert gate_widths(plan) == {"gp0": 20000, "gn0": 15000}
+    text = magic.script(plan, "small", tmp_path)
+    assert "label gp0 c metal4" in text and "label gn0 c metal4" in text
+
+
+# garbled or missing input
+
+def test_unknown_gate_kind_fails(cell):
+    broken = copy.deepcopy(cell)
+    broken.gates[0].kind = "xor2"
+    with pytest.raises(LayoutError, match="unknown gate kind 'xor2'"):
+        plan_layout(broken)
+
+
+def test_zero_width_fails():
+    broken = small_cell()
+    broken.gates[0].devices[0].width = 0
+    with pytest.raises(LayoutError, match="width 0 um is not positive"):
+        plan_layout(broken)
+
+
+def test_width_just_below_minimum_fails():
+    with pytest.raises(LayoutError, match="below 420 nm"):
+        plan_layout(small_cell(wn=0.415))
+    plan_layout(small_cell(wn=0.42))
+
+
+def test_length_just_below_minimum_fails():
+    with pytest.raises(LayoutError, match="below 500 nm"):
+        plan_layout(small_cell(length=0.495))
+
+
+def test_width_off_grid_fails():
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        plan_layout(small_cell(wp=2.001))
+
+
+def test_unknown_device_kind_fails():
+    broken = small_cell()
+    broken.gates[0].devices[0].kind = "nokit"
+    with pytest.raises(LayoutError, match="unknown kind 'nokit'"):
+        plan_layout(broken)
+
+
+def test_missing_legs_fail():
+    broken = small_cell()
+    broken.gates = [gate for gate in broken.gates if gate.kind != "nleg"]
+    with pytest.raises(LayoutError, match="needs pull-up and pull-down legs"):
+        plan_layout(broken)
+
+
+def test_empty_cell_fails():
+    with pytest.raises(LayoutError, match="has no gates"):
+        plan_layout(Cell("empty", ["A"]))
+
+
+def test_wrong_body_fails():
+    broken = small_cell()
+    broken.gates[0].devices[0].body = "VSSIO"
+    with pytest.raises(LayoutError, match="body VSSIO"):
+        plan_layout(broken)
+
+
+def test_missing_magic_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    script_path = tmp_path / "x.tcl"
+    script_path.write_text("quit -noprompt\n")
+    with pytest.raises(RuntimeError, match="magic is not on PATH"):
+        magic.run(script_path, tmp_path, "x")
+
+
+# routing helpers
+
+def test_pack_tracks_spacing_limit():
+    assert generator.pack_tracks({"a": (0, 1000), "b": (1300, 2000)}) == {"a": 0, "b": 0}
+    assert generator.pack_tracks({"a": (0, 1000), "b": (1295, 2000)}) == {"a": 0, "b": 1}
+
+
+def test_pack_tracks_in_both_orders():
+    forward = generator.pack_tracks({"a": (0, 5000), "b": (100, 200), "c": (6000, 7000)})
+    backward = generator.pack_tracks({"c": (6000, 7000), "b": (100, 200), "a": (0, 5000)})
+    assert forward == backward == {"a": 0, "b": 1, "c": 0}
+
+
+def test_row_height_takes_the_widest_device_in_either_order():
+    heights = []
+    for widths in ((1.0, 3.0), (3.0, 1.0)):
+        cell = Cell("pair", [])
+        cell.gates = [inverter(f"i{index}", "A", f"Y{index}", "VDDIO_Q", "VSS", "VDDIO_Q", width, 2.0)
+                      for index, width in enumerate(widths)]
+        row = generator.Row("VDDIO_Q", "VSS", "VDDIO_Q", cell.gates)
+        generator.place_row(row, 0)
+        generator.size_row(row, {})
+        heights.append((row.pmos_top, row.height))
+    assert heights[0] == heights[1]
+
+
+def test_column_slots_are_unique_per_net(plan):
+    for row in plan.rows:
+        owners = {}
+        for net, pins in generator.row_nets(row).items():
+            for slot, _ in pins:
+                owners.setdefault(slot, set()).add(net)
+        assert all(len(nets) == 1 for nets in owners.values())
+
+
+def test_tap_wells_and_substrate(plan):
+    flat = plan.flat_shapes()
+    assert any(layer == "mvpsubdiff" for layer, _ in flat)
+    assert any(layer == "mvnsubdiff" for layer, _ in flat)
+    assert not any(layer in ("ndiff", "pdiff", "nmos", "pmos") for layer, _ in flat)
