@@ -21,13 +21,13 @@ class DriverSizes:
     leg_finger_p: float = 5.0
     legs_n: list = field(default_factory=lambda: [19, 20, 3, 3, 3, 3])
     legs_p: list = field(default_factory=lambda: [44, 86, 7, 13, 7, 13])
-    logic_n: float = 1.0
-    logic_p: float = 2.0
+    logic_n: float = 2.0
+    logic_p: float = 4.0
     shifter_n: float = 6.0
     shifter_p: float = 0.42
     shifter_lp: float = 1.0
-    delay_length: float = 1.0
-    delay_stages: int = 2
+    delay_length: float = 0.5
+    delay_stages: int = 1
     # predriver stage fingers per leg: (first inverter, last inverter), 5 um fingers
     stage_finger: float = 5.0
     pre_p: list = field(default_factory=lambda: [(1, 4), (1, 8), (1, 1), (1, 1), (1, 1), (1, 1)])
