@@ -194,11 +194,10 @@ def test_pack_tracks_in_both_orders():
 def test_row_height_takes_the_widest_device_in_either_order():
     heights = []
     for widths in ((1.0, 3.0), (3.0, 1.0)):
-        cell = Cell("pair", [])
-        cell.gates = [inverter(f"i{index}", "A", f"Y{index}", "VDDIO_Q", "VSS", "VDDIO_Q", width, 2.0)
-                      for index, width in enumerate(widths)]
-        row = generator.Row("VDDIO_Q", "VSS", "VDDIO_Q", cell.gates)
-        generator.place_row(row, 0)
+        row = generator.Row("VDDIO_Q", "VSS", "VDDIO_Q", [])
+        for index, width in enumerate(widths):
+            generator.place_gate(row, inverter(f"i{index}", "A", f"Y{index}", "VDDIO_Q", "VSS",
+                                               "VDDIO_Q", width, 2.0))
         generator.size_row(row, {})
         heights.append((row.pmos_top, row.height))
     assert heights[0] == heights[1]

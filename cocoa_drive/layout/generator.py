@@ -17,9 +17,11 @@ ROW_GAP = 660
 SUPPLY_STRAP = 2000
 IO_STRAP = 4000
 STRAP_GAP = 300
+# footprint gap between wells on different supplies: tap ends, well enclosure and well spacing
+WELL_BREAK = 2 * (400 + 330) + 2100
 WIDE_METAL3_GAP = 420
 LEGS_GAP = 2000
-LEG_ROWS = 3
+LEG_ROW_CHOICES = (2, 3, 4, 5, 6)
 
 
 class LayoutError(ValueError):
@@ -72,6 +74,7 @@ class Row:
     tracks: dict = field(default_factory=dict)
     spans: dict = field(default_factory=dict)
     track_count: int = 0
+    segments: list = field(default_factory=list)
 
     def pin_y(self, placed, terminal):
         offset = tech.mos_pins(placed.kind, placed.width)[terminal]
@@ -91,6 +94,12 @@ class Plan:
     rows: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
     bbox: tuple = (0, 0, 0, 0)
+    leg_rows: int = 0
+
+    @property
+    def area(self):
+        x0, y0, x1, y1 = self.bbox
+        return (x1 - x0) * (y1 - y0)
 
     def place(self, template, origin, **params):
         self.instances.append((template, params, origin))
@@ -149,28 +158,28 @@ def pair_devices(gate):
     return pairs + [[None, device] for device in free]
 
 
-def source_mode(device, row):
-    rail = row.ground if device.kind == "nfet" else row.supply
-    body = "VSS" if device.kind == "nfet" else row.well
+def source_mode(device, gate):
+    rail = gate.ground if device.kind == "nfet" else gate.supply
+    body = "VSS" if device.kind == "nfet" else gate.well
     if device.body != body:
-        raise LayoutError(f"device {device.name}: body {device.body} where its row needs {body}")
-    if device.drain in (row.ground, row.supply):
+        raise LayoutError(f"device {device.name}: body {device.body} where its gate needs {body}")
+    if device.drain in (gate.ground, gate.supply):
         raise LayoutError(f"device {device.name}: drain on the rail {device.drain}")
     return "rail" if device.source == rail else "bar"
 
 
-def place_column(row, pair, slot):
+def place_column(row, gate, pair, slot):
     """Place one NMOS/PMOS pair with its pads from the given slot and give every pin a slot."""
     nmos, pmos = pair
     placed = []
     if nmos is not None:
         placed.append(Placed(nmos, "nfet", nanometres(nmos.width, "width"),
-                             nanometres(nmos.length, "length"), slot, source_mode(nmos, row)))
+                             nanometres(nmos.length, "length"), slot, source_mode(nmos, gate)))
     if pmos is not None:
         shifted = nmos is not None and nmos.gate != pmos.gate
         placed.append(Placed(pmos, "pfet", nanometres(pmos.width, "width"),
                              nanometres(pmos.length, "length"), slot + shifted,
-                             source_mode(pmos, row)))
+                             source_mode(pmos, gate)))
     left = min(item.footprint[0] for item in placed)
     right = max(item.footprint[1] for item in placed)
 
@@ -209,43 +218,75 @@ def place_column(row, pair, slot):
     return right
 
 
-def place_row(row, start):
-    """Place the gates of a row from left to right and return the row's width."""
-    row.devices = []
-    row.left = start
-    edge = start
-    for gate in row.gates:
-        for pair in pair_devices(gate):
-            slot = math.ceil((edge - tech.FOOT_LEFT + tech.PAD_OFFSET + tech.PAD_WIDTH // 2)
-                             / COLUMN_PITCH)
-            edge = place_column(row, pair, slot)
-    row.right = edge
-    return edge - start
+def place_gate(row, gate):
+    """Append the columns of one gate at the right end of the row, in a well of its supply."""
+    if gate.ground != row.ground:
+        raise LayoutError(f"gate {gate.name}: ground {gate.ground} differs from its row's {row.ground}")
+    if not row.segments or row.segments[-1][:2] != [gate.supply, gate.well]:
+        if row.segments:
+            row.right += WELL_BREAK
+        row.segments.append([gate.supply, gate.well, row.right, row.right])
+    for pair in pair_devices(gate):
+        slot = math.ceil((row.right - tech.FOOT_LEFT + tech.PAD_OFFSET + tech.PAD_WIDTH // 2)
+                         / COLUMN_PITCH)
+        row.right = place_column(row, gate, pair, slot)
+    row.segments[-1][3] = row.right
+    row.gates.append(gate)
+
+
+def new_row(gate, left):
+    return Row(gate.supply, gate.ground, gate.well, [], left=left, right=left)
+
+
+def undo_gate(row, mark):
+    devices, right, segments = mark
+    del row.devices[devices:]
+    row.gates.pop()
+    row.right = right
+    row.segments = segments
+
+
+def fill_rows(gates, left, width, reserve=0):
+    """Gates in netlist order, into rows no wider than width, the first row shorter by reserve."""
+    rows = []
+    for gate in gates:
+        if not rows or (gate.supply, gate.ground, gate.well) != (rows[-1].supply, rows[-1].ground,
+                                                                rows[-1].well):
+            rows.append(new_row(gate, left))
+        row = rows[-1]
+        limit = width - (reserve if len(rows) == 1 else 0)
+        mark = (len(row.devices), row.right, [list(segment) for segment in row.segments])
+        place_gate(row, gate)
+        if row.right - left > limit and len(row.gates) > 1:
+            undo_gate(row, mark)
+            rows.append(new_row(gate, left))
+            place_gate(rows[-1], gate)
+    return rows
 
 
 def split_logic(gates, left, width):
-    """Gates in netlist order, into rows no wider than width; the core-supply inputs apart."""
+    """Rows of even length, with the gates on the core supply at the end of the first row."""
     core = [gate for gate in gates if gate.well == "VDD"]
     rest = [gate for gate in gates if gate.well != "VDD"]
-    rows = []
-    if core:
-        rows.append(Row(core[0].supply, core[0].ground, "VDD", core))
-    current = []
-    for gate in rest:
-        trial = Row(gate.supply, gate.ground, gate.well, current + [gate])
-        if current and place_row(trial, left) > width:
-            rows.append(Row(current[0].supply, current[0].ground, current[0].well, current))
-            current = []
-        current.append(gate)
-    if current:
-        rows.append(Row(current[0].supply, current[0].ground, current[0].well, current))
+    reserve = sum(row.right - left for row in fill_rows(core, left, math.inf)) + WELL_BREAK if core else 0
+    total = sum(row.right - left for row in fill_rows(rest, left, math.inf)) + reserve
+    rows = None
+    count = max(1, math.ceil(total / width))
+    while rows is None:
+        target = total / count
+        while target <= width:
+            trial = fill_rows(rest, left, target, reserve)
+            if len(trial) <= count:
+                rows = trial
+                break
+            target += 2 * COLUMN_PITCH
+        count += 1
+    for gate in core:
+        place_gate(rows[0], gate)
     for row in rows:
-        for gate in row.gates:
-            if (gate.supply, gate.ground, gate.well) != (row.supply, row.ground, row.well):
-                raise LayoutError(f"gate {gate.name}: supplies {gate.supply}/{gate.ground}/"
-                                  f"{gate.well} differ from its row's")
-        if place_row(row, left) > width:
-            raise LayoutError(f"gate {row.gates[0].name} does not fit in a row of {width} nm")
+        if row.right - left > width:
+            raise LayoutError(f"row of {row.gates[0].name} is {row.right - left} nm wide, over "
+                              f"the {width} nm between the supply straps")
     return rows
 
 
@@ -313,51 +354,50 @@ def size_row(row, trunks):
 
 # whole cell
 
-def plan_layout(cell, leg_rows=LEG_ROWS):
+def plan_layout(cell, leg_rows=None):
+    """Plan the whole cell; without a leg row count, take the count that gives the least area."""
     check_cell(cell)
+    if leg_rows is None:
+        plans = [plan_layout(cell, rows) for rows in LEG_ROW_CHOICES]
+        return min(plans, key=lambda plan: (plan.area, plan.leg_rows))
     pullups = [gate for gate in cell.gates if gate.kind == "pleg"]
     pulldowns = [gate for gate in cell.gates if gate.kind == "nleg"]
     logic = [gate for gate in cell.gates if gate.kind not in LEG_KINDS]
     if not pullups or not pulldowns:
         raise LayoutError(f"cell {cell.name} needs pull-up and pull-down legs")
-    plan = Plan()
+    plan = Plan(leg_rows=leg_rows)
     shapes = plan.shapes
 
-    # leg arrays and their straps, left to right
+    # strap, pull-up ring, pad strap, pull-down ring, strap
     up = leg_geometry(pullups, leg_rows)
     down = leg_geometry(pulldowns, leg_rows)
-    gate_nets_up = unique(gate.devices[0].gate for gate in pullups)
-    gate_nets_down = unique(gate.devices[0].gate for gate in pulldowns)
-    trunks = {}
-    for index, net in enumerate(gate_nets_up):
-        trunks[net] = index * TRUNK_PITCH
-    strap = tech.snap(trunks[gate_nets_up[-1]] + tech.TRUNK_WIDTH // 2 + WIDE_METAL3_GAP)
-    source_strap_up = (strap, strap + IO_STRAP)
+    source_strap_up = (0, IO_STRAP)
     ring_up_left = source_strap_up[1] + STRAP_GAP
     ring_up_right = ring_up_left + up["ring_width"]
     pad_strap = (ring_up_right + STRAP_GAP, ring_up_right + STRAP_GAP + IO_STRAP)
     ring_down_left = pad_strap[1] + STRAP_GAP
     ring_down_right = ring_down_left + down["ring_width"]
     source_strap_down = (ring_down_right + STRAP_GAP, ring_down_right + STRAP_GAP + IO_STRAP)
-    first = math.ceil((source_strap_down[1] + WIDE_METAL3_GAP + tech.TRUNK_WIDTH // 2) / TRUNK_PITCH)
-    for index, net in enumerate(gate_nets_down):
-        trunks[net] = (first + index) * TRUNK_PITCH
+    right_edge = source_strap_down[1]
 
-    # pull-up array: sources left, drains right
+    # gate trunks spread over each array
     origin_up = ring_up_left + up["outer"]
+    origin_down = ring_down_right - down["outer"]
+    gate_nets_up = unique(gate.devices[0].gate for gate in pullups)
+    gate_nets_down = unique(gate.devices[0].gate for gate in pulldowns)
+    trunks = spread_trunks(gate_nets_up, origin_up, origin_up + up["diffusion"])
+    trunks.update(spread_trunks(gate_nets_down, origin_down - down["diffusion"], origin_down))
+
+    # pull-up array with sources to the left, pull-down array mirrored
     local = {net: trunks[net] - origin_up for net in gate_nets_up}
     array_up = leg_arrays.build_array("pfet", up["width"], up["length"], up["rows"],
                                       source_strap_up[0] - origin_up, pad_strap[1] - origin_up, local)
     plan.place("shapes", (origin_up, 0), shapes=array_up.shapes)
-
-    # pull-down array, mirrored: sources right, drains left
-    origin_down = ring_down_right - down["outer"]
     local = {net: origin_down - trunks[net] for net in gate_nets_down}
     array_down = leg_arrays.build_array("nfet", down["width"], down["length"], down["rows"],
                                         origin_down - source_strap_down[1],
                                         origin_down - pad_strap[0], local)
     plan.place("shapes", (origin_down, 0), shapes=tech.mirror_x(array_down.shapes))
-
     for net, (x0, y0, x1, y1) in array_up.heads:
         plan.leg_heads.append((net, (origin_up + x0, y0, origin_up + x1, y1)))
     for net, (x0, y0, x1, y1) in array_down.heads:
@@ -374,9 +414,9 @@ def plan_layout(cell, leg_rows=LEG_ROWS):
         for y0, y1 in bars:
             shapes.append(box("via2", strap[0] + 100, y0 + 45, strap[1] - 100, y1 - 45))
 
+    # io labels over the top rung, where the straps carry no vias
     up_device = pullups[0].devices[0]
     down_device = pulldowns[0].devices[0]
-    # io labels over the top rung, where the straps carry no vias
     plan.ports.append((up_device.source, "metal3", (source_strap_up[0], array_up.ring[3] - tech.TAP,
                                                     source_strap_up[1], array_up.ring[3])))
     plan.ports.append((up_device.drain, "metal3", (pad_strap[0], legs_top - tech.TAP, pad_strap[1],
@@ -390,8 +430,8 @@ def plan_layout(cell, leg_rows=LEG_ROWS):
         plan.leg_widths[gate.name] = fingers * nanometres(gate.devices[0].width, "leg width") / 1000
 
     # logic rows above the legs, between the two supply straps
-    well_strap = (ring_up_left + 300, ring_up_left + 300 + SUPPLY_STRAP)
-    ground_strap = (ring_down_right - 300 - SUPPLY_STRAP, ring_down_right - 300)
+    well_strap = (0, SUPPLY_STRAP)
+    ground_strap = (right_edge - SUPPLY_STRAP, right_edge)
     logic_left = well_strap[1] + 1000
     logic_right = ground_strap[0] - 1000
     rows = split_logic(logic, logic_left, logic_right - logic_left)
@@ -419,8 +459,9 @@ def plan_layout(cell, leg_rows=LEG_ROWS):
         row.base = base
         base += math.ceil((row.height + ROW_GAP) / TRACK_PITCH) * TRACK_PITCH
         below = row
+    well_net = rows[-1].segments[0][0]
     for row in rows:
-        draw_row(plan, row, well_strap, ground_strap)
+        draw_row(plan, row, well_strap, ground_strap, well_net)
 
     # routing: columns, tracks and trunks
     trunk_ys = {}
@@ -432,20 +473,22 @@ def plan_layout(cell, leg_rows=LEG_ROWS):
         if len(trunk_ys[net]) > 1 or net in ports:
             shapes.append(box("metal4", *trunk_box(trunks[net], trunk_ys[net])))
 
-    # logic supply straps down to the rings
+    # logic supply straps, with a jog onto the top rung of each ring
     top = max(row.base + row.height for row in rows)
-    for strap, ring in ((well_strap, array_up.ring), (ground_strap, array_down.ring)):
-        shapes.append(box("metal2", strap[0], ring[3] - tech.TAP, strap[1], top))
-        shapes.append(box("via1", strap[0] + 50, ring[3] - tech.TAP + 15, strap[1] - 50, ring[3] - 15))
-    well_net = rows[-1].supply
+    ring_up_top, ring_down_top = array_up.ring[3], array_down.ring[3]
+    shapes.append(box("metal2", well_strap[0], ring_up_top - tech.TAP, well_strap[1], top))
+    shapes.append(box("metal2", well_strap[0], ring_up_top - tech.TAP, ring_up_left + 2300,
+                      ring_up_top))
+    shapes.append(box("via1", ring_up_left + 100, ring_up_top - tech.TAP + 15, ring_up_left + 2200,
+                      ring_up_top - 15))
+    shapes.append(box("metal2", ground_strap[0], ring_down_top - tech.TAP, ground_strap[1], top))
+    shapes.append(box("metal2", ring_down_right - 2300, ring_down_top - tech.TAP, ground_strap[1],
+                      ring_down_top))
+    shapes.append(box("via1", ring_down_right - 2200, ring_down_top - tech.TAP + 15,
+                      ring_down_right - 100, ring_down_top - 15))
     ground_net = rows[-1].ground
     plan.ports.append((well_net, "metal2", (well_strap[0], top - 1200, well_strap[1], top - 800)))
     plan.ports.append((ground_net, "metal2", (ground_strap[0], top - 1200, ground_strap[1], top - 800)))
-    for row in rows:
-        if row.well != well_net:
-            plan.ports.append((row.supply, "metal1",
-                               (row.left, row.base + row.height - 140, row.right,
-                                row.base + row.height)))
 
     # port and probe labels on trunks or tracks
     labelled = {name for name, _, _ in plan.ports}
@@ -462,6 +505,20 @@ def plan_layout(cell, leg_rows=LEG_ROWS):
     plan.rows = rows
     plan.trunks = trunks
     return plan
+
+
+def spread_trunks(nets, left, right):
+    """Trunk x for each net, spread evenly between left and right on the trunk pitch."""
+    trunks = {}
+    step = (right - left) / len(nets)
+    previous = None
+    for index, net in enumerate(nets):
+        slot = round((left + (index + 0.5) * step) / TRUNK_PITCH)
+        if previous is not None and slot <= previous:
+            slot = previous + 1
+        trunks[net] = slot * TRUNK_PITCH
+        previous = slot
+    return trunks
 
 
 def unique(items):
@@ -486,7 +543,7 @@ def leg_geometry(legs, rows):
     split = leg_arrays.split_rows(legs, per_row)
     outer = tech.DIFF_TO_TAP + tech.TAP
     widest = max(tech.diffusion_width(length, sum(count for _, count in groups)) for groups in split)
-    return {"width": width, "length": length, "rows": split, "outer": outer,
+    return {"width": width, "length": length, "rows": split, "outer": outer, "diffusion": widest,
             "ring_width": widest + 2 * outer}
 
 
@@ -516,7 +573,7 @@ def place_trunks(net_rows, trunks, left, right, rows, ports):
             raise LayoutError(f"no trunk left for net {net}")
 
 
-def draw_row(plan, row, well_strap, ground_strap):
+def draw_row(plan, row, well_strap, ground_strap, well_net):
     """Devices, rails, taps and the well of one row."""
     base = row.base
     for item in row.devices:
@@ -526,20 +583,28 @@ def draw_row(plan, row, well_strap, ground_strap):
                    bar_left=item.bar[0] - item.x0, bar_right=item.bar[1] - item.x0,
                    source=item.source, rail_gap=DIFF_FROM_BASE - RAIL)
 
-    # rails, taps and well
-    left, right = row.left - 400, row.right + 400
+    # ground rail and substrate taps along the whole row
     top = base + row.height
-    supply_left = well_strap[0] if row.well != "VDD" else left
+    left, right = row.left - 400, row.right + 400
     plan.place("tap", (left, base + 95), kind="nfet", x0=0, y0=0, x1=right - left, y1=290)
-    plan.place("tap", (left, top - 385), kind="pfet", x0=0, y0=0, x1=right - left, y1=290)
     shapes = plan.shapes
     shapes.append(box("metal1", left, base, ground_strap[1], base + RAIL))
     shapes.append(box("via1", ground_strap[0] + 50, base + 60, ground_strap[1] - 50, base + RAIL - 60))
-    shapes.append(box("metal1", supply_left, top - RAIL, right, top))
-    if row.well != "VDD":
-        shapes.append(box("via1", well_strap[0] + 50, top - RAIL + 60, well_strap[1] - 50, top - 60))
-    shapes.append(box("nwell", left - tech.WELL_ENCLOSURE, base + row.well_bottom,
-                      right + tech.WELL_ENCLOSURE, top + tech.WELL_ENCLOSURE))
+
+    # supply rail, well taps and well of each segment
+    for supply, well, seg_left, seg_right in row.segments:
+        left, right = seg_left - 400, seg_right + 400
+        plan.place("tap", (left, top - 385), kind="pfet", x0=0, y0=0, x1=right - left, y1=290)
+        if supply == well_net and seg_left != row.left:
+            raise LayoutError(f"a {supply} segment that does not start its row has no strap")
+        if supply == well_net:
+            shapes.append(box("metal1", well_strap[0], top - RAIL, right, top))
+            shapes.append(box("via1", well_strap[0] + 50, top - RAIL + 60, well_strap[1] - 50, top - 60))
+        else:
+            shapes.append(box("metal1", left, top - RAIL, right, top))
+            plan.ports.append((supply, "metal1", (left, top - 140, right, top)))
+        shapes.append(box("nwell", left - tech.WELL_ENCLOSURE, base + row.well_bottom,
+                          right + tech.WELL_ENCLOSURE, top + tech.WELL_ENCLOSURE))
 
 
 def route_row(row, trunks, trunk_ys):

@@ -6,6 +6,10 @@ from . import tech
 from .tech import TAP, box
 
 
+# source bar above the diffusion edge, so that a trunk via on the first gate track clears it
+SOURCE_BAR_GAP = 100
+
+
 def leg_fingers(gate):
     return gate.devices[0].fingers
 
@@ -15,7 +19,7 @@ class LegArray:
     """Legs of one type in rows of fingers, with a tap rung between rows and a ring around.
 
     Local coordinates put the first source strip at x = 0 and the ring bottom at y = 0.
-    Sources face negative x, drains positive x, and gate tracks leave towards negative x.
+    Source bars leave towards negative x and drain bars towards positive x.
     """
     kind: str
     width: int
@@ -55,7 +59,7 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
     """Draw the fingers, gate heads, bars and ring of one leg array.
 
     source_end and drain_end are the local x where the source and drain bars stop outside the
-    ring, and trunks maps each gate net to the local x of its trunk.
+    ring, and trunks maps each gate net to the local x of its metal4 trunk over the array.
     """
     layers = tech.LAYERS[kind]
     pitch = tech.finger_pitch(length)
@@ -85,13 +89,14 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
             if index % 2:
                 shapes.append(box("via1", x + 15, middle + 180, x + tech.STRIP - 15, top - 30))
             else:
-                shapes.append(box("via1", x + 15, bottom + 30, x + tech.STRIP - 15, middle - 180))
+                shapes.append(box("via1", x + 15, bottom + SOURCE_BAR_GAP + 30, x + tech.STRIP - 15,
+                                  middle - 180))
 
         # source and drain bars on metal2
         middle = (bottom + top) // 2
-        shapes.append(box("metal2", source_end, bottom, right + 15, middle - 150))
+        shapes.append(box("metal2", source_end, bottom + SOURCE_BAR_GAP, right + 15, middle - 150))
         shapes.append(box("metal2", -15, middle + 150, drain_end, top))
-        array.source_bars.append((bottom, middle - 150))
+        array.source_bars.append((bottom + SOURCE_BAR_GAP, middle - 150))
         array.drain_bars.append((middle + 150, top))
 
         # gate heads, one per leg group, each with its own metal2 track
@@ -115,7 +120,8 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
                 shapes.append(box("metal1", via_x - 130, centre - 160, via_x + 130, bottom - 485))
             shapes.append(box("via1", via_x - 130, centre - 130, via_x + 130, centre + 130))
             trunk = trunks[net]
-            shapes.append(box("metal2", trunk - 185, centre - 130, via_x + 160, centre + 130))
+            shapes.append(box("metal2", min(trunk - 185, via_x - 160), centre - 130,
+                              max(trunk + 185, via_x + 160), centre + 130))
             shapes += tech.via_stack("metal2", "metal4", trunk, centre)
             array.gate_tracks.append((net, centre))
             array.heads.append((net, (left, bottom, last, top)))
