@@ -1,0 +1,92 @@
+# cocoa-drive
+
+cocoa-drive is a sizing tool for a slew-controlled output buffer on SKY130. You give it an I/O specification and it returns the buffer's circuits sized, laid out and ready for sign-off: SPICE netlists, Magic layouts and GDS, the testbenches that sign-off runs, and a sizing report. The buffer drives a 20 pF pad from a 1.8 V core in either of two pad-supply modes (VDDIO 1.8 V or 3.3 V). Its output legs are thick-oxide `nfet_g5v0d10v5` and `pfet_g5v0d10v5` devices that the corner codes switch in steps, so that the 20–80 % slew rate at PAD stays inside its window at every corner, and a nonoverlap generator keeps the pull-up and pull-down legs from conducting together.
+
+The block is built in stages. The first stage is the cell `driver`: the output legs, their per-leg gate logic and predrivers, the level shifters and the nonoverlap generator. At this stage MODE, PCODE and NCODE are inputs of `driver` that the testbench drives. The corner detectors, the VDDIO detector and the power-on reset follow as their own cells.
+
+## Getting started
+
+You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`, kit `sky130A`), ngspice, Magic, Netgen and KLayout on `PATH`, Python 3.11 or later, and the sign-off command `signoff`. `signoff` is a tool the project needs and does not ship. Two commands do all of the set-up on a fresh machine:
+
+```
+make          # install the Python packages, then size and lay out spec/outbuf.toml into build/outbuf
+make check    # the unit tests, then signoff run signoff/outbuf.toml, then the open items
+```
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+
+## Sizing a buffer
+
+```
+cocoa-drive size spec/outbuf.toml --out build/outbuf
+```
+
+The command reads and checks the specification, characterises the unit devices, sizes the legs, writes the netlist and draws the layout. Each part can be run on its own:
+
+| command | what it does |
+|---|---|
+| `cocoa-drive check SPEC` | reads the specification and refuses a missing key, a wrong type or unit, a zero or negative load, or a kit that is not installed |
+| `cocoa-drive characterise SPEC` | runs the ngspice DC sweeps of the unit devices and checks that each slew window is wider than the drive spread within one process |
+| `cocoa-drive size SPEC` | all of the steps, ending with the views |
+| `cocoa-drive views SPEC` | writes the netlist and the layout again from the saved sizes in `build/outbuf/sizes.json` |
+
+The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
+
+### The specification
+
+`spec/outbuf.toml` is the default. Every quantity is a string with its unit, so that a wrong unit is caught.
+
+| key | default | meaning |
+|---|---|---|
+| `kit` | `sky130` | the process kit, which must be installed under `$PDK_ROOT` |
+| `load` | `20 pF` | the pad load |
+| `vdd.nominal`, `vdd.tolerance` | `1.8 V`, `10 %` | the core supply |
+| `temperature.min`, `temperature.max` | `0 C`, `100 C` | the temperature range |
+| `mode.1v8.vddio`, `mode.3v3.vddio` | `1.8 V`, `3.3 V` | the pad supply of each mode, with its tolerance |
+| `mode.*.slew_min`, `mode.*.slew_max` | 0.5 to 1.5 V/ns, 0.8 to 2.4 V/ns | the 20–80 % slew window at PAD |
+| `crowbar.max` | `5 %` | crowbar charge per edge, as a share of CL·VDDIO |
+| `nonoverlap.gap_min` | `50 ps` | break-before-make gap at the leg gates |
+| `detector.clock` | `25 MHz` | the corner detectors' clock |
+
+### How the legs are sized
+
+The slew rate is taken as SR = Iavg/CL, where Iavg is the drain current per µm averaged over the 20–80 % swing with the gate at VDDIO, from the DC sweeps. The enabled width is W(mode, code) = W0(mode)·(1 + a·s(code)), with s = 2 for a slow process code, 1 for typical and 0 for fast. The tool picks one step `a` that leaves the widest worst-case margin over both modes and both edges, and centres W0 of each mode and device geometrically in its window over every process, temperature from 0 to 100 °C and supply at −10 %, nominal and +10 %.
+
+Each hand value is then checked by a transient of the whole `driver` schematic at the typical corner and at the weakest and strongest corner of each mode and edge. The tool rescales W0 so that the measured weakest and strongest slews sit about the centre of the window, and repeats this a fixed three times, then runs the transients once more on the final sizes. `build/outbuf/sizing_report.md` lists each hand value beside its transient, the error, and the margin to each slew bound at the weakest and strongest corner.
+
+The widths are split into six legs on each side, shared between the modes: the 3.3 V-mode width, the width that the 1.8 V mode adds, and a code step of each.
+
+| leg | on when |
+|---|---|
+| 0 | always (OE high) |
+| 1 | 1.8 V mode |
+| 2, 3 | code typical or slow (PS low), leg 3 only in the 1.8 V mode |
+| 4, 5 | code slow (PF low), leg 5 only in the 1.8 V mode |
+
+### The `driver` cell
+
+| port | direction | domain | description |
+|---|---|---|---|
+| DOUT | input | VDD | data from the core |
+| OE | input | VDD | output enable, PAD is high-Z while OE is low |
+| MODE | input | VDD | high in the 3.3 V mode |
+| PCODE1, PCODE0 | input | VDD | P-corner code (PF, PS) |
+| NCODE1, NCODE0 | input | VDD | N-corner code (NF, NS) |
+| PAD | inout | VDDIO | the pad node |
+| VDD, VSS | supply | | core supply and ground, VSS is the substrate |
+| VDDIO_Q | supply | | pad-domain logic, predrivers and the pull-up n-well |
+| VDDIO, VSSIO | supply | | sources of the pull-up and pull-down legs only |
+
+DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, enable). The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `down` only after every pull-up gate is high, each through a delay of long-channel inverters. The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
+
+## Packages
+
+`make` installs the package with `pip install -e ".[test]"`. laygo2 0.6.9 imports numpy, PyYAML and matplotlib without declaring them, so `pyproject.toml` lists all three.
+
+## Layout
+
+LAYOUT_PLACEHOLDER
+
+## Sign-off
+
+`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The specification table `signoff/outbuf.limits.toml` and its grid are copies of the locked tables, and `make lock` copies them again. `signoff/pending` lists every item that is not met yet, with its reason.
