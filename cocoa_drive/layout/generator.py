@@ -316,12 +316,19 @@ def pack_tracks(spans):
     return tracks
 
 
+def track_ends(xs):
+    """First and last grid point of a track, far enough apart for the metal3 area rule."""
+    left, right = min(xs), max(xs)
+    short = tech.TRACK_MIN_LENGTH - 2 * tech.TRACK_END
+    if right - left < short:
+        middle = (left + right) // 2 // tech.TRACK_STEP * tech.TRACK_STEP
+        left, right = middle - short // 2, middle + short // 2
+    return left, right
+
+
 def track_span(xs):
-    left, right = min(xs) - tech.TRACK_END, max(xs) + tech.TRACK_END
-    if right - left < tech.TRACK_MIN_LENGTH:
-        grow = (tech.TRACK_MIN_LENGTH - (right - left) + 1) // 2
-        left, right = left - grow, right + grow
-    return tech.snap(left - 2), tech.snap(right + 2)
+    left, right = track_ends(xs)
+    return left - tech.TRACK_END, right + tech.TRACK_END
 
 
 def size_row(row, trunks):
@@ -354,12 +361,13 @@ def size_row(row, trunks):
 
 # whole cell
 
-def plan_layout(cell, leg_rows=None):
+def plan_layout(cell, leg_rows=None, route=True):
     """Plan the whole cell; without a leg row count, take the count that gives the least area."""
     check_cell(cell)
     if leg_rows is None:
-        plans = [plan_layout(cell, rows) for rows in LEG_ROW_CHOICES]
-        return min(plans, key=lambda plan: (plan.area, plan.leg_rows))
+        trials = [plan_layout(cell, rows, route=False) for rows in LEG_ROW_CHOICES]
+        best = min(trials, key=lambda plan: (plan.area, plan.leg_rows))
+        return plan_layout(cell, best.leg_rows, route)
     pullups = [gate for gate in cell.gates if gate.kind == "pleg"]
     pulldowns = [gate for gate in cell.gates if gate.kind == "nleg"]
     logic = [gate for gate in cell.gates if gate.kind not in LEG_KINDS]
@@ -464,14 +472,24 @@ def plan_layout(cell, leg_rows=None):
         draw_row(plan, row, well_strap, ground_strap, well_net)
 
     # routing: columns, tracks and trunks
+    grids = (tech.column_grid(), tech.track_grid(), tech.trunk_grid())
     trunk_ys = {}
     for net, y in array_up.gate_tracks + array_down.gate_tracks:
         trunk_ys.setdefault(net, []).append(y)
     for row in rows:
-        shapes += route_row(row, trunks, trunk_ys)
+        if route:
+            shapes += route_row(row, trunks, trunk_ys, grids)
+        else:
+            for net in row.tracks:
+                if net in trunks:
+                    trunk_ys.setdefault(net, []).append(row.base + (row.tracks[net] + 1) * TRACK_PITCH)
     for net in sorted(trunk_ys):
         if len(trunk_ys[net]) > 1 or net in ports:
-            shapes.append(box("metal4", *trunk_box(trunks[net], trunk_ys[net])))
+            x0, y0, x1, y1 = trunk_box(trunks[net], trunk_ys[net])
+            end = tech.TRUNK_END
+            shapes += tech.boxes(grids[2].route(mn=[[trunks[net] // TRUNK_PITCH, (y0 + end) // tech.RESOLUTION],
+                                                    [trunks[net] // TRUNK_PITCH, (y1 - end) // tech.RESOLUTION]],
+                                                direction="vertical"))
 
     # logic supply straps, with a jog onto the top rung of each ring
     top = max(row.base + row.height for row in rows)
@@ -607,12 +625,16 @@ def draw_row(plan, row, well_strap, ground_strap, well_net):
                           right + tech.WELL_ENCLOSURE, top + tech.WELL_ENCLOSURE))
 
 
-def route_row(row, trunks, trunk_ys):
+def route_row(row, trunks, trunk_ys, grids):
     """Metal2 column from each pin to its net's track, metal3 tracks, vias to the trunks."""
-    shapes = []
-    half = tech.COLUMN_WIDTH // 2
+    columns, tracks, trunk_grid = grids
+    step, resolution = tech.TRACK_STEP, tech.RESOLUTION
+    objects = []
     nets = row_nets(row)
     track_y = {net: row.base + (index + 1) * TRACK_PITCH for net, index in row.tracks.items()}
+
+    # via1 from each drain and source bar up to its column
+    shapes = []
     for item in row.devices:
         for terminal in ("D", "S"):
             if terminal in item.slots:
@@ -620,34 +642,39 @@ def route_row(row, trunks, trunk_ys):
                 y = row.pin_y(item, terminal)
                 size = tech.VIA1 // 2
                 shapes.append(box("via1", x - size, y - size, x + size, y + size))
+
     for net in sorted(nets):
         by_slot = {}
         for slot, y in nets[net]:
             by_slot.setdefault(slot, []).append(y)
+
+        # column of each slot, with a via2 onto the track
         for slot in sorted(by_slot):
             ys = by_slot[slot] + ([track_y[net]] if net in track_y else [])
-            x = slot * COLUMN_PITCH
-            shapes.append(box("metal2", x - half, min(ys) - tech.COLUMN_END, x + half,
-                              max(ys) + tech.COLUMN_END))
+            objects.append(columns.route(mn=[[slot, min(ys) // resolution],
+                                             [slot, max(ys) // resolution]], direction="vertical"))
             if net in track_y:
-                size = tech.VIA2 // 2
-                shapes.append(box("via2", x - size, track_y[net] - size, x + size, track_y[net] + size))
+                objects.append(tracks.via(mn=[slot * COLUMN_PITCH // step, track_y[net] // TRACK_PITCH]))
+
+        # track, and a via3 up to the trunk
         if net in track_y:
-            left, right = row.spans[net]
-            y = track_y[net]
-            shapes.append(box("metal3", left, y - tech.TRACK_WIDTH // 2, right, y + tech.TRACK_WIDTH // 2))
+            xs = [slot * COLUMN_PITCH for slot in by_slot] + ([trunks[net]] if net in trunks else [])
+            left, right = track_ends(xs)
+            level = track_y[net] // TRACK_PITCH
+            objects.append(tracks.route(mn=[[left // step, level], [right // step, level]],
+                                        direction="horizontal"))
             if net in trunks:
-                x = trunks[net]
-                size = tech.VIA3 // 2
-                shapes.append(box("via3", x - size, y - size, x + size, y + size))
-                trunk_ys.setdefault(net, []).append(y)
-    return shapes
+                objects.append(trunk_grid.via(mn=[trunks[net] // TRUNK_PITCH,
+                                                  track_y[net] // resolution]))
+                trunk_ys.setdefault(net, []).append(track_y[net])
+    return shapes + tech.boxes(objects)
 
 
 def trunk_box(x, ys):
     low, high = min(ys) - tech.TRUNK_END, max(ys) + tech.TRUNK_END
     if high - low < 800:
-        low, high = (low + high) // 2 - 400, (low + high) // 2 + 400
+        middle = tech.snap((low + high) // 2)
+        low, high = middle - 400, middle + 400
     half = tech.TRUNK_WIDTH // 2
     return x - half, low, x + half, high
 

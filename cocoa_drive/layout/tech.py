@@ -302,23 +302,70 @@ def _routing_grid(name, xpitch, ypitch, vlayer, hlayer, vwidth, hwidth, vend, he
         vextension0=CircularMapping([vend]), hextension0=CircularMapping([hend]))
 
 
-class _ViaTemplate(ShapeTemplate):
-    """Via template for a routing grid, drawn at the grid point it is placed on."""
+def via_cut(lower, upper):
+    """One via with the least metal of both layers that the rules ask for, centred on the origin."""
+    if (lower, upper) == ("metal2", "metal3"):
+        half = VIA2 // 2
+        return [box("via2", -half, -half, half, half), box("metal2", -half, -half - 45, half, half + 45),
+                box("metal3", -TRACK_WIDTH // 2, -TRACK_WIDTH // 2, TRACK_WIDTH // 2, TRACK_WIDTH // 2)]
+    if (lower, upper) == ("metal3", "metal4"):
+        half = VIA3 // 2
+        return [box("via3", -half, -half, half, half),
+                box("metal3", -half - 30, -TRACK_WIDTH // 2, half + 30, TRACK_WIDTH // 2),
+                box("metal4", -TRUNK_WIDTH // 2, -TRUNK_WIDTH // 2, TRUNK_WIDTH // 2, TRUNK_WIDTH // 2)]
+    raise ValueError(f"no via from {lower} to {upper}")
 
-    def __init__(self, name, bottom, top):
-        super().__init__(name, lambda: via_stack(bottom, top, 0, 0))
+
+class ViaTemplate(ShapeTemplate):
+    """Via of a routing grid, drawn at the grid point it is placed on."""
+
+    def __init__(self, name, lower, upper):
+        super().__init__(name, lambda: via_cut(lower, upper))
 
     def generate(self, name=None, shape=None, pitch=None, transform="R0", netmap=None, params=None):
         return super().generate(name=name, shape=shape, pitch=pitch, transform=transform, params={})
 
 
+TEMPLATES["via23"] = ViaTemplate("via23", "metal2", "metal3")
+TEMPLATES["via34"] = ViaTemplate("via34", "metal3", "metal4")
+
+# track ends fall on slots and trunks, so the track grid steps by the common divisor of both pitches
+TRACK_STEP = 20
+
+
 def column_grid():
-    """Metal2 columns on the column pitch, metal3 tracks on the track pitch."""
-    return _routing_grid("m2m3", COLUMN_PITCH, TRACK_PITCH, "metal2", "metal3", COLUMN_WIDTH,
-                         TRACK_WIDTH, COLUMN_END, TRACK_END, _ViaTemplate("via23", "metal2", "metal3"))
+    """Metal2 columns on the column pitch, ending anywhere on the manufacturing grid."""
+    return _routing_grid("columns", COLUMN_PITCH, RESOLUTION, "metal2", "metal3", COLUMN_WIDTH,
+                         TRACK_WIDTH, COLUMN_END, TRACK_END, TEMPLATES["via23"])
+
+
+def track_grid():
+    """Metal3 tracks on the track pitch, with via2 down to the columns."""
+    return _routing_grid("tracks", TRACK_STEP, TRACK_PITCH, "metal2", "metal3", COLUMN_WIDTH,
+                         TRACK_WIDTH, COLUMN_END, TRACK_END, TEMPLATES["via23"])
 
 
 def trunk_grid():
-    """Metal4 trunks on the trunk pitch, metal3 tracks on the track pitch."""
-    return _routing_grid("m4m3", TRUNK_PITCH, TRACK_PITCH, "metal4", "metal3", TRUNK_WIDTH,
-                         TRACK_WIDTH, TRUNK_END, TRACK_END, _ViaTemplate("via34", "metal3", "metal4"))
+    """Metal4 trunks on the trunk pitch, with via3 down to the tracks."""
+    return _routing_grid("trunks", TRUNK_PITCH, RESOLUTION, "metal4", "metal3", TRUNK_WIDTH,
+                         TRACK_WIDTH, TRUNK_END, TRACK_END, TEMPLATES["via34"])
+
+
+def boxes(objects):
+    """Boxes of laygo2 rects and via instances, as the Magic export paints them."""
+    if not isinstance(objects, (list, tuple)):
+        objects = [objects]
+    result = []
+    for item in objects:
+        if isinstance(item, VirtualInstance):
+            dx, dy = item.xy
+            for element in item.native_elements.values():
+                (x0, y0), (x1, y1) = np.sort(element.xy, axis=0)
+                result.append(box(element.layer[0], x0 + dx, y0 + dy, x1 + dx, y1 + dy))
+        elif isinstance(item, Rect):
+            (x0, y0), (x1, y1) = np.sort(item.xy, axis=0)
+            result.append(box(item.layer[0], x0 - item.hextension, y0 - item.vextension,
+                              x1 + item.hextension, y1 + item.vextension))
+        else:
+            raise TypeError(f"cannot draw {type(item).__name__}")
+    return result
