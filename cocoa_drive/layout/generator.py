@@ -265,28 +265,35 @@ def fill_rows(gates, left, width, reserve=0):
 
 
 def split_logic(gates, left, width):
-    """Rows of even length, with the gates on the core supply at the end of the first row."""
+    """Rows of even length, with the gates on the core supply at the end of the first row.
+
+    The width grows to the widest gate; the core-supply gates take rows of their own when they
+    would fill more than half of the first row.
+    """
     core = [gate for gate in gates if gate.well == "VDD"]
     rest = [gate for gate in gates if gate.well != "VDD"]
-    reserve = sum(row.right - left for row in fill_rows(core, left, math.inf)) + WELL_BREAK if core else 0
+    single = [row.right - left for gate in rest + core for row in fill_rows([gate], left, math.inf)]
+    width = max(width, *single)
+    core_width = sum(row.right - left for row in fill_rows(core, left, math.inf))
+    shared = core and core_width + WELL_BREAK <= width / 2
+    reserve = core_width + WELL_BREAK if shared else 0
     total = sum(row.right - left for row in fill_rows(rest, left, math.inf)) + reserve
     rows = None
     count = max(1, math.ceil(total / width))
     while rows is None:
         target = total / count
         while target <= width:
-            trial = fill_rows(rest, left, target, reserve)
+            trial = fill_rows(rest, left, max(target, *single), reserve)
             if len(trial) <= count:
                 rows = trial
                 break
             target += 2 * COLUMN_PITCH
         count += 1
-    for gate in core:
-        place_gate(rows[0], gate)
-    for row in rows:
-        if row.right - left > width:
-            raise LayoutError(f"row of {row.gates[0].name} is {row.right - left} nm wide, over "
-                              f"the {width} nm between the supply straps")
+    if shared:
+        for gate in core:
+            place_gate(rows[0], gate)
+    elif core:
+        rows = fill_rows(core, left, width) + rows
     return rows
 
 
@@ -443,6 +450,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     logic_left = well_strap[1] + 1000
     logic_right = ground_strap[0] - 1000
     rows = split_logic(logic, logic_left, logic_right - logic_left)
+    logic_right = max(logic_right, *(row.right for row in rows))
 
     # trunks for nets that leave a row
     net_rows = {}
@@ -453,6 +461,11 @@ def plan_layout(cell, leg_rows=None, route=True):
         net_rows.setdefault(net, set()).add(len(rows))
     ports = set(cell.ports)
     place_trunks(net_rows, trunks, logic_left, logic_right, rows, ports)
+
+    # move the ground strap out where rows or trunks reach past the legs
+    extent = max(logic_right, *(x + tech.TRUNK_WIDTH for x in trunks.values())) + 1000
+    if extent > ground_strap[0]:
+        ground_strap = (extent, extent + SUPPLY_STRAP)
 
     # stack the rows from the legs upwards
     for row in rows:
@@ -570,7 +583,8 @@ def place_trunks(net_rows, trunks, left, right, rows, ports):
     used = {}
     for net, x in trunks.items():
         used.setdefault(x, []).append((min(net_rows.get(net, {0})), len(rows)))
-    slots = range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1)
+    # slots past the right edge are a last resort; they widen the cell
+    slots = range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1 + len(net_rows))
     centres = {}
     for row in rows:
         for net, pins in row_nets(row).items():
