@@ -7,7 +7,7 @@ import pytest
 
 from cocoa_drive import driver
 from cocoa_drive.circuit import Cell, Device, Gate, inverter, leg
-from cocoa_drive.layout import LayoutError, generator, legs, magic, plan_layout, tech
+from cocoa_drive.layout import LayoutError, build_layout, generator, legs, magic, plan_layout
 
 
 @pytest.fixture(scope="module")
@@ -168,6 +168,31 @@ def test_wrong_body_fails():
     broken.gates[0].devices[0].body = "VSSIO"
     with pytest.raises(LayoutError, match="body VSSIO"):
         plan_layout(broken)
+
+
+def test_magic_script_error_fails(tmp_path):
+    script_path = tmp_path / "x.tcl"
+    script_path.write_text("no_such_command\nquit -noprompt\n")
+    with pytest.raises(RuntimeError, match="Magic failed"):
+        magic.run(script_path, tmp_path, "x")
+
+
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "bad.gds"
+    path.write_bytes(b"\x00\x02\x00\x02")
+    with pytest.raises(RuntimeError, match="bad GDS record"):
+        magic.clear_gds_dates(path)
+
+
+def test_small_cell_builds_in_magic(tmp_path):
+    print("painting a small cell in Magic")
+    gds = build_layout(small_cell(), tmp_path)
+    assert gds == tmp_path.resolve() / "small.gds"
+    assert gds.stat().st_size > 1000
+    text = (tmp_path / "small.mag").read_text()
+    assert "timestamp 0" in text
+    for name in ("PAD", "VDDIO", "VSSIO", "VDDIO_Q", "VSS", "A", "gp0", "gn0"):
+        assert re.search(rf"^(rlabel|flabel) \S+ .* {name}$", text, flags=re.M), name
 
 
 def test_missing_magic_fails(tmp_path, monkeypatch):

@@ -17,9 +17,9 @@ ROW_GAP = 660
 SUPPLY_STRAP = 2000
 IO_STRAP = 4000
 STRAP_GAP = 300
-# footprint gap between wells on different supplies: tap ends, well enclosure and well spacing
+# The gap between wells on different supplies holds two tap ends, two well enclosures and the
+# 2 um well spacing.
 WELL_BREAK = 2 * (400 + 330) + 2100
-WIDE_METAL3_GAP = 420
 LEGS_GAP = 2000
 LEG_ROW_CHOICES = (2, 3, 4, 5, 6)
 
@@ -89,7 +89,6 @@ class Plan:
     shapes: list = field(default_factory=list)
     ports: list = field(default_factory=list)
     labels: list = field(default_factory=list)
-    leg_widths: dict = field(default_factory=dict)
     leg_heads: list = field(default_factory=list)
     rows: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
@@ -112,7 +111,7 @@ class Plan:
         return shapes + self.shapes
 
 
-# checks
+# input checks
 
 def check_cell(cell):
     if not cell.gates:
@@ -183,7 +182,7 @@ def place_column(row, gate, pair, slot):
     left = min(item.footprint[0] for item in placed)
     right = max(item.footprint[1] for item in placed)
 
-    # widen the column until every bar net finds a slot of its own
+    # widen until every bar net has a slot
     while True:
         owner = {item.pad: item.device.gate for item in placed}
         low = math.ceil((left + 230) / COLUMN_PITCH)
@@ -298,7 +297,7 @@ def split_logic(gates, left, width):
 
 
 def row_nets(row):
-    """Pins of each routed net in a row: net -> list of (slot, y)."""
+    """Pins of each routed net in a row, as (slot, y) pairs."""
     nets = {}
     for item in row.devices:
         for terminal, slot in item.slots.items():
@@ -308,7 +307,7 @@ def row_nets(row):
 
 
 def pack_tracks(spans):
-    """Left-edge packing of horizontal segments: net -> track index."""
+    """Track index of each net, by left-edge packing of the track spans."""
     ends = []
     tracks = {}
     for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1], item[0])):
@@ -328,8 +327,8 @@ def track_ends(xs):
     left, right = min(xs), max(xs)
     short = tech.TRACK_MIN_LENGTH - 2 * tech.TRACK_END
     if right - left < short:
-        middle = (left + right) // 2 // tech.TRACK_STEP * tech.TRACK_STEP
-        left, right = middle - short // 2, middle + short // 2
+        left -= (short - (right - left)) // 2 // tech.TRACK_STEP * tech.TRACK_STEP
+        right = left + short
     return left, right
 
 
@@ -339,7 +338,7 @@ def track_span(xs):
 
 
 def size_row(row, trunks):
-    """Vertical plan of a row: diffusion edges, well and enough height for its tracks."""
+    """Set the diffusion edges and the well of a row, and make it tall enough for its tracks."""
     nmos = [item.width for item in row.devices if item.kind == "nfet"] or [tech.MIN_WIDTH]
     pmos = [item.width for item in row.devices if item.kind == "pfet"] or [tech.MIN_WIDTH]
     spans = {}
@@ -383,7 +382,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     plan = Plan(leg_rows=leg_rows)
     shapes = plan.shapes
 
-    # strap, pull-up ring, pad strap, pull-down ring, strap
+    # lay out straps and rings left to right
     up = leg_geometry(pullups, leg_rows)
     down = leg_geometry(pulldowns, leg_rows)
     source_strap_up = (0, IO_STRAP)
@@ -395,7 +394,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     source_strap_down = (ring_down_right + STRAP_GAP, ring_down_right + STRAP_GAP + IO_STRAP)
     right_edge = source_strap_down[1]
 
-    # gate trunks spread over each array
+    # spread gate trunks over the arrays
     origin_up = ring_up_left + up["outer"]
     origin_down = ring_down_right - down["outer"]
     gate_nets_up = unique(gate.devices[0].gate for gate in pullups)
@@ -403,22 +402,28 @@ def plan_layout(cell, leg_rows=None, route=True):
     trunks = spread_trunks(gate_nets_up, origin_up, origin_up + up["diffusion"])
     trunks.update(spread_trunks(gate_nets_down, origin_down - down["diffusion"], origin_down))
 
-    # pull-up array with sources to the left, pull-down array mirrored
+    # draw both leg arrays, the pull-down one mirrored
     local = {net: trunks[net] - origin_up for net in gate_nets_up}
     array_up = leg_arrays.build_array("pfet", up["width"], up["length"], up["rows"],
                                       source_strap_up[0] - origin_up, pad_strap[1] - origin_up, local)
-    plan.place("shapes", (origin_up, 0), shapes=array_up.shapes)
     local = {net: origin_down - trunks[net] for net in gate_nets_down}
     array_down = leg_arrays.build_array("nfet", down["width"], down["length"], down["rows"],
                                         origin_down - source_strap_down[1],
                                         origin_down - pad_strap[0], local)
-    plan.place("shapes", (origin_down, 0), shapes=tech.mirror_x(array_down.shapes))
-    for net, (x0, y0, x1, y1) in array_up.heads:
-        plan.leg_heads.append((net, (origin_up + x0, y0, origin_up + x1, y1)))
-    for net, (x0, y0, x1, y1) in array_down.heads:
-        plan.leg_heads.append((net, (origin_down - x1, y0, origin_down - x0, y1)))
+    for array, origin, sign in ((array_up, origin_up, 1), (array_down, origin_down, -1)):
+        shapes_of = array.shapes if sign > 0 else tech.mirror_x(array.shapes)
+        plan.place("shapes", (origin, 0), shapes=shapes_of)
+        x0, y0, x1, y1 = array.ring
+        left = origin + min(sign * x0, sign * x1)
+        plan.place("ring", (left, y0), kind=array.kind, x0=0, y0=0, x1=x1 - x0, y1=y1 - y0,
+                   rungs=tuple(array.rungs))
+        for x, y in array.stacks:
+            plan.place("via", (origin + sign * x, y), bottom="metal2", top="metal4", x=0, y=0)
+        for net, (a, b, c, d) in array.heads:
+            plan.leg_heads.append((net, (origin + min(sign * a, sign * c), b,
+                                         origin + max(sign * a, sign * c), d)))
 
-    # io straps with vias onto the bars
+    # join the bars to the io straps
     legs_top = max(array_up.ring[3], array_down.ring[3])
     shapes.append(box("metal3", source_strap_up[0], 0, source_strap_up[1], array_up.ring[3]))
     shapes.append(box("metal3", pad_strap[0], 0, pad_strap[1], legs_top))
@@ -429,7 +434,7 @@ def plan_layout(cell, leg_rows=None, route=True):
         for y0, y1 in bars:
             shapes.append(box("via2", strap[0] + 100, y0 + 45, strap[1] - 100, y1 - 45))
 
-    # io labels over the top rung, where the straps carry no vias
+    # label the io straps over the top rung, clear of vias
     up_device = pullups[0].devices[0]
     down_device = pulldowns[0].devices[0]
     plan.ports.append((up_device.source, "metal3", (source_strap_up[0], array_up.ring[3] - tech.TAP,
@@ -439,12 +444,8 @@ def plan_layout(cell, leg_rows=None, route=True):
     plan.ports.append((down_device.source, "metal3",
                        (source_strap_down[0], array_down.ring[3] - tech.TAP, source_strap_down[1],
                         array_down.ring[3])))
-    for gate in pullups + pulldowns:
-        fingers = sum(count for groups in (up["rows"] + down["rows"]) for net, count in groups
-                      if net == gate.devices[0].gate)
-        plan.leg_widths[gate.name] = fingers * nanometres(gate.devices[0].width, "leg width") / 1000
 
-    # logic rows above the legs, between the two supply straps
+    # fill the logic rows
     well_strap = (0, SUPPLY_STRAP)
     ground_strap = (right_edge - SUPPLY_STRAP, right_edge)
     logic_left = well_strap[1] + 1000
@@ -452,7 +453,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     rows = split_logic(logic, logic_left, logic_right - logic_left)
     logic_right = max(logic_right, *(row.right for row in rows))
 
-    # trunks for nets that leave a row
+    # give multi-row nets a trunk
     net_rows = {}
     for index, row in enumerate(rows):
         for net in row_nets(row):
@@ -462,7 +463,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     ports = set(cell.ports)
     place_trunks(net_rows, trunks, logic_left, logic_right, rows, ports)
 
-    # move the ground strap out where rows or trunks reach past the legs
+    # widen past long rows or trunks
     extent = max(logic_right, *(x + tech.TRUNK_WIDTH for x in trunks.values())) + 1000
     if extent > ground_strap[0]:
         ground_strap = (extent, extent + SUPPLY_STRAP)
@@ -484,7 +485,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     for row in rows:
         draw_row(plan, row, well_strap, ground_strap, well_net)
 
-    # routing: columns, tracks and trunks
+    # route columns, tracks and trunks
     grids = (tech.column_grid(), tech.track_grid(), tech.trunk_grid())
     trunk_ys = {}
     for net, y in array_up.gate_tracks + array_down.gate_tracks:
@@ -504,7 +505,7 @@ def plan_layout(cell, leg_rows=None, route=True):
                                                     [trunks[net] // TRUNK_PITCH, (y1 - end) // tech.RESOLUTION]],
                                                 direction="vertical"))
 
-    # logic supply straps, with a jog onto the top rung of each ring
+    # strap the rails to the rings
     top = max(row.base + row.height for row in rows)
     ring_up_top, ring_down_top = array_up.ring[3], array_down.ring[3]
     shapes.append(box("metal2", well_strap[0], ring_up_top - tech.TAP, well_strap[1], top))
@@ -521,7 +522,7 @@ def plan_layout(cell, leg_rows=None, route=True):
     plan.ports.append((well_net, "metal2", (well_strap[0], top - 1200, well_strap[1], top - 800)))
     plan.ports.append((ground_net, "metal2", (ground_strap[0], top - 1200, ground_strap[1], top - 800)))
 
-    # port and probe labels on trunks or tracks
+    # label ports and probes
     labelled = {name for name, _, _ in plan.ports}
     for net in cell.ports:
         if net not in labelled:

@@ -1,12 +1,12 @@
-"""Output legs: finger arrays in a closed tap ring"""
+"""Output leg arrays"""
 
 from dataclasses import dataclass, field
 
 from . import tech
 from .tech import TAP, box
 
-
-# source bar above the diffusion edge, so that a trunk via on the first gate track clears it
+# A trunk via on the first gate track comes within 135 nm of the diffusion edge, so the source
+# bar starts 100 nm above that edge to keep the metal2 spacing.
 SOURCE_BAR_GAP = 100
 
 
@@ -16,20 +16,19 @@ def leg_fingers(gate):
 
 @dataclass
 class LegArray:
-    """Legs of one type in rows of fingers, with a tap rung between rows and a ring around.
+    """Legs of one type in rows of fingers, a tap rung under each row and a ring around them.
 
-    Local coordinates put the first source strip at x = 0 and the ring bottom at y = 0.
-    Source bars leave towards negative x and drain bars towards positive x.
+    The first source strip is at x = 0 and the ring bottom at y = 0. Source bars leave towards
+    negative x and drain bars towards positive x.
     """
     kind: str
-    width: int
-    length: int
-    groups: list
     shapes: list = field(default_factory=list)
     source_bars: list = field(default_factory=list)
     drain_bars: list = field(default_factory=list)
     gate_tracks: list = field(default_factory=list)
     heads: list = field(default_factory=list)
+    stacks: list = field(default_factory=list)
+    rungs: list = field(default_factory=list)
     ring: tuple = (0, 0, 0, 0)
 
 
@@ -51,22 +50,21 @@ def split_rows(legs, per_row):
 
 
 def gate_zone(groups):
-    """Height from a rung's top to the diffusion above it."""
+    """Height from the top of a rung to the diffusion above it."""
     return 950 + (len(groups) - 1) * tech.COLUMN_PITCH - TAP
 
 
 def build_array(kind, width, length, rows, source_end, drain_end, trunks):
-    """Draw the fingers, gate heads, bars and ring of one leg array.
+    """Fingers, gate heads, bars and gate tracks of one leg array, and where its ring goes.
 
-    source_end and drain_end are the local x where the source and drain bars stop outside the
-    ring, and trunks maps each gate net to the local x of its metal4 trunk over the array.
+    source_end and drain_end are the x where the source and drain bars stop outside the ring.
+    trunks gives the x of each gate net's metal4 trunk over the array.
     """
     layers = tech.LAYERS[kind]
     pitch = tech.finger_pitch(length)
-    array = LegArray(kind, width, length, rows)
+    array = LegArray(kind)
     shapes = array.shapes
     widest = max(tech.diffusion_width(length, sum(count for _, count in groups)) for groups in rows)
-    rungs = []
     level = 0
 
     for groups in rows:
@@ -74,8 +72,9 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
         right = tech.diffusion_width(length, fingers)
         bottom = level + TAP + gate_zone(groups)
         top = bottom + width
+        middle = (bottom + top) // 2
 
-        # diffusion, gates and strips
+        # draw diffusion and strips
         shapes.append(box(layers["diff"], 0, bottom, right, top))
         for index in range(fingers + 1):
             x = index * pitch
@@ -85,21 +84,19 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
             shapes.append(box("locali", cut[0], bottom - 20, cut[2], top + 20))
             shapes.append(box("viali", *cut))
             shapes.append(box("metal1", x + 15, bottom, x + tech.STRIP - 15, top))
-            middle = (bottom + top) // 2
             if index % 2:
                 shapes.append(box("via1", x + 15, middle + 180, x + tech.STRIP - 15, top - 30))
             else:
                 shapes.append(box("via1", x + 15, bottom + SOURCE_BAR_GAP + 30, x + tech.STRIP - 15,
                                   middle - 180))
 
-        # source and drain bars on metal2
-        middle = (bottom + top) // 2
+        # join sources and drains on metal2
         shapes.append(box("metal2", source_end, bottom + SOURCE_BAR_GAP, right + 15, middle - 150))
         shapes.append(box("metal2", -15, middle + 150, drain_end, top))
         array.source_bars.append((bottom + SOURCE_BAR_GAP, middle - 150))
         array.drain_bars.append((middle + 150, top))
 
-        # gate heads, one per leg group, each with its own metal2 track
+        # draw one gate head and gate track per leg group
         first = 0
         for track, (net, count) in enumerate(groups):
             left = first * pitch + tech.STRIP
@@ -122,18 +119,17 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
             trunk = trunks[net]
             shapes.append(box("metal2", min(trunk - 185, via_x - 160), centre - 130,
                               max(trunk + 185, via_x + 160), centre + 130))
-            shapes += tech.via_stack("metal2", "metal4", trunk, centre)
+            array.stacks.append((trunk, centre))
             array.gate_tracks.append((net, centre))
             array.heads.append((net, (left, bottom, last, top)))
             first += count
 
-        rungs.append(level)
+        array.rungs.append(level)
         level = top + tech.DIFF_TO_TAP
 
-    # ring with a rung under every row
+    # ring with a rung under every row, and the well of a PMOS array
     outer = tech.DIFF_TO_TAP + TAP
     array.ring = (-outer, 0, widest + outer, level + TAP)
-    shapes += tech.ring(kind, *array.ring, rungs=rungs)
     if kind == "pfet":
         x0, y0, x1, y1 = array.ring
         margin = tech.WELL_ENCLOSURE

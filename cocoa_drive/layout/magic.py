@@ -16,7 +16,7 @@ MAGIC_TIMEOUT = 900
 
 
 def design(plan, cell_name):
-    """laygo2 design of the plan: template instances on the placement grid, loose shapes, pins."""
+    """laygo2 library with the plan's template instances on the placement grid, its wiring and pins."""
     grid = tech.placement_grid()
     block = Design(name=cell_name, libname=tech.LIBRARY)
     for index, (template, params, (x, y)) in enumerate(plan.instances):
@@ -40,8 +40,8 @@ def script(plan, cell_name, out_dir):
     scale = tech.MAGIC_SCALE
     lines = ["drc off", "units internal", "snap internal", body]
 
-    # Magic Tcl for what laygo2 cannot write: plain labels, cell name and the GDS
-    lines.append(f"select top cell")
+    # laygo2 makes every label a port, so probe labels, cell name and GDS are plain Magic Tcl
+    lines.append("select top cell")
     for name, layer, (x0, y0, x1, y1) in plan.labels:
         lines.append(f"box values {x0 * scale:g} {y0 * scale:g} {x1 * scale:g} {y1 * scale:g}")
         lines.append(f"label {name} c {layer}")
@@ -57,7 +57,7 @@ def script(plan, cell_name, out_dir):
 
 
 def run(script_path, out_dir, cell_name):
-    """Run Magic on the script and return the GDS path; any failure raises."""
+    """Run Magic on the script and return the path of the GDS. Any failure raises."""
     out_dir = Path(out_dir).resolve()
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
@@ -72,14 +72,16 @@ def run(script_path, out_dir, cell_name):
                             timeout=MAGIC_TIMEOUT)
     log = result.stdout + result.stderr
     (out_dir / "magic.log").write_text(log)
+    # Magic reports an out-of-date timestamp when it saves a cell a second time, which is harmless
     errors = [line for line in log.splitlines()
-              if re.search(r"^Error|invalid command|can't read|couldn't|not found", line)]
+              if re.search(r"^Error|[Ee]rror:|invalid command|can't read|couldn't|not found", line)
+              and "out-of-date timestamp" not in line]
     gds = out_dir / f"{cell_name}.gds"
     if result.returncode != 0 or errors or not gds.is_file():
         detail = "\n".join(errors[:5]) or f"exit code {result.returncode}"
         raise RuntimeError(f"Magic failed, see {out_dir / 'magic.log'}:\n{detail}")
 
-    # Magic stamps both files with the time; fixed stamps keep the output repeatable
+    # Magic stamps both files with the time, and fixed stamps keep the output repeatable.
     mag = out_dir / f"{cell_name}.mag"
     mag.write_text(re.sub(r"^timestamp \d+$", "timestamp 0", mag.read_text(), flags=re.M))
     clear_gds_dates(gds)

@@ -9,28 +9,27 @@ from laygo2.object.template import UserDefinedTemplate
 LIBRARY = "cocoa"
 TECH = "sky130A"
 
-# laygo2 coordinates are nanometres and Magic's internal unit is 5 nm
+# laygo2 coordinates are in nanometres, and Magic's internal unit is 5 nm.
 MAGIC_SCALE = 0.2
 RESOLUTION = 5
 
-# Magic layer names of each device type
+# Magic layers per device kind
 LAYERS = {
-    "nfet": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndiffc",
-             "tap": "mvpsubdiff", "tap_contact": "mvpsubdiffcont"},
-    "pfet": {"diff": "mvpdiff", "gate": "mvpmos", "contact": "mvpdiffc",
-             "tap": "mvnsubdiff", "tap_contact": "mvnsubdiffcont"},
+    "nfet": {"diff": "mvndiff", "gate": "mvnmos", "contact": "mvndiffc"},
+    "pfet": {"diff": "mvpdiff", "gate": "mvpmos", "contact": "mvpdiffc"},
 }
 WELL_TAP = {"nfet": ("mvpsubdiff", "mvpsubdiffcont"), "pfet": ("mvnsubdiff", "mvnsubdiffcont")}
 
-# source and drain strip: contact with 60 nm of diffusion either side
+# source and drain strips
 STRIP = 290
-CONTACT = 170
 CONTACT_MARGIN = 60
 ENDCAP = 130
 TAP = 290
-# tap past its contact, 120 nm by rule, 150 nm so that ring corners keep the mcon spacing
+# Taps run 150 nm past their contact instead of the 120 nm of the rule, so that the mcon cuts
+# at a ring corner stay 190 nm apart.
 TAP_END = 150
-# thick-oxide diffusion to tap, widened from 370 nm so that the HVNTM implant clears the tap
+# Diffusion keeps 420 nm from a tap instead of the 370 nm of the rule, so that the HVNTM implant
+# that Magic grows around it clears the tap.
 DIFF_TO_TAP = 420
 WELL_ENCLOSURE = 330
 WELL_TO_NDIFF = 340
@@ -38,21 +37,21 @@ WELL_SPACING = 2000
 MIN_WIDTH = 420
 MIN_LENGTH = 500
 
-# gate head above the diffusion, offsets from the diffusion edge
+# gate head, from the diffusion edge
 POLY_BAR = (185, 455)
 GATE_CUT = (235, 405)
 GATE_PAD = (155, 485)
 GATE_VIA = (190, 450)
 DRAIN_BAR = (625, 885)
 SOURCE_BAR = (-400, -140)
-# gate pad left edge from the diffusion, pad centre from the footprint edge
+# device footprint, from the diffusion's left edge
 PAD_OFFSET = -370
 PAD_WIDTH = 260
 FOOT_LEFT = -510
 FOOT_RIGHT = 150
 METAL_MARGIN = 70
 
-# routing pitches: metal2 columns, metal3 tracks, metal4 trunks
+# routing pitches and widths
 COLUMN_PITCH = 460
 COLUMN_WIDTH = 280
 TRACK_PITCH = 660
@@ -62,7 +61,7 @@ TRUNK_WIDTH = 330
 VIA1 = 260
 VIA2 = 280
 VIA3 = 320
-# wire ends past a via: metal2 past via1 or via2, metal3 past via3, metal4 past via3
+# wire ends past the last via
 COLUMN_END = 190
 TRACK_END = 200
 TRUNK_END = 200
@@ -100,10 +99,11 @@ def diffusion_width(length, fingers):
 # transistor
 
 def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail", rail_gap=0):
-    """One device in its own diffusion, origin at the bottom-left of the diffusion.
+    """One device in its own diffusion, with the origin at the diffusion's bottom-left corner.
 
-    Gates join in a poly bar above the diffusion with the gate pad to the left. Drain strips
-    rise to a metal1 bar above the pad. Source strips drop to the rail or to a source bar.
+    Gates join in a poly bar above the diffusion, with the gate pad to the left. Drain strips
+    rise to a metal1 bar above the pad, and source strips drop to the rail or to a source bar.
+    A PMOS is drawn mirrored, with its origin at the top-left corner and its pins below.
     """
     check_device(kind, width, length, fingers)
     layers = LAYERS[kind]
@@ -111,7 +111,7 @@ def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail",
     right = diffusion_width(length, fingers)
     shapes = [box(layers["diff"], 0, 0, right, width)]
 
-    # gates and poly head
+    # draw gates and poly head
     last_gate = 0
     for index in range(fingers):
         gate = index * pitch + STRIP
@@ -127,7 +127,7 @@ def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail",
     shapes.append(box("metal1", pad, width + GATE_PAD[0], pad + PAD_WIDTH, width + GATE_PAD[1]))
     shapes.append(box("via1", pad, width + GATE_VIA[0], pad + PAD_WIDTH, width + GATE_VIA[1]))
 
-    # source and drain strips
+    # draw source and drain strips
     for index in range(fingers + 1):
         x = index * pitch
         cut = (x + CONTACT_MARGIN, CONTACT_MARGIN, x + STRIP - CONTACT_MARGIN, width - CONTACT_MARGIN)
@@ -142,7 +142,7 @@ def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail",
         else:
             shapes.append(box("metal1", x + 30, SOURCE_BAR[0], x + STRIP - 30, 0))
 
-    # pin bars across the footprint
+    # draw pin bars
     shapes.append(box("metal1", bar_left, width + DRAIN_BAR[0], bar_right, width + DRAIN_BAR[1]))
     if source != "rail":
         shapes.append(box("metal1", bar_left, SOURCE_BAR[0], bar_right, SOURCE_BAR[1]))
@@ -152,13 +152,12 @@ def mos_shapes(kind, width, length, fingers, bar_left, bar_right, source="rail",
 
 
 def mos_pins(kind, width):
-    """Pin heights relative to the diffusion edge that faces the pins, and the pad offset."""
+    """Height of each pin's via1 above the diffusion's bottom edge, or below a PMOS's top edge."""
     sign = 1 if kind == "nfet" else -1
     return {
         "G": sign * (width + sum(GATE_VIA) // 2),
         "D": sign * (width + sum(DRAIN_BAR) // 2),
         "S": sign * (sum(SOURCE_BAR) // 2),
-        "pad": PAD_OFFSET + PAD_WIDTH // 2,
     }
 
 
@@ -177,19 +176,15 @@ def check_device(kind, width, length, fingers):
 
 # taps and rings
 
-def tap_strip(kind, x0, y0, x1, y1, contact=True):
+def tap_strip(kind, x0, y0, x1, y1):
     """Tap of the well or substrate that holds devices of this kind, contacted to metal1."""
     tap, cut = WELL_TAP[kind]
-    shapes = [box(tap, x0, y0, x1, y1), box("locali", x0, y0, x1, y1)]
-    if contact:
-        horizontal = x1 - x0 >= y1 - y0
-        if horizontal:
-            inner = (x0 + TAP_END, y0 + CONTACT_MARGIN, x1 - TAP_END, y1 - CONTACT_MARGIN)
-        else:
-            inner = (x0 + CONTACT_MARGIN, y0 + TAP_END, x1 - CONTACT_MARGIN, y1 - TAP_END)
-        shapes += [box(cut, *inner), box("viali", *inner)]
-    shapes.append(box("metal1", x0, y0, x1, y1))
-    return shapes
+    if x1 - x0 >= y1 - y0:
+        inner = (x0 + TAP_END, y0 + CONTACT_MARGIN, x1 - TAP_END, y1 - CONTACT_MARGIN)
+    else:
+        inner = (x0 + CONTACT_MARGIN, y0 + TAP_END, x1 - CONTACT_MARGIN, y1 - TAP_END)
+    return [box(tap, x0, y0, x1, y1), box("locali", x0, y0, x1, y1), box(cut, *inner),
+            box("viali", *inner), box("metal1", x0, y0, x1, y1)]
 
 
 def ring(kind, x0, y0, x1, y1, rungs=()):
@@ -205,13 +200,6 @@ def ring(kind, x0, y0, x1, y1, rungs=()):
 
 
 # vias
-
-def via_shapes(lower, upper, x0, y0, x1, y1):
-    """Via region between two metals with both metals drawn over it."""
-    via = {("metal1", "metal2"): "via1", ("metal2", "metal3"): "via2",
-           ("metal3", "metal4"): "via3"}[(lower, upper)]
-    return [box(lower, x0, y0, x1, y1), box(via, x0, y0, x1, y1), box(upper, x0, y0, x1, y1)]
-
 
 def via_stack(bottom, top, x, y):
     """Square vias from one metal to another centred on a point, with pads that meet the rules."""
@@ -265,16 +253,12 @@ class ShapeTemplate(UserDefinedTemplate):
         super().__init__(bbox_func, pins_func, generate_func, name=name)
 
 
-def shapes_template():
-    return ShapeTemplate("shapes", lambda shapes: shapes)
-
-
 TEMPLATES = {
     "mos": ShapeTemplate("mos", mos_shapes),
     "tap": ShapeTemplate("tap", tap_strip),
     "ring": ShapeTemplate("ring", ring),
     "via": ShapeTemplate("via", via_stack),
-    "shapes": shapes_template(),
+    "shapes": ShapeTemplate("shapes", lambda shapes: shapes),
 }
 
 
@@ -329,7 +313,8 @@ class ViaTemplate(ShapeTemplate):
 TEMPLATES["via23"] = ViaTemplate("via23", "metal2", "metal3")
 TEMPLATES["via34"] = ViaTemplate("via34", "metal3", "metal4")
 
-# track ends fall on slots and trunks, so the track grid steps by the common divisor of both pitches
+# Track ends fall on slots and on trunks, so the track grid steps by the greatest common divisor of
+# both pitches.
 TRACK_STEP = 20
 
 
