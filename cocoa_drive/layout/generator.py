@@ -20,7 +20,7 @@ STRAP_GAP = 300
 # The gap between wells on different supplies holds two tap ends, two well enclosures and the
 # 2 um well spacing.
 WELL_BREAK = 2 * (400 + 330) + 2100
-LEGS_GAP = 2000
+LEGS_GAP = 1000
 LEG_ROW_CHOICES = (2, 3, 4, 5, 6)
 
 
@@ -75,6 +75,9 @@ class Row:
     spans: dict = field(default_factory=dict)
     track_count: int = 0
     segments: list = field(default_factory=list)
+
+    def track_y(self, index):
+        return self.base + index * TRACK_PITCH
 
     def pin_y(self, placed, terminal):
         offset = tech.mos_pins(placed.kind, placed.width)[terminal]
@@ -289,8 +292,11 @@ def split_logic(gates, left, width):
             target += 2 * COLUMN_PITCH
         count += 1
     if shared:
-        for gate in core:
-            place_gate(rows[0], gate)
+        # reverse the first row, so that the gates fed from the core-supply gates sit next to them
+        first = new_row(rows[0].gates[0], left)
+        for gate in list(reversed(rows[0].gates)) + core:
+            place_gate(first, gate)
+        rows[0] = first
     elif core:
         rows = fill_rows(core, left, width) + rows
     return rows
@@ -354,7 +360,7 @@ def size_row(row, trunks):
 
     pmos_top = DIFF_FROM_BASE + max(nmos) + max(pmos) + 2 * tech.DRAIN_BAR[1] + 140
     height = pmos_top + DIFF_FROM_BASE
-    needed = (row.track_count + 1) * TRACK_PITCH
+    needed = max(0, row.track_count - 1) * TRACK_PITCH
     if height < needed:
         pmos_top += needed - height
         height = needed
@@ -496,7 +502,7 @@ def plan_layout(cell, leg_rows=None, route=True):
         else:
             for net in row.tracks:
                 if net in trunks:
-                    trunk_ys.setdefault(net, []).append(row.base + (row.tracks[net] + 1) * TRACK_PITCH)
+                    trunk_ys.setdefault(net, []).append(row.track_y(row.tracks[net]))
     for net in sorted(trunk_ys):
         if len(trunk_ys[net]) > 1 or net in ports:
             x0, y0, x1, y1 = trunk_box(trunks[net], trunk_ys[net])
@@ -646,7 +652,7 @@ def route_row(row, trunks, trunk_ys, grids):
     step, resolution = tech.TRACK_STEP, tech.RESOLUTION
     objects = []
     nets = row_nets(row)
-    track_y = {net: row.base + (index + 1) * TRACK_PITCH for net, index in row.tracks.items()}
+    track_y = {net: row.track_y(index) for net, index in row.tracks.items()}
 
     # via1 from each drain and source bar up to its column
     shapes = []
@@ -708,6 +714,6 @@ def net_label_box(net, trunks, trunk_ys, rows):
     for row in rows:
         if net in row.tracks:
             left, right = row.spans[net]
-            y = row.base + (row.tracks[net] + 1) * TRACK_PITCH
+            y = row.track_y(row.tracks[net])
             return "metal3", (left, y - tech.TRACK_WIDTH // 2, right, y + tech.TRACK_WIDTH // 2)
     raise LayoutError(f"net {net} has no metal to label")
