@@ -6,7 +6,7 @@ import re
 import pytest
 
 from cocoa_drive import driver
-from cocoa_drive.circuit import Cell, Device, Gate, inverter, leg
+from cocoa_drive.circuit import Cell, inverter, leg
 from cocoa_drive.layout import LayoutError, build_layout, generator, legs, magic, plan_layout
 
 
@@ -226,6 +226,18 @@ def test_row_height_takes_the_widest_device_in_either_order():
         generator.size_row(row, {})
         heights.append((row.pmos_top, row.height))
     assert heights[0] == heights[1]
+
+
+def test_least_area_choice_ignores_order(cell, monkeypatch):
+    chosen = []
+    for choices in ((2, 4), (4, 2)):
+        monkeypatch.setattr(generator, "LEG_ROW_CHOICES", choices)
+        plan = plan_layout(cell, route=False)
+        areas = {rows: plan_layout(cell, rows, route=False).area for rows in choices}
+        assert areas[2] != areas[4]
+        assert plan.leg_rows == min(areas, key=areas.get)
+        chosen.append(plan.leg_rows)
+    assert chosen[0] == chosen[1]
 
 
 def test_column_slots_are_unique_per_net(plan):

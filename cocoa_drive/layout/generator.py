@@ -374,7 +374,7 @@ def size_row(row, trunks):
 # whole cell
 
 def plan_layout(cell, leg_rows=None, route=True):
-    """Plan the whole cell; without a leg row count, take the count that gives the least area."""
+    """Plan the whole cell. Without a leg row count, the count that gives the least area is taken."""
     check_cell(cell)
     if leg_rows is None:
         trials = [plan_layout(cell, rows, route=False) for rows in LEG_ROW_CHOICES]
@@ -586,11 +586,11 @@ def leg_geometry(legs, rows):
 
 
 def place_trunks(net_rows, trunks, left, right, rows, ports):
-    """Give every net that spans rows a metal4 trunk; trunks share x where their rows do not meet."""
+    """Give every net that spans rows a metal4 trunk. Trunks share x where their rows do not meet."""
     used = {}
     for net, x in trunks.items():
         used.setdefault(x, []).append((min(net_rows.get(net, {0})), len(rows)))
-    # slots past the right edge are a last resort; they widen the cell
+    # Slots past the right edge are a last resort, because they widen the cell.
     slots = range(math.ceil(left / TRUNK_PITCH), math.floor(right / TRUNK_PITCH) + 1 + len(net_rows))
     centres = {}
     for row in rows:
@@ -622,7 +622,7 @@ def draw_row(plan, row, well_strap, ground_strap, well_net):
                    bar_left=item.bar[0] - item.x0, bar_right=item.bar[1] - item.x0,
                    source=item.source, rail_gap=DIFF_FROM_BASE - RAIL)
 
-    # ground rail and substrate taps along the whole row
+    # draw ground rail and substrate taps
     top = base + row.height
     left, right = row.left - 400, row.right + 400
     plan.place("tap", (left, base + 95), kind="nfet", x0=0, y0=0, x1=right - left, y1=290)
@@ -630,7 +630,7 @@ def draw_row(plan, row, well_strap, ground_strap, well_net):
     shapes.append(box("metal1", left, base, ground_strap[1], base + RAIL))
     shapes.append(box("via1", ground_strap[0] + 50, base + 60, ground_strap[1] - 50, base + RAIL - 60))
 
-    # supply rail, well taps and well of each segment
+    # draw each segment's supply rail, taps and well
     for supply, well, seg_left, seg_right in row.segments:
         left, right = seg_left - 400, seg_right + 400
         plan.place("tap", (left, top - 385), kind="pfet", x0=0, y0=0, x1=right - left, y1=290)
@@ -654,7 +654,7 @@ def route_row(row, trunks, trunk_ys, grids):
     nets = row_nets(row)
     track_y = {net: row.track_y(index) for net, index in row.tracks.items()}
 
-    # via1 from each drain and source bar up to its column
+    # drop via1 onto drain and source bars
     shapes = []
     for item in row.devices:
         for terminal in ("D", "S"):
@@ -669,7 +669,7 @@ def route_row(row, trunks, trunk_ys, grids):
         for slot, y in nets[net]:
             by_slot.setdefault(slot, []).append(y)
 
-        # column of each slot, with a via2 onto the track
+        # route a column per slot down to the track
         for slot in sorted(by_slot):
             ys = by_slot[slot] + ([track_y[net]] if net in track_y else [])
             objects.append(columns.route(mn=[[slot, min(ys) // resolution],
@@ -677,7 +677,7 @@ def route_row(row, trunks, trunk_ys, grids):
             if net in track_y:
                 objects.append(tracks.via(mn=[slot * COLUMN_PITCH // step, track_y[net] // TRACK_PITCH]))
 
-        # track, and a via3 up to the trunk
+        # route the track and its via to the trunk
         if net in track_y:
             xs = [slot * COLUMN_PITCH for slot in by_slot] + ([trunks[net]] if net in trunks else [])
             left, right = track_ends(xs)

@@ -127,7 +127,7 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
         array.rungs.append(level)
         level = top + tech.DIFF_TO_TAP
 
-    # ring with a rung under every row, and the well of a PMOS array
+    # place the ring and the PMOS well
     outer = tech.DIFF_TO_TAP + TAP
     array.ring = (-outer, 0, widest + outer, level + TAP)
     if kind == "pfet":

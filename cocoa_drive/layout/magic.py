@@ -40,7 +40,7 @@ def script(plan, cell_name, out_dir):
     scale = tech.MAGIC_SCALE
     lines = ["drc off", "units internal", "snap internal", body]
 
-    # laygo2 makes every label a port, so probe labels, cell name and GDS are plain Magic Tcl
+    # laygo2 makes every label a port, so probe labels, the cell name and the GDS are plain Magic Tcl.
     lines.append("select top cell")
     for name, layer, (x0, y0, x1, y1) in plan.labels:
         lines.append(f"box values {x0 * scale:g} {y0 * scale:g} {x1 * scale:g} {y1 * scale:g}")
@@ -72,7 +72,7 @@ def run(script_path, out_dir, cell_name):
                             timeout=MAGIC_TIMEOUT)
     log = result.stdout + result.stderr
     (out_dir / "magic.log").write_text(log)
-    # Magic reports an out-of-date timestamp when it saves a cell a second time, which is harmless
+    # Magic reports an out-of-date timestamp when it saves a cell a second time, which is harmless.
     errors = [line for line in log.splitlines()
               if re.search(r"^Error|[Ee]rror:|invalid command|can't read|couldn't|not found", line)
               and "out-of-date timestamp" not in line]
