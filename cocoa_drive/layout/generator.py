@@ -411,18 +411,19 @@ def plan_layout(cell, leg_rows=None, route=True):
     # draw both leg arrays, the pull-down one mirrored
     local = {net: trunks[net] - origin_up for net in gate_nets_up}
     array_up = leg_arrays.build_array("pfet", up["width"], up["length"], up["rows"],
-                                      source_strap_up[0] - origin_up, pad_strap[1] - origin_up, local)
+                                      source_strap_up[0] - origin_up, pad_strap[1] - origin_up, local,
+                                      tech.WELL_ENCLOSURE)
     local = {net: origin_down - trunks[net] for net in gate_nets_down}
     array_down = leg_arrays.build_array("nfet", down["width"], down["length"], down["rows"],
                                         origin_down - source_strap_down[1],
-                                        origin_down - pad_strap[0], local)
+                                        origin_down - pad_strap[0], local, tech.WELL_ENCLOSURE)
     for array, origin, sign in ((array_up, origin_up, 1), (array_down, origin_down, -1)):
         shapes_of = array.shapes if sign > 0 else tech.mirror_x(array.shapes)
         plan.place("shapes", (origin, 0), shapes=shapes_of)
         x0, y0, x1, y1 = array.ring
         left = origin + min(sign * x0, sign * x1)
         plan.place("ring", (left, y0), kind=array.kind, x0=0, y0=0, x1=x1 - x0, y1=y1 - y0,
-                   rungs=tuple(array.rungs))
+                   rungs=tuple(rung - y0 for rung in array.rungs))
         for x, y in array.stacks:
             plan.place("via", (origin + sign * x, y), bottom="metal2", top="metal4", x=0, y=0)
         for net, (a, b, c, d) in array.heads:

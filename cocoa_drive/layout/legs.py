@@ -54,18 +54,19 @@ def gate_zone(groups):
     return 950 + (len(groups) - 1) * tech.COLUMN_PITCH - TAP
 
 
-def build_array(kind, width, length, rows, source_end, drain_end, trunks):
+def build_array(kind, width, length, rows, source_end, drain_end, trunks, base=0):
     """Fingers, gate heads, bars and gate tracks of one leg array, and where its ring goes.
 
     source_end and drain_end are the x where the source and drain bars stop outside the ring.
-    trunks gives the x of each gate net's metal4 trunk over the array.
+    trunks gives the x of each gate net's metal4 trunk over the array, and base the y of the
+    ring's lower edge.
     """
     layers = tech.LAYERS[kind]
     pitch = tech.finger_pitch(length)
     array = LegArray(kind)
     shapes = array.shapes
     widest = max(tech.diffusion_width(length, sum(count for _, count in groups)) for groups in rows)
-    level = 0
+    level = base
 
     for groups in rows:
         fingers = sum(count for _, count in groups)
@@ -129,7 +130,7 @@ def build_array(kind, width, length, rows, source_end, drain_end, trunks):
 
     # place the ring and the PMOS well
     outer = tech.DIFF_TO_TAP + TAP
-    array.ring = (-outer, 0, widest + outer, level + TAP)
+    array.ring = (-outer, base, widest + outer, level + TAP)
     if kind == "pfet":
         x0, y0, x1, y1 = array.ring
         margin = tech.WELL_ENCLOSURE
