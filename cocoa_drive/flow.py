@@ -5,7 +5,7 @@ import math
 import time
 from pathlib import Path
 
-from . import characterise, driver, sizing, slewcheck
+from . import characterise, driver, extract, sizing, slewcheck
 from . import spec as specification
 from .kit import model_library
 
@@ -78,32 +78,46 @@ class Flow:
         specification.check_window(self.spec, self.table)
 
     def size(self):
+        """Centre the slews on the schematic, then twice more on the extracted layout."""
         self.step("size")
         values = self.values
         windows, cload = values["windows"], values["cload"]
         self.model = sizing.hand_size(self.table, self.points, windows, cload)
         self.progress(f"  step a = {self.model.a:.2f}, W0 = " + ", ".join(
             f"{mode} {device} {width:.0f} um" for (mode, device), width in sorted(self.model.width0.items())))
-        library = str(model_library(values["kit"]))
+        self.library = str(model_library(values["kit"]))
+        rounds = [("schematic", index) for index in range(sizing.ITERATIONS)]
+        rounds += [("layout", index) for index in range(sizing.LAYOUT_ITERATIONS + 1)]
         iterations = []
-        for iteration in range(sizing.ITERATIONS + 1):
+        for number, (view, index) in enumerate(rounds):
             sizes = sizing.driver_sizes(self.model, self._base_sizes())
-            folder = self.out / "sizing" / f"iteration{iteration}"
-            folder.mkdir(parents=True, exist_ok=True)
-            netlist = folder / "driver.spice"
-            netlist.write_text(driver.build(sizes).spice())
+            folder = self.out / "sizing" / f"{view}{index}"
+            netlist = self._view_netlist(view, sizes, folder)
             chosen = sizing.extremes(self.model, self.table, self.points, cload)
             checked = self._check_points(chosen)
-            self.progress(f"  iteration {iteration}: {len(checked)} transients")
-            measured = slewcheck.run_points([p.as_dict() for p in checked], netlist, library, cload,
+            self.progress(f"  {view} round {index}: {len(checked)} transients")
+            measured = slewcheck.run_points([p.as_dict() for p in checked], netlist, self.library, cload,
                                             folder / "runs", workers=self.workers, progress=self.progress)
-            iterations.append(self._record(iteration, sizes, chosen, checked, measured))
-            if iteration < sizing.ITERATIONS:
+            record = self._record(number, sizes, chosen, checked, measured)
+            record["view"] = view
+            iterations.append(record)
+            if number < len(rounds) - 1:
                 sizing.recentre(self.model, measured, chosen, windows)
         self.sizes = sizes
         self.report["step_a"] = self.model.a
         self.report["iterations"] = iterations
         self.report["final"] = iterations[-1]
+
+    def _view_netlist(self, view, sizes, folder):
+        folder.mkdir(parents=True, exist_ok=True)
+        cell = driver.build(sizes)
+        schematic = folder / "driver.spice"
+        schematic.write_text(cell.spice())
+        if view == "schematic":
+            return schematic
+        from .layout import build_layout
+        build_layout(cell, folder / "layout")
+        return extract.extract(folder / "layout", cell.name, folder / "extracted")
 
     def _base_sizes(self):
         return driver.DriverSizes()
@@ -227,8 +241,9 @@ def report_text(report):
     lines = [
         "# Sizing report",
         "",
-        f"Written by `cocoa-drive size {report['spec']}`. Every transient below is a schematic run of this "
-        f"sizing step (iteration {final['iteration']} of the fixed loop), not a signoff run.",
+        f"Written by `cocoa-drive size {report['spec']}`. The transients below are runs of this sizing step "
+        f"(round {final['iteration']} of the fixed loop) on the {final['view']} view, extracted by Magic with "
+        "parasitic capacitance where the view is the layout, and are not signoff runs.",
         "",
         f"Step a = {report['step_a']:.2f}. Leg fingers, pull-down {final['legs_n']}, pull-up {final['legs_p']}.",
         "",

@@ -10,6 +10,7 @@ EDGE_DEVICE = {"rise": "p", "fall": "n"}
 TABLE_DEVICE = {"n": "nfet", "p": "pfet"}
 STEP_GRID = [round(0.02 * index, 2) for index in range(26)]
 ITERATIONS = 3
+LAYOUT_ITERATIONS = 1
 FANOUT = 6.0
 
 

@@ -1,5 +1,7 @@
 """Schematic transient of the driver for the sizing loop"""
 
+import hashlib
+import json
 import math
 import os
 import re
@@ -25,7 +27,7 @@ Vpf PCODE1 0 {pf}
 Vps PCODE0 0 {ps}
 Vnf NCODE1 0 {nf}
 Vns NCODE0 0 {ns}
-Xdut DOUT OE MODE PCODE1 PCODE0 NCODE1 NCODE0 PAD VDD VSS VDDIO_Q VDDIO VSSIO driver
+Xdut {ports} driver
 Vpad PAD load 0
 Cload load 0 {cload}
 .control
@@ -60,13 +62,23 @@ def code_levels(code, vdd):
     return (vdd if code >= 1 else 0.0), (vdd if code >= 2 else 0.0)
 
 
+def subcircuit_ports(netlist, cell="driver"):
+    """Port order of the cell, so that a schematic and an extraction are both instantiated by name."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise SlewCheckError(f"{netlist} holds no subcircuit {cell}")
+    return match.group(1).split()
+
+
 def write_deck(point, netlist, lib, cload, folder):
     vddio = point["vddio"]
     pf, ps = code_levels(point["p_code"], point["vdd"])
     nf, ns = code_levels(point["n_code"], point["vdd"])
-    timing = dict(t_rise=2, t_rise_end=2.1, t_fall=22, t_fall_end=22.1, t_stop=42)
+    timing = dict(t_rise=2, t_rise_end=2.1, t_fall=37, t_fall_end=37.1, t_stop=72)
     text = DECK.format(
         name=point["name"], lib=lib, process=point["process"], netlist=netlist,
+        ports=" ".join(subcircuit_ports(netlist)),
         temp=point["temp"], vddio=vddio, vdd=point["vdd"], cload=cload,
         mode=point["vdd"] if point["mode"] == "3v3" else 0.0,
         pf=pf, ps=ps, nf=nf, ns=ns, low=0.2 * vddio, high=0.8 * vddio, **timing)
@@ -95,8 +107,20 @@ def parse(text, vddio, cload):
     }
 
 
+def run_key(deck, netlist):
+    """Hash of the deck and the netlist's text, so a copied build folder still hits."""
+    text = deck.read_text().replace(str(netlist), "NETLIST")
+    return hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
+
+
 def run_point(point, netlist, lib, cload, folder):
     deck = write_deck(point, netlist, lib, cload, folder)
+    key = run_key(deck, netlist)
+    cached = folder / "result.json"
+    if cached.exists():
+        stored = json.loads(cached.read_text())
+        if stored.get("key") == key:
+            return stored["result"]
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
                               text=True, timeout=600)
@@ -105,7 +129,9 @@ def run_point(point, netlist, lib, cload, folder):
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SlewCheckError(f"ngspice failed on {point['name']}, see {folder}/ngspice.out")
-    return parse(done.stdout, point["vddio"], cload)
+    result = parse(done.stdout, point["vddio"], cload)
+    cached.write_text(json.dumps({"key": key, "result": result}))
+    return result
 
 
 def run_points(points, netlist, lib, cload, folder, workers=2, progress=print):

@@ -28,7 +28,7 @@ def test_every_patch_has_an_entry_and_a_header():
         assert "deliberate test bug" in head, f"{patch.name} does not start by saying it is a test bug"
 
 
-@pytest.mark.parametrize("patch", sorted(FAULTS.glob("*.patch")), ids=lambda path: path.name)
+@pytest.mark.parametrize("patch", sorted(FAULTS.glob("**/*.patch")), ids=lambda path: path.name)
 def test_patch_applies_to_the_tree(patch):
     print(f"checking that {patch.name} applies")
     done = subprocess.run(["patch", "-p1", "--dry-run", "-s", "-i", str(patch)], cwd=ROOT,

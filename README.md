@@ -85,7 +85,23 @@ DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so
 
 ## Layout
 
-LAYOUT_PLACEHOLDER
+The layout of `driver` is drawn by `cocoa_drive.layout`, which holds the project's own SKY130 technology for laygo2. Its templates paint Magic layers directly (`mvndiff`, `mvpdiff`, `poly`, `locali`, `metal1` and so on) and cover a thick-oxide transistor of any width, length and finger count with its gate and diffusion contacts, tap strips, closed tap rings and via stacks. laygo2 exports a Magic Tcl script, and Magic writes the `.mag` and the GDS, adding the implants and the thick-oxide marker.
+
+The logic gates are placed in rows, PMOS over NMOS, with the ground rail and substrate taps along the bottom of each row and the supply rail and well taps along the top. Each pin has its own metal2 column, each net its own metal3 track in its row, and a net that leaves its row has a metal4 trunk. The level-shifter input inverters on VDD sit at the end of the first row in an n-well of their own. The pull-up legs sit in an n-well inside an n+ ring on VDDIO_Q and the pull-down legs inside a p+ ring on VSS, with a tap rung under every row of fingers, so both rings lie between any pull-up and any pull-down leg. The PAD strap runs between the two rings, and the VDDIO and VSSIO straps along their outer sides. Every substrate tap is on VSS, so VSS and VSSIO stay separate nets. The generator tries two to six rows of leg fingers and keeps the count that gives the least area.
+
+| file in `build/outbuf/layout/` | content |
+|---|---|
+| `driver.tcl` | the Magic script that laygo2 exported, with a few lines of plain Magic Tcl |
+| `driver.mag`, `driver.gds` | the layout, top cell `driver` |
+| `magic.log` | Magic's output, where any error stops the build |
+
+Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `gn0` to `gn5` carry plain labels on their metal4 trunks, so that a testbench can probe them on the extracted netlist.
+
+| cell | layout path |
+|---|---|
+| `driver` | laygo2 templates, exported as Magic Tcl, written by Magic. Plain Magic Tcl is used only where laygo2 has no command: the units at the start of the script, the probe labels (laygo2 makes every label a port), the cell name and the GDS write. klayout.db is not used. |
+
+The sizing step extracts each layout it draws with Magic (capacitance to substrate, no wire resistance) and runs its slew transients on that netlist too, so that the sizes are centred for the layout and not only for the schematic.
 
 ## Sign-off
 
