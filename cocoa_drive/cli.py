@@ -25,8 +25,12 @@ def main(argv=None):
 
     try:
         if args.command == "compare":
-            from .compare import compare_crowbar
-            return compare_crowbar(args.out, args.report)
+            from .compare import CompareError, compare_crowbar
+            try:
+                return compare_crowbar(args.out, args.report)
+            except CompareError as error:
+                print(f"cocoa-drive: {error}", file=sys.stderr)
+                return 2
         run = flow.Flow(args.spec, args.out, workers=args.workers)
         steps = {"size": flow.STEPS, "check": ["check"], "characterise": ["check", "characterise"],
                  "views": ["check", "views"]}[args.command]

@@ -210,6 +210,7 @@ class Flow:
                 channel = facts["cox"] * width * facts["leff"] * max(0.0, nominal - facts["vth"])
                 overlap = facts["cov"] * width * nominal
                 result[f"{mode}_{edge}"] = -100 * (channel / 2 + overlap) / (values["cload"] * nominal)
+        result["cload"] = values["cload"]
         return result
 
     def run(self, steps=STEPS):
@@ -267,5 +268,7 @@ def report_text(report):
     lines += ["", "## Signed crowbar charge, hand value at tt", "",
               "| edge | hand (%) |", "|---|---|"]
     for key, value in sorted(report["hand_crowbar"].items()):
+        if key == "cload":
+            continue
         lines.append(f"| {key} | {value:+.2f} |")
     return "\n".join(lines) + "\n"

@@ -153,7 +153,7 @@ def run_points(points, netlist, lib, cload, folder, workers=2, progress=print):
 
 
 def default_workers():
-    return max(1, min(4, (os.cpu_count() or 2)))
+    return max(1, min(4, len(os.sched_getaffinity(0))))
 
 
 def gmean(a, b):

@@ -128,3 +128,61 @@ Cases of the second review
        at both DOUT levels and prints the largest PAD pin current, which must stay under 10 µA at every
        CI corner in both modes. The power_up bench is to check the same with READY high once it
        exists.
+
+Findings while building the driver
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The PMOS rows of the architecture's drive table agree with the current at \|Vds\| = VDDIO,
+       not at VDDIO/2 as the table says. At VDDIO/2 the PMOS gives 17 to 19 % less (for example
+       13.8 µA/µm against 16 at sf, 0 °C, 1.62 V). A tool sized from the table would make the
+       pull-up too narrow.
+     - minor
+     - The tool never uses mid-swing currents. It sizes from the current averaged over the 20–80 %
+       swing, which reproduces the architecture's four transients within 4 %.
+     - ``python3 -m cocoa_drive.characterise`` prints both currents, and the NMOS point of the table
+       (tt, 0 °C, 3.3 V, 334 µA/µm) is held within 5 % by ``tests/test_characterise.py``. The
+       architecture document itself is not changed here.
+   * - D2
+     - The first layout lowered the weakest 1.8 V-mode rise slew from 0.558 V/ns on the schematic to
+       0.502 V/ns on the extracted netlist, 0.5 % above the limit, because the leg gate wiring slows
+       the weak predrivers at a cold, low-supply corner.
+     - serious
+     - The sizing step draws and extracts the layout twice more and rescales the leg widths from
+       transients on the extracted netlist.
+     - The layout rounds of the sizing report, and the slew rows of every signoff run.
+   * - D3
+     - On the extracted layout the crowbar-direction charge is almost all PAD-to-supply wiring
+       capacitance (about 140 fF from PAD to VDDIO and 40 fF to VSSIO, so 0.7 % and 0.2 % of
+       CL·VDDIO), not current through two conducting legs. The signed charge then no longer matches
+       the device-only hand value of review item 2.
+     - minor
+     - ``cocoa-drive compare`` takes the extracted PAD-to-supply capacitance out of the bench's signed
+       charge before it compares the rest with the hand value.
+     - ``make check`` after every signoff run, and ``tests/test_compare.py``.
+   * - D4
+     - A variant of nonoverlap_removed that keeps the up and down gates but ties off their sensing
+       inputs still meets ``nonoverlap_gap_rise_3v3`` at every CI corner, because the pull-up gate
+       path is slower than the pull-down path. The gap rows cannot tell a sensing generator from a
+       lucky skew.
+     - serious
+     - None in the design, which meets the rows. The planted fault drives both gate sets from DOUT
+       alone, which the row catches, and the tied variant is kept as a listed miss.
+     - ``tests/faults/misses/nonoverlap_sense_tied.patch``, run once as a fault entry.
+   * - D5
+     - Thick-oxide logic at VDDIO_Q = 1.62 V has about 0.6 V of overdrive, so DOUT to PAD takes 4 to
+       15 ns and the nonoverlap gap is 1.4 to 9 ns. An isolated bit at 400 Mb/s is swallowed, and the
+       stretch row ``rate_400`` is missed at every CI corner.
+     - serious (stretch row)
+     - Not fixed. Fewer stages between DOUT and the leg gates, and a nonoverlap margin that does not
+       add to the sensing delay, are the way to a usable eye.
+     - The edges bench prints ``eye_pct`` at every CI corner, and signoff reports the row as missed.

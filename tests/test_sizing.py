@@ -119,3 +119,29 @@ def test_parse_refuses_garbled_output(text):
     print("checking garbled ngspice output")
     with pytest.raises((slewcheck.SlewCheckError, ValueError)):
         slewcheck.parse(text, 3.3, 2e-11)
+
+
+def test_ports_follow_the_subcircuit_line(tmp_path):
+    print("checking the port order of a netlist")
+    netlist = tmp_path / "driver.spice"
+    netlist.write_text("* x\n.subckt driver DOUT MODE PAD\n+ VSS VSSIO\nX0 a b c d m\n.ends\n")
+    assert slewcheck.subcircuit_ports(netlist) == ["DOUT", "MODE", "PAD", "VSS", "VSSIO"]
+    netlist.write_text("* no cell here\n")
+    with pytest.raises(slewcheck.SlewCheckError):
+        slewcheck.subcircuit_ports(netlist)
+
+
+def test_extraction_without_a_layout_fails(tmp_path):
+    print("checking extraction of a missing layout")
+    from cocoa_drive import extract
+    with pytest.raises(extract.ExtractError):
+        extract.extract(tmp_path, "driver", tmp_path / "out")
+
+
+def test_extraction_without_magic_fails(tmp_path, monkeypatch):
+    print("checking extraction with no Magic on PATH")
+    from cocoa_drive import extract
+    (tmp_path / "driver.mag").write_text("magic\n")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(extract.ExtractError):
+        extract.extract(tmp_path, "driver", tmp_path / "out")

@@ -105,4 +105,12 @@ The sizing step extracts each layout it draws with Magic (capacitance to substra
 
 ## Sign-off
 
-`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The specification table `signoff/outbuf.limits.toml` and its grid are copies of the locked tables, and `make lock` copies them again. `signoff/pending` lists every item that is not met yet, with its reason.
+`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+
+| fault | planted in | must fail |
+|---|---|---|
+| `leg_halved` | the sizing step: half of pull-up leg 1, the largest 1.8 V-mode leg that is on in every code | `spec:slew_rise_1v8` |
+| `leg_halved_layout` | the layout only: half the fingers of pull-down leg 0 | `lvs` |
+| `nonoverlap_removed` | the predrivers take DOUT directly, bypassing the nonoverlap generator | `spec:nonoverlap_gap_rise_3v3` |
+
+Variants that are not caught are kept in `tests/faults/misses/`. The specification table `signoff/outbuf.limits.toml` and its grid are copies of the locked tables, and `make lock` copies them again. `signoff/pending` lists every item that is not met yet, with its reason.
