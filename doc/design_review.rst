@@ -87,8 +87,9 @@ Findings of the first review
      - serious
      - Plant the fault in the largest 1.8 V-mode pull-up leg that is on in every code. A unit test
        asserts that the width it removes exceeds the width margin in the sizing report.
-     - The fault leg_halved in every signoff run, ``tests/test_faults.py``, and one run of the step-leg
-       variant, whose result is kept as a listed miss where it passes.
+     - The fault leg_halved in every signoff run and ``tests/test_faults.py``. The step-leg variant
+       was run once and was caught, but only because the layout changed with it (see the variants in
+       ``tests/faults/variants/``). The width it removes is less than the margin.
    * - 9
      - The rating bench fails on a device kind with no rating, and the model files carry none, so a
        clean design with poly resistors or MIM capacitors would fail terminal_rating.
@@ -177,7 +178,7 @@ Findings while building the driver
      - serious
      - None in the design, which meets the rows. The planted fault drives both gate sets from DOUT
        alone, which the row catches, and the tied variant is kept as a listed miss.
-     - ``tests/faults/misses/nonoverlap_sense_tied.patch``, run once as a fault entry.
+     - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry.
    * - D5
      - Thick-oxide logic at VDDIO_Q = 1.62 V has about 0.6 V of overdrive, so DOUT to PAD takes 4 to
        15 ns and the nonoverlap gap is 1.4 to 9 ns. An isolated bit at 400 Mb/s is swallowed, and the

@@ -29,6 +29,7 @@ The command reads and checks the specification, characterises the unit devices, 
 | `cocoa-drive characterise SPEC` | runs the ngspice DC sweeps of the unit devices and checks that each slew window is wider than the drive spread within one process |
 | `cocoa-drive size SPEC` | all of the steps, ending with the views |
 | `cocoa-drive views SPEC` | writes the netlist and the layout again from the saved sizes in `build/outbuf/sizes.json` |
+| `cocoa-drive compare OUT REPORT` | holds the signed crowbar charge of a signoff run against the sizing report's hand value |
 
 The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
 
@@ -52,7 +53,7 @@ The DC sweeps are cached in `build/char/`, keyed by the model files and the swee
 
 The slew rate is taken as SR = Iavg/CL, where Iavg is the drain current per µm averaged over the 20–80 % swing with the gate at VDDIO, from the DC sweeps. The enabled width is W(mode, code) = W0(mode)·(1 + a·s(code)), with s = 2 for a slow process code, 1 for typical and 0 for fast. The tool picks one step `a` that leaves the widest worst-case margin over both modes and both edges, and centres W0 of each mode and device geometrically in its window over every process, temperature from 0 to 100 °C and supply at −10 %, nominal and +10 %.
 
-Each hand value is then checked by a transient of the whole `driver` schematic at the typical corner and at the weakest and strongest corner of each mode and edge. The tool rescales W0 so that the measured weakest and strongest slews sit about the centre of the window, and repeats this a fixed three times, then runs the transients once more on the final sizes. `build/outbuf/sizing_report.md` lists each hand value beside its transient, the error, and the margin to each slew bound at the weakest and strongest corner.
+Each hand value is then checked by a transient of the whole `driver` at the typical corner, at the weakest and strongest corner of each mode and edge, and at `fs_100C_lo` and `sf_0C_hi` in the 3.3 V mode. After each round the tool rescales W0 so that the measured weakest and strongest slews sit about the centre of the window. The loop has a fixed five rounds: three on the schematic, then two on the layout, which is drawn and extracted by Magic (capacitance to substrate, no wire resistance) in each of them. The last round measures the final sizes and is not followed by a rescale. `build/outbuf/sizing_report.md` lists each hand value beside its transient from the last round, the error, and the margin to each slew bound at the weakest and strongest corner, in V/ns and as leg width.
 
 The widths are split into six legs on each side, shared between the modes: the 3.3 V-mode width, the width that the 1.8 V mode adds, and a code step of each.
 
@@ -101,8 +102,6 @@ Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `
 |---|---|
 | `driver` | laygo2 templates, exported as Magic Tcl, written by Magic. Plain Magic Tcl is used only where laygo2 has no command: the units at the start of the script, the probe labels (laygo2 makes every label a port), the cell name and the GDS write. klayout.db is not used. |
 
-The sizing step extracts each layout it draws with Magic (capacitance to substrate, no wire resistance) and runs its slew transients on that netlist too, so that the sizes are centred for the layout and not only for the schematic.
-
 ## Sign-off
 
 `signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
@@ -113,4 +112,6 @@ The sizing step extracts each layout it draws with Magic (capacitance to substra
 | `leg_halved_layout` | the layout only: half the fingers of pull-down leg 0 | `lvs` |
 | `nonoverlap_removed` | the predrivers take DOUT directly, bypassing the nonoverlap generator | `spec:nonoverlap_gap_rise_3v3` |
 
-Variants that are not caught are kept in `tests/faults/misses/`. The specification table `signoff/outbuf.limits.toml` and its grid are copies of the locked tables, and `make lock` copies them again. `signoff/pending` lists every item that is not met yet, with its reason.
+Variants of these faults, with the result of one run of each, are kept in `tests/faults/variants/`.
+
+The specification table `signoff/outbuf.limits.toml` and its grid are copies of the locked tables, and `make lock` copies them again. `signoff/pending` lists every item that is not met yet, with its reason.

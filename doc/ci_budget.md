@@ -1,0 +1,48 @@
+# CI budget
+
+CI must end within 60 minutes on a machine with two cores. The budget is kept as a ledger of CPU time
+per simulation, because signoff runs its simulations in parallel and the wall time on a larger
+machine says little about a two-core one. Every ngspice run uses one thread.
+
+## Ledger
+
+Seconds per run are the mean over the runs of one whole `signoff run signoff/outbuf.toml` on an
+8-core machine (run 3 of this stage, commit 4243820), taken as the time from each run's deck to its
+log in the run folders under `build/signoff/outbuf`. signoff's `report.json` gives the time of each
+check, which is listed below the table. Eight runs shared eight cores, so these are close to
+single-core seconds.
+
+| item | runs in a CI pass | seconds per run (mean, max) | CPU minutes |
+|---|---|---|---|
+| edges, both modes at 17 CI corners | 34 | 25.6, 32.7 | 14.5 |
+| fault leg_halved (edges, 1.8 V mode) | 17 | 21.4, 25.4 | 6.1 |
+| fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 24.3, 31.2 | 6.9 |
+| fault builds (`make size` from the cache, views twice) | 3 | 13, 4, 5 | 0.4 |
+| DRC, LVS and extraction of `driver` | 1 each | 4.9, 2.8, 2.8 | 0.2 |
+| total signoff | 72 simulations | | 28.1 |
+
+| check | seconds in report.json (wall, 8 cores) |
+|---|---|
+| lock | 0.2 |
+| drc | 4.9 |
+| lvs | 2.8 |
+| pex | 2.8 |
+| spec | 126.9 |
+| faults | 218.6 |
+
+`make` on a clean tree adds the sizing tool's own runs, which are part of every CI pass because CI
+starts without a `build/` folder:
+
+| item | runs | CPU minutes (8-core machine, from `time make`) |
+|---|---|---|
+| DC sweeps of the unit devices, both types, 150 points | 25 | about 3 |
+| sizing transients, three schematic rounds and two layout rounds | 45 | about 23 |
+| layout and Magic extraction, three times | 3 | about 1 |
+| total `make` | | 27.1 |
+
+The whole CI pass is therefore about 55 CPU minutes, against 120 CPU minutes for 60 minutes on two
+cores.
+
+## Timed run on two cores
+
+TWO_CORE_RESULT
