@@ -41,8 +41,22 @@ starts without a `build/` folder:
 | total `make` | | 27.1 |
 
 The whole CI pass is therefore about 55 CPU minutes, against 120 CPU minutes for 60 minutes on two
-cores.
+cores. The timed run below measured 57.4.
 
 ## Timed run on two cores
 
-TWO_CORE_RESULT
+`.ci/run` was timed in a clean clone of commit e0e3b62 with an empty HOME and `CI=true`, pinned
+to two cores with `taskset -c 0,1`, on the 8-core machine of this stage. It ended with `SIGNOFF OPEN`
+(every failing item on the open list) and exit code 0.
+
+| part | wall time on two cores |
+|---|---|
+| install and `make` (characterisation, five sizing rounds, layout) | 15 min 52 s |
+| unit tests (124) | 10 s |
+| `signoff run signoff/outbuf.toml` (spec 455 s, faults 428 s) | about 14 min 40 s |
+| `cocoa-drive compare` and the open items | under 5 s |
+| whole `.ci/run` | 30 min 46 s (57.4 CPU minutes) |
+
+That leaves about half of the 60-minute budget for the corner detectors, the monitor and the whole
+block. The sizing transients are the largest share of `make`. They are cached in `build/`, so only a
+clean tree pays for them, and CI always starts from one.
