@@ -68,7 +68,7 @@ class Flow:
         self.spec = specification.load(self.spec_path)
         self.values = spec_values(self.spec)
         self.corners = grid_corners(self.values)
-        self.points = sizing.corner_points(self.corners)
+        self.points = sizing.corner_points(self.corners, self.values["vddio"])
 
     def characterise(self):
         self.step("characterise")
@@ -124,7 +124,7 @@ class Flow:
 
     def _check_points(self, chosen):
         typical = [p for p in self.points if p.process == "tt" and p.temp == 25
-                   and math.isclose(p.vddio, sizing.MODES[p.mode])]
+                   and math.isclose(p.vddio, self.values["vddio"][p.mode])]
         picked = {p.key: p for p in typical}
         picked.update({p.key: p for p in self.points if p.key in REVIEW_POINTS})
         for weak, strong in chosen.values():
@@ -175,7 +175,7 @@ class Flow:
     def load_sizes(self):
         path = self.out / "sizes.json"
         if not path.exists():
-            raise specification.SpecError(f"no sizes at {path}: run cocoa-drive size first")
+            raise specification.SpecError("sizes", f"no sizes at {path}, run cocoa-drive size first")
         self.sizes = driver.DriverSizes(**json.loads(path.read_text()))
 
     def netlist(self):
@@ -203,7 +203,7 @@ class Flow:
         """Signed charge of the leg that turns off, as a share of CL*VDDIO, at tt."""
         values = self.values
         result = {}
-        for mode, nominal in sizing.MODES.items():
+        for mode, nominal in values["vddio"].items():
             for edge, device in (("rise", "n"), ("fall", "p")):
                 width = sizing.enabled_width(self.sizes, device, mode, 1) * 1e-6
                 facts = DEVICE_CHARGE[device]

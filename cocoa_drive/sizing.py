@@ -1,11 +1,10 @@
 """Leg sizing from the drive table, checked by schematic transients"""
 
 import math
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass
 
 from .driver import LEG_ROLES, DriverSizes
 
-MODES = {"1v8": 1.8, "3v3": 3.3}
 EDGE_DEVICE = {"rise": "p", "fall": "n"}
 TABLE_DEVICE = {"n": "nfet", "p": "pfet"}
 STEP_GRID = [round(0.02 * index, 2) for index in range(26)]
@@ -47,12 +46,12 @@ class Point:
         return dict(asdict(self), key=self.key)
 
 
-def corner_points(corners):
-    """One point per CI corner and mode, with VDDIO = vddio_nom * supply."""
+def corner_points(corners, modes):
+    """One point per corner and mode, with VDDIO = the mode's nominal VDDIO * supply."""
     points = []
     for corner in corners:
         params = corner["params"]
-        for mode, nominal in MODES.items():
+        for mode, nominal in modes.items():
             points.append(Point(corner["name"], mode, corner["process"], corner["temp"],
                                 corner["vdd"], round(nominal * params["supply"], 4),
                                 params["p_code"], params["n_code"]))
@@ -86,10 +85,9 @@ def drive(table, device, point):
 
 @dataclass
 class HandModel:
-    """SR = k * Iavg * W / CL, where k starts at 1 and is set from transients."""
+    """SR = Iavg * W / CL, with W = W0 * (1 + a * s)."""
     a: float
     width0: dict
-    correction: dict = field(default_factory=dict)
 
     def width(self, mode, device, code):
         return self.width0[(mode, device)] * (1 + self.a * step_count(code))
@@ -97,8 +95,7 @@ class HandModel:
     def slew(self, table, point, edge, cload):
         device = EDGE_DEVICE[edge]
         current = drive(table, device, point)
-        k = self.correction.get((point.key, edge), 1.0)
-        return k * current * self.width(point.mode, device, point.code(device)) / cload
+        return current * self.width(point.mode, device, point.code(device)) / cload
 
 
 def hand_size(table, points, windows, cload):
@@ -138,16 +135,6 @@ def recentre(model, measured, chosen, windows):
         sr_strong = measured[strong.key]["slew_" + edge]
         scale = math.sqrt(low * high / (sr_weak * sr_strong))
         model.width0[(mode, EDGE_DEVICE[edge])] *= scale
-
-
-def set_corrections(model, table, measured, points, cload):
-    for point in points:
-        if point.key not in measured:
-            continue
-        for edge in EDGE_DEVICE:
-            model.correction.pop((point.key, edge), None)
-            hand = model.slew(table, point, edge, cload)
-            model.correction[(point.key, edge)] = measured[point.key]["slew_" + edge] / hand
 
 
 def split_legs(model, finger):

@@ -2,7 +2,6 @@
 
 import hashlib
 import json
-import math
 import os
 import re
 import subprocess
@@ -154,7 +153,3 @@ def run_points(points, netlist, lib, cload, folder, workers=2, progress=print):
 
 def default_workers():
     return max(1, min(4, len(os.sched_getaffinity(0))))
-
-
-def gmean(a, b):
-    return math.sqrt(a * b)

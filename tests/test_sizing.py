@@ -145,3 +145,20 @@ def test_extraction_without_magic_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(extract.ExtractError):
         extract.extract(tmp_path, "driver", tmp_path / "out")
+
+
+def test_points_take_the_modes_of_the_specification():
+    print("checking VDDIO of each point")
+    corners = [{"name": "tt", "process": "tt", "temp": 25, "vdd": 1.8,
+                "params": {"supply": 0.9, "p_code": 1, "n_code": 1}}]
+    points = sizing.corner_points(corners, {"1v8": 1.8, "2v5": 2.5})
+    assert [(p.mode, p.vddio) for p in points] == [("1v8", 1.62), ("2v5", 2.25)]
+
+
+def test_views_without_saved_sizes_fail(tmp_path):
+    print("checking the views step without sizes")
+    from cocoa_drive import flow
+    from cocoa_drive.spec import SpecError
+    run = flow.Flow("spec/outbuf.toml", tmp_path / "out", workers=1)
+    with pytest.raises(SpecError, match="sizes"):
+        run.load_sizes()
