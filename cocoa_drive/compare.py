@@ -61,12 +61,14 @@ def compare_crowbar(out, report, progress=print):
     sizing = out / "sizing_report.json"
     if not sizing.is_file():
         raise CompareError(f"no sizing report {sizing}")
-    hand = json.loads(sizing.read_text())["hand_crowbar"]
+    sized = json.loads(sizing.read_text())
+    if "hand_crowbar" not in sized or "cload" not in sized:
+        raise CompareError(f"{sizing} holds no hand_crowbar or cload")
+    hand, cload = sized["hand_crowbar"], sized["cload"]
     if not report.is_file():
         raise CompareError(f"no signoff report {report}")
     runs = report.parent / "spec" / "edges"
     netlist = report.parent / "netlists" / "driver.spice"
-    cload = 20e-12 if "cload" not in hand else hand["cload"]
     failed = 0
     progress("signed crowbar charge at tt, % of CL*VDDIO")
     progress("  mode edge   bench  wiring  device  hand   ratio")

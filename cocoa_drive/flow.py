@@ -90,7 +90,7 @@ class Flow:
         rounds += [("layout", index) for index in range(sizing.LAYOUT_ITERATIONS + 1)]
         iterations = []
         for number, (view, index) in enumerate(rounds):
-            sizes = sizing.driver_sizes(self.model, self._base_sizes())
+            sizes = sizing.driver_sizes(self.model, driver.DriverSizes())
             folder = self.out / "sizing" / f"{view}{index}"
             netlist = self._view_netlist(view, sizes, folder)
             chosen = sizing.extremes(self.model, self.table, self.points, cload)
@@ -118,9 +118,6 @@ class Flow:
         from .layout import build_layout
         build_layout(cell, folder / "layout")
         return extract.extract(folder / "layout", cell.name, folder / "extracted")
-
-    def _base_sizes(self):
-        return driver.DriverSizes()
 
     def _check_points(self, chosen):
         typical = [p for p in self.points if p.process == "tt" and p.temp == 25
@@ -194,6 +191,7 @@ class Flow:
         self.progress(f"  wrote {path}")
 
     def write_report(self):
+        self.report["cload"] = self.values["cload"]
         self.report["hand_crowbar"] = self.hand_crowbar()
         (self.out / "sizing_report.json").write_text(json.dumps(self.report, indent=1) + "\n")
         (self.out / "sizing_report.md").write_text(report_text(self.report))
@@ -210,7 +208,6 @@ class Flow:
                 channel = facts["cox"] * width * facts["leff"] * max(0.0, nominal - facts["vth"])
                 overlap = facts["cov"] * width * nominal
                 result[f"{mode}_{edge}"] = -100 * (channel / 2 + overlap) / (values["cload"] * nominal)
-        result["cload"] = values["cload"]
         return result
 
     def run(self, steps=STEPS):
@@ -268,7 +265,5 @@ def report_text(report):
     lines += ["", "## Signed crowbar charge, hand value at tt", "",
               "| edge | hand (%) |", "|---|---|"]
     for key, value in sorted(report["hand_crowbar"].items()):
-        if key == "cload":
-            continue
         lines.append(f"| {key} | {value:+.2f} |")
     return "\n".join(lines) + "\n"

@@ -6,14 +6,14 @@ import pytest
 
 from cocoa_drive import compare
 
-HAND = {"1v8_rise": -0.6, "1v8_fall": -1.7, "3v3_rise": -0.33, "3v3_fall": -0.65, "cload": 2e-11}
+HAND = {"1v8_rise": -0.6, "1v8_fall": -1.7, "3v3_rise": -0.33, "3v3_fall": -0.65}
 BENCH = {"1.8": (-0.74, -1.85), "3.3": (-0.27, -0.18)}
 
 
 def make_run(tmp_path, bench=BENCH, hand=HAND, netlist="C1 PAD VDDIO 140f\nC2 VSSIO PAD 0.04p\nC3 PAD VSS 1p\n"):
     out = tmp_path / "out"
     out.mkdir()
-    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": hand}))
+    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": hand, "cload": 2e-11}))
     signoff = tmp_path / "signoff"
     for nominal, (rise, fall) in bench.items():
         folder = signoff / "spec" / "edges" / f"tt_vddio_nom_{nominal}"
@@ -79,3 +79,11 @@ def test_a_garbled_log_fails(tmp_path):
     log.write_text("crowbar_rise_signed_pct = -1\ncrowbar_rise_signed_pct = -2\n")
     with pytest.raises(compare.CompareError):
         compare.bench_figure(log, "crowbar_rise_signed_pct")
+
+
+def test_a_sizing_report_without_the_load_fails(tmp_path):
+    print("checking a sizing report with no load")
+    out, report = make_run(tmp_path)
+    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": HAND}))
+    with pytest.raises(compare.CompareError):
+        compare.compare_crowbar(out, report)
