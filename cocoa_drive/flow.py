@@ -230,7 +230,7 @@ class Flow:
 # thick-oxide gate charge at tt, 25 C: Cox from toxe, overlap from cgdo, Leff = L - 2 lint
 DEVICE_CHARGE = {
     "n": {"cox": 3.453e-11 / 1.16e-8, "cov": 2.755e-10, "leff": 0.5e-6 - 2 * 7.65e-8, "vth": 0.84},
-    "p": {"cox": 3.453e-11 / 1.175e-8, "cov": 1.942e-10, "leff": 0.5e-6 - 2 * 7.65e-8, "vth": 0.95},
+    "p": {"cox": 3.453e-11 / 1.175e-8, "cov": 1.942e-10, "leff": 0.5e-6 - 2 * 4.54e-8, "vth": 0.95},
 }
 
 
