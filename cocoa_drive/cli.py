@@ -21,6 +21,12 @@ def main(argv=None):
     compare = commands.add_parser("compare", help="compare signoff figures with the hand values")
     compare.add_argument("out")
     compare.add_argument("report")
+    commands.add_parser("rating", add_help=False,
+                        help="terminal voltages of every device against the kit's ratings")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["rating"]:
+        from .rating import main as rating_main
+        return rating_main(argv[1:])
     args = parser.parse_args(argv)
 
     try:

@@ -1,6 +1,8 @@
 """Process kit facts"""
 
 import os
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 NAME = "sky130"
@@ -21,6 +23,60 @@ DEVICES = {
 
 MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42
+
+
+@dataclass(frozen=True)
+class Rating:
+    """Operating range of one device kind, and the largest voltage allowed on each terminal pair.
+
+    For a transistor, "s" in a pair other than drain-source is the channel terminal that acts as
+    the source at that instant: the lower of d and s for an NMOS, the higher for a PMOS.
+    """
+    terminals: tuple
+    documented: dict
+    pairs: dict
+    source: str
+    channel: str = ""
+
+
+def _resistor(source):
+    # The documentation rates the two ends only. The project holds the body pairs to the same figure.
+    return Rating(("r0", "r1", "b"), {"|Vr0-Vr1|": (0.0, 5.0)},
+                  {("r0", "r1"): 5.0, ("r0", "b"): 5.0, ("r1", "b"): 5.0}, source)
+
+
+# Operating voltages where the SPICE models are valid, from the SkyWater SKY130 PDK
+# documentation, "Device Details". The model files carry no ratings. The ranges keep the
+# documented signs, and the rating bench holds the magnitude of each pair to the range's far end.
+RATINGS = {
+    "sky130_fd_pr__nfet_g5v0d10v5": Rating(
+        ("d", "g", "s", "b"), {"VDS": (0.0, 11.0), "VGS": (0.0, 5.5), "VBS": (-5.5, 0.0)},
+        {("d", "s"): 11.0, ("g", "s"): 5.5, ("b", "s"): 5.5},
+        "Device Details, 5.0V/10.5V NMOS FET", channel="n"),
+    "sky130_fd_pr__pfet_g5v0d10v5": Rating(
+        ("d", "g", "s", "b"), {"VDS": (-11.0, 0.0), "VGS": (-5.5, 0.0), "VBS": (0.0, 5.5)},
+        {("d", "s"): 11.0, ("g", "s"): 5.5, ("b", "s"): 5.5},
+        "Device Details, 5.0V/10.5V PMOS FET", channel="p"),
+    "sky130_fd_pr__cap_mim_m3_1": Rating(
+        ("c0", "c1"), {"|Vc0-Vc1|": (0.0, 5.0)}, {("c0", "c1"): 5.0},
+        "Device Details, MiM Capacitor"),
+    "sky130_fd_pr__res_high_po": _resistor("Device Details, P+ poly precision resistors"),
+    "sky130_fd_pr__res_xhigh_po": _resistor("Device Details, P- poly precision resistors"),
+}
+
+# fixed-width resistors carry their width in the name (res_high_po_0p35)
+_FIXED_WIDTH = re.compile(r"_\d+p\d+$")
+
+
+def rating(kind):
+    """The rating of a device kind, or None where the kit facts have none."""
+    kind = kind.lower()
+    if kind in RATINGS:
+        return RATINGS[kind]
+    stem = _FIXED_WIDTH.sub("", kind)
+    if stem != kind and stem.startswith("sky130_fd_pr__res_"):
+        return RATINGS.get(stem)
+    return None
 
 
 class KitError(LookupError):

@@ -95,8 +95,9 @@ Findings of the first review
        clean design with poly resistors or MIM capacitors would fail terminal_rating.
      - serious
      - The rating table lists every device kind in use, from the kit documentation's operating
-       voltages.
-     - Belongs to the rating bench, which is not written yet.
+       voltages (poly resistors and MIM capacitors 5.0 V), beside the other kit facts.
+     - ``tests/test_rating.py``, whose cases hold every rated kind, with a resistor and a MIM
+       capacitor in the netlist, and the rating bench at every CI corner in both modes.
 
 Cases of the second review
 --------------------------

@@ -1,0 +1,361 @@
+"""Terminal voltages against the kit's ratings"""
+
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy
+
+from . import kit
+
+DECK = Path(__file__).resolve().parent.parent / "benches" / "rating.sp"
+INSTANCE = "xdut"
+GROUND = {"0", "gnd"}
+DIRECTIVES_KEPT = {".param", ".global", ".option", ".options", ".end"}
+
+
+class RatingError(RuntimeError):
+    pass
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    nets: dict
+    rating: kit.Rating
+
+
+@dataclass
+class Finding:
+    device: Device
+    pair: tuple
+    volts: float
+    limit: float
+    time: float
+
+    @property
+    def share(self):
+        return self.volts / self.limit
+
+
+@dataclass
+class Subcircuit:
+    name: str
+    ports: list
+    lines: list
+
+
+# read the netlist
+
+def logical_lines(text):
+    """Join continuation lines and drop comments, keeping the first line number of each."""
+    lines = []
+    for number, raw in enumerate(text.splitlines(), start=1):
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise RatingError(f"line {number}: a continuation with nothing to continue")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            continue
+        lines.append((number, line))
+    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
+
+
+def read_subcircuits(path):
+    path = Path(path)
+    if not path.is_file():
+        raise RatingError(f"no netlist at {path}")
+    try:
+        text = path.read_text()
+    except UnicodeDecodeError as error:
+        raise RatingError(f"{path} is not a text netlist: {error}") from error
+    subcircuits, current, global_nets = {}, None, set()
+    for number, line in logical_lines(text):
+        tokens = line.split()
+        word = tokens[0].lower()
+        if word == ".subckt":
+            if current is not None:
+                raise RatingError(f"{path}:{number}: .subckt inside {current.name}")
+            if len(tokens) < 2:
+                raise RatingError(f"{path}:{number}: .subckt without a name")
+            ports = [token for token in tokens[2:] if "=" not in token]
+            current = Subcircuit(tokens[1].lower(), ports, [])
+        elif word == ".ends":
+            if current is None:
+                raise RatingError(f"{path}:{number}: .ends without .subckt")
+            subcircuits[current.name] = current
+            current = None
+        elif word == ".global":
+            global_nets.update(token.lower() for token in tokens[1:])
+        elif word.startswith("."):
+            if word not in DIRECTIVES_KEPT:
+                raise RatingError(f"{path}:{number}: the rating bench does not read {tokens[0]}")
+        elif current is None:
+            raise RatingError(f"{path}:{number}: an element outside any subcircuit: {line}")
+        else:
+            current.lines.append((number, tokens))
+    if current is not None:
+        raise RatingError(f"{path}: subcircuit {current.name} has no .ends")
+    return subcircuits, global_nets
+
+
+def split_instance(tokens):
+    """Nodes and kind of an X line: the kind is the last token that is not a parameter."""
+    plain = [token for token in tokens[1:] if "=" not in token]
+    if len(plain) < 2:
+        raise ValueError("an instance needs at least one node and a kind")
+    return plain[:-1], plain[-1].lower()
+
+
+def devices(path, cell):
+    """Every rated device under the cell, with each terminal's net as ngspice names it."""
+    subcircuits, global_nets = read_subcircuits(path)
+    top = subcircuits.get(cell.lower())
+    if top is None:
+        raise RatingError(f"{path} holds no subcircuit {cell}")
+    found, unrated, wiring = [], {}, {"capacitors": 0, "resistors": 0}
+
+    def walk(subcircuit, prefix, port_nets, depth):
+        if depth > 20:
+            raise RatingError(f"{path}: subcircuits nest more than 20 deep under {cell}")
+        mapping = {port.lower(): net for port, net in zip(subcircuit.ports, port_nets)}
+
+        def net(name):
+            name = name.lower()
+            if name in GROUND:
+                return "0"
+            if name in mapping:
+                return mapping[name]
+            if name in global_nets:
+                return name
+            return f"{prefix}.{name}"
+
+        for number, tokens in subcircuit.lines:
+            where = f"{path}:{number}"
+            letter = tokens[0][0].lower()
+            name = f"{prefix}.{tokens[0].lower()}"
+            if letter in "cr":
+                if len(tokens) < 4:
+                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
+                wiring["capacitors" if letter == "c" else "resistors"] += 1
+                continue
+            if letter == "x":
+                try:
+                    nodes, kind = split_instance(tokens)
+                except ValueError as error:
+                    raise RatingError(f"{where}: {error}: {' '.join(tokens)}") from error
+            elif letter == "m":
+                if len(tokens) < 6:
+                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
+                nodes, kind = tokens[1:5], tokens[5].lower()
+            elif letter == "d":
+                if len(tokens) < 4:
+                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
+                nodes, kind = tokens[1:3], tokens[3].lower()
+            else:
+                raise RatingError(f"{where}: element {tokens[0]} is not a device the bench can rate")
+
+            if kind in subcircuits:
+                child = subcircuits[kind]
+                if len(nodes) != len(child.ports):
+                    raise RatingError(f"{where}: {len(nodes)} nodes for {kind}, which has "
+                                      f"{len(child.ports)} ports")
+                walk(child, name, [net(node) for node in nodes], depth + 1)
+                continue
+            rating = kit.rating(kind)
+            if rating is None:
+                unrated.setdefault(kind, []).append(name)
+                continue
+            if len(nodes) != len(rating.terminals):
+                raise RatingError(f"{where}: {len(nodes)} nodes for {kind}, whose terminals are "
+                                  f"{' '.join(rating.terminals)}")
+            terminals = {terminal: net(node) for terminal, node in zip(rating.terminals, nodes)}
+            found.append(Device(name, kind, terminals, rating))
+
+    walk(top, INSTANCE, [port.lower() for port in top.ports], 0)
+    if unrated:
+        listed = "; ".join(f"{kind} ({len(names)}, first {names[0]})" for kind, names in sorted(unrated.items()))
+        raise RatingError(f"no rating for device kind {listed}")
+    if not found:
+        raise RatingError(f"{path}: no device under {cell}")
+    return found, wiring
+
+
+# read the waveforms
+
+def read_raw(path):
+    """Time and node voltages of an ngspice binary raw file, keyed by lower-case node name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RatingError(f"ngspice wrote no {path}")
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise RatingError(f"{path} is not a binary raw file")
+    header = head.decode(errors="replace")
+    fields = dict(re.findall(r"^([A-Za-z. ]+):\s*(.*)$", header, re.M))
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError) as error:
+        raise RatingError(f"{path}: no variable or point count in its header") from error
+    if "complex" in fields.get("Flags", ""):
+        raise RatingError(f"{path}: complex data, not a transient")
+    names = re.findall(r"^[ \t]+\d+[ \t]+(\S+)[ \t]+\S+", header.partition("\nVariables:")[2], re.M)
+    if len(names) != count or points < 2:
+        raise RatingError(f"{path}: {len(names)} variables for {count}, {points} points")
+    if len(body) < 8 * count * points:
+        raise RatingError(f"{path}: cut short ({len(body)} bytes for {points} points)")
+    values = numpy.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    waves = {}
+    for index, name in enumerate(names):
+        name = name.lower()
+        match = re.fullmatch(r"v\((.*)\)", name)
+        waves[match.group(1) if match else name] = values[:, index]
+    if "time" not in waves:
+        raise RatingError(f"{path}: no time vector")
+    return waves.pop("time"), waves
+
+
+# judge every pair
+
+def evaluate(found, time, waves):
+    """The largest voltage of every terminal pair of every device, each against its rating."""
+    zero = numpy.zeros_like(time)
+    findings = []
+    for device in found:
+        levels = {}
+        for terminal, net in device.nets.items():
+            if net == "0":
+                levels[terminal] = zero
+            elif net in waves:
+                levels[terminal] = waves[net]
+            else:
+                raise RatingError(f"no waveform for net {net} ({device.name} terminal {terminal})")
+        # gate and body are measured from the channel terminal that acts as the source
+        channel = device.rating.channel
+        if channel:
+            pick = numpy.minimum if channel == "n" else numpy.maximum
+            source = pick(levels["d"], levels["s"])
+        for pair, limit in device.rating.pairs.items():
+            first, second = (levels[terminal] for terminal in pair)
+            if channel and pair != ("d", "s") and pair[1] == "s":
+                second = source
+            difference = numpy.abs(first - second)
+            index = int(numpy.argmax(difference))
+            volts = float(difference[index])
+            if not numpy.isfinite(volts):
+                raise RatingError(f"{device.name}: the voltage on {pair[0]}-{pair[1]} is not finite")
+            findings.append(Finding(device, pair, volts, limit, float(time[index])))
+    if not findings:
+        raise RatingError("no terminal pair to judge")
+    return findings
+
+
+def worst(findings):
+    best = findings[0]
+    for finding in findings[1:]:
+        if finding.share > best.share:
+            best = finding
+    return best
+
+
+def describe(finding):
+    device = finding.device
+    nets = " ".join(f"{terminal}={net}" for terminal, net in device.nets.items())
+    return (f"{device.name} {device.kind} ({nets}) {finding.pair[0]}-{finding.pair[1]} "
+            f"{finding.volts:.3f} V of {finding.limit:g} V at {finding.time * 1e9:.2f} ns")
+
+
+# run the deck
+
+def write_deck(template, header, netlist, folder):
+    """Copy the deck, pointing its two includes at the header and the netlist."""
+    template = Path(template)
+    if not template.is_file():
+        raise RatingError(f"no deck template at {template}")
+    text = template.read_text()
+    includes = {"header.spice": Path(header).resolve(), "dut.spice": Path(netlist).resolve()}
+    for placeholder, path in includes.items():
+        line = f".include {placeholder}"
+        if line not in text:
+            raise RatingError(f"{template} has no line '{line}'")
+        text = text.replace(line, f".include {path}")
+    deck = Path(folder) / "rating.sp"
+    deck.write_text(text)
+    return deck
+
+
+def simulate(deck):
+    folder = deck.parent
+    raw = folder / "rating.raw"
+    raw.unlink(missing_ok=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise RatingError("ngspice is not on PATH") from error
+    log = folder / "rating.log"
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RatingError(f"ngspice failed (exit {done.returncode}), see {log}")
+    stop = re.search(r"^rating stop time = (\S+)", done.stdout, re.M)
+    if not stop:
+        raise RatingError(f"the deck did not finish, see {log}")
+    time, waves = read_raw(raw)
+    if time[-1] < float(stop.group(1)) * (1 - 1e-6):
+        raise RatingError(f"the transient stopped at {time[-1]:.3g} s of {stop.group(1)}, see {log}")
+    return time, waves
+
+
+def run(cell, netlist, header, folder, template=DECK, progress=print):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if not Path(header).is_file():
+        raise RatingError(f"no simulation header at {header}")
+    found, wiring = devices(netlist, cell)
+    kinds = sorted({device.kind for device in found})
+    progress(f"rating: {len(found)} devices of {len(kinds)} kinds under {cell}; "
+             f"{wiring['capacitors']} capacitors and {wiring['resistors']} resistors of the wiring are not rated")
+    deck = write_deck(template, header, netlist, folder)
+    time, waves = simulate(deck)
+    findings = evaluate(found, time, waves)
+    for kind in kinds:
+        progress(f"  worst of {kind}: {describe(worst([f for f in findings if f.device.kind == kind]))}")
+    top = worst(findings)
+    progress(f"worst device: {describe(top)}")
+    progress(f"worst_pct = {100 * top.share:.3f}")
+
+    # drop the waveforms of a good run, about 10 MB each
+    (folder / "rating.raw").unlink()
+    return top
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="cocoa-drive rating")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--deck", default=str(DECK))
+    args = parser.parse_args(argv)
+
+    def progress(line):
+        print(line, flush=True)
+
+    try:
+        for option in ("netlist", "header", "dir"):
+            if not getattr(args, option):
+                raise RatingError(f"no --{option} and no SIGNOFF_{option.upper()} in the environment")
+        run(args.cell, args.netlist, args.header, args.dir, args.deck, progress)
+    except RatingError as error:
+        print(f"rating: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0

@@ -30,6 +30,7 @@ The command reads and checks the specification, characterises the unit devices, 
 | `cocoa-drive size SPEC` | all of the steps, ending with the views |
 | `cocoa-drive views SPEC` | writes the netlist and the layout again from the saved sizes in `build/outbuf/sizes.json` |
 | `cocoa-drive compare OUT REPORT` | holds the signed crowbar charge of a signoff run against the sizing report's hand value |
+| `cocoa-drive rating --cell CELL` | the rating bench, which signoff runs at every corner (see below) |
 
 The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
 
@@ -105,6 +106,25 @@ Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `
 ## Sign-off
 
 `signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+
+### The rating bench
+
+The rating bench holds the row `terminal_rating`: no terminal pair of any device may see more than the kit's rating. signoff runs it as a command at every corner and mode. It reads the extracted netlist, lists every device with its terminals, and runs `benches/rating.sp` with signoff's header and the netlist included: a settled start with DOUT low, one rise, 60 ns high, one fall and 60 ns low, in the corner's mode and codes, into 20 pF. It then takes the largest voltage of each terminal pair of each device from the waveforms and prints `worst_pct`, the largest as a share of its rating, with the device, pair and time on a line of its own.
+
+The ratings are the operating voltages where the SPICE models are valid, from the "Device Details" part of the SkyWater SKY130 PDK documentation. The model files carry none, so they are kept with the other kit facts in `cocoa_drive/kit.py`.
+
+| device | documented range | pairs that are held |
+|---|---|---|
+| `nfet_g5v0d10v5` | VDS 0 to 11.0 V, VGS 0 to 5.5 V, VBS 0 to −5.5 V | d-s 11.0 V, g-s and b-s 5.5 V |
+| `pfet_g5v0d10v5` | VDS 0 to −11.0 V, VGS 0 to −5.5 V, VBS 0 to 5.5 V | d-s 11.0 V, g-s and b-s 5.5 V |
+| `cap_mim_m3_1` | \|Vc0 − Vc1\| 0 to 5.0 V | c0-c1 5.0 V |
+| `res_high_po`, `res_xhigh_po` | \|Vr0 − Vr1\| 0 to 5.0 V | r0-r1 5.0 V, and r0-b and r1-b at the same 5.0 V |
+
+The magnitude of each pair is held to the far end of its range. Drain and source swap roles with the bias, so the gate and the body of a transistor are measured from the channel terminal that acts as the source at each instant (the lower one for an NMOS, the higher one for a PMOS). Gate-drain and gate-body voltages are not held on their own, because they follow from the three documented ones. The documentation rates a poly resistor between its ends only, and the bench holds its body pairs to the same 5.0 V, which is the project's own choice.
+
+The bench fails, and signoff with it, when the netlist is missing or holds a line it cannot read, when ngspice fails or stops early, and when a device kind has no rating, which it names. A 1.8 V device such as `nfet_01v8` has none, because its rating (1.95 V) is below VDD at +10 %. The extraction's wiring capacitors and resistors are not devices of the kit and are counted but not rated.
+
+### Planted faults
 
 | fault | planted in | must fail |
 |---|---|---|

@@ -19,7 +19,13 @@ single-core seconds.
 | fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 24.3, 31.2 | 6.9 |
 | fault builds (`make size` from the cache, views twice) | 3 | 13, 4, 5 | 0.4 |
 | DRC, LVS and extraction of `driver` | 1 each | 4.9, 2.8, 2.8 | 0.2 |
-| total signoff | 72 simulations | | 28.1 |
+| rating, both modes at 17 CI corners | 34 | 8.4, 12.9 | 4.8 |
+| total signoff | 106 simulations | | 32.9 |
+
+The rating row was added with the rating bench and measured the same way, as the time from each
+run's command file to its log, in a whole signoff run on the 8-core machine (spec 173 s and faults
+276 s in `report.json`). It covers the netlist reading, one ngspice transient of 130 ns and the
+pass over the waveforms.
 
 | check | seconds in report.json (wall, 8 cores) |
 |---|---|
@@ -40,8 +46,8 @@ starts without a `build/` folder:
 | layout and Magic extraction, three times | 3 | about 1 |
 | total `make` | | 27.1 |
 
-The whole CI pass is therefore about 55 CPU minutes, against 120 CPU minutes for 60 minutes on two
-cores. The timed run below measured 57.4.
+The whole CI pass is therefore about 60 CPU minutes with the rating bench, against 120 CPU minutes
+for 60 minutes on two cores.
 
 ## Timed run on two cores
 
