@@ -51,18 +51,26 @@ for 60 minutes on two cores.
 
 ## Timed run on two cores
 
-`.ci/run` was timed in a clean clone of commit e0e3b62 with an empty HOME and `CI=true`, pinned
-to two cores with `taskset -c 0,1`, on the 8-core machine of this stage. It ended with `SIGNOFF OPEN`
-(every failing item on the open list) and exit code 0.
+`.ci/run` was timed in a clean clone with an empty HOME and `CI=true`, pinned to two cores with
+`taskset -c 0,1` on an 8-core machine. It ended with `SIGNOFF OPEN` (every failing item on the
+open list) and exit code 0. The first column is the run of commit e0e3b62, the second the run of
+the commit that added the rating bench.
 
-| part | wall time on two cores |
-|---|---|
-| install and `make` (characterisation, five sizing rounds, layout) | 15 min 52 s |
-| unit tests (124) | 10 s |
-| `signoff run signoff/outbuf.toml` (spec 455 s, faults 428 s) | about 14 min 40 s |
-| `cocoa-drive compare` and the open items | under 5 s |
-| whole `.ci/run` | 30 min 46 s (57.4 CPU minutes) |
+| part | e0e3b62 | with the rating bench |
+|---|---|---|
+| install and `make` (characterisation, five sizing rounds, layout) | 15 min 52 s | about 17 min 20 s |
+| unit tests | 10 s (124) | 19 s (182) |
+| `signoff run signoff/outbuf.toml` | about 14 min 40 s (spec 455 s, faults 428 s) | about 22 min 20 s (spec 753 s, faults 586 s) |
+| `cocoa-drive compare` and the open items | under 5 s | under 5 s |
+| whole `.ci/run` | 30 min 46 s (57.4 CPU minutes) | 40 min 2 s (75.2 CPU minutes) |
 
-That leaves about half of the 60-minute budget for the corner detectors, the monitor and the whole
-block. The sizing transients are the largest share of `make`. They are cached in `build/`, so only a
+The rating bench accounts for about 2.4 minutes of the growth (34 runs of 8.4 s on two cores).
+The rest is the machine: the faults, which the rating bench does not touch, took 37 % longer, the
+edges runs averaged 35.4 s against 25.6 s in the ledger, and the edges run at tt in the 3.3 V mode
+took 33.3 s alone on an idle core of the same machine. The ledger's seconds are therefore low for
+this machine by about a third. The run stands at 40 minutes before the corner detectors, while the
+plan allows at most 42 minutes after them, so the detectors fit only once `make` spends less on
+its sizing transients.
+
+The sizing transients are the largest share of `make`. They are cached in `build/`, so only a
 clean tree pays for them, and CI always starts from one.
