@@ -39,6 +39,14 @@ class Rating:
     channel: str = ""
 
 
+def _transistor(documented, source, channel):
+    # Each pair is held to the far end of its documented range.
+    pairs = {("d", "s"): "VDS", ("g", "s"): "VGS", ("b", "s"): "VBS"}
+    return Rating(("d", "g", "s", "b"), documented,
+                  {pair: max(abs(end) for end in documented[name]) for pair, name in pairs.items()},
+                  source, channel)
+
+
 def _resistor(source):
     # The documentation rates the two ends only. The project holds the body pairs to the same figure.
     return Rating(("r0", "r1", "b"), {"|Vr0-Vr1|": (0.0, 5.0)},
@@ -49,14 +57,12 @@ def _resistor(source):
 # documentation, "Device Details". The model files carry no ratings. The ranges keep the
 # documented signs, and the rating bench holds the magnitude of each pair to the range's far end.
 RATINGS = {
-    "sky130_fd_pr__nfet_g5v0d10v5": Rating(
-        ("d", "g", "s", "b"), {"VDS": (0.0, 11.0), "VGS": (0.0, 5.5), "VBS": (-5.5, 0.0)},
-        {("d", "s"): 11.0, ("g", "s"): 5.5, ("b", "s"): 5.5},
-        "Device Details, 5.0V/10.5V NMOS FET", channel="n"),
-    "sky130_fd_pr__pfet_g5v0d10v5": Rating(
-        ("d", "g", "s", "b"), {"VDS": (-11.0, 0.0), "VGS": (-5.5, 0.0), "VBS": (0.0, 5.5)},
-        {("d", "s"): 11.0, ("g", "s"): 5.5, ("b", "s"): 5.5},
-        "Device Details, 5.0V/10.5V PMOS FET", channel="p"),
+    DEVICES["nfet"]: _transistor(
+        {"VDS": (0.0, 11.0), "VGS": (0.0, 5.5), "VBS": (-5.5, 0.0)},
+        "Device Details, 5.0V/10.5V NMOS FET", "n"),
+    DEVICES["pfet"]: _transistor(
+        {"VDS": (-11.0, 0.0), "VGS": (-5.5, 0.0), "VBS": (0.0, 5.5)},
+        "Device Details, 5.0V/10.5V PMOS FET", "p"),
     "sky130_fd_pr__cap_mim_m3_1": Rating(
         ("c0", "c1"), {"|Vc0-Vc1|": (0.0, 5.0)}, {("c0", "c1"): 5.0},
         "Device Details, MiM Capacitor"),

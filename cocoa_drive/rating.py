@@ -12,6 +12,8 @@ import numpy
 from . import kit
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "rating.sp"
+# the file that the deck's write command names
+RAW = "rating.raw"
 INSTANCE = "xdut"
 GROUND = {"0", "gnd"}
 DIRECTIVES_KEPT = {".param", ".global", ".option", ".options", ".end"}
@@ -294,7 +296,7 @@ def write_deck(template, header, netlist, folder):
 
 def simulate(deck):
     folder = deck.parent
-    raw = folder / "rating.raw"
+    raw = folder / RAW
     raw.unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -332,7 +334,7 @@ def run(cell, netlist, header, folder, template=DECK, progress=print):
     progress(f"worst_pct = {100 * top.share:.3f}")
 
     # drop the waveforms of a good run, about 10 MB each
-    (folder / "rating.raw").unlink()
+    (folder / RAW).unlink()
     return top
 
 
