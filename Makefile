@@ -5,7 +5,7 @@ PYTHON ?= python3
 SPEC ?= spec/outbuf.toml
 OUT ?= build/outbuf
 
-.PHONY: all install size test check signoff lock clean
+.PHONY: all install size test check signoff pulse vddio-first lock clean
 
 all: size
 
@@ -26,10 +26,18 @@ signoff: size
 
 check: size
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m cocoa_drive sense $(OUT)/netlist/driver.spice
 	$(MAKE) --no-print-directory signoff
 	$(PYTHON) -m cocoa_drive compare $(OUT) build/signoff/outbuf/report.json
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"
+
+pulse: size
+	signoff sim signoff/driver_runs.toml pulse --corner tt --at vddio_nom=1.8,3.3
+	signoff sim signoff/driver_runs.toml pulse --corner ss_0C_lo --at vddio_nom=1.8,3.3
+
+vddio-first: size
+	signoff sim signoff/driver_runs.toml vddio_first --at vddio_nom=1.8,3.3
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .

@@ -144,6 +144,9 @@ meas tran dout_fall when v(dout)=$&dout_50 fall=1 from=$&t_fall
 meas tran pad_rise_50 when v(pad)=$&pad_50 rise=1 from=$&t_rise
 meas tran pad_fall_50 when v(pad)=$&pad_50 fall=1 from=$&t_fall
 let delay = (pad_rise_50 - dout_rise + pad_fall_50 - dout_fall)/2
+let delay_rise_ns = (pad_rise_50 - dout_rise)*1e9
+let delay_fall_ns = (pad_fall_50 - dout_fall)*1e9
+let delay_skew_ns = abs(delay_rise_ns - delay_fall_ns)
 
 * sample PAD at every bit centre of the pattern
 compose pattern values 0 0 0 0 0 1 0 0 0 0 0 1 1 1 1 1 0 1 1 1 1 1 0
@@ -177,6 +180,7 @@ let oe_off_ua = 1e6*(pin_high_a + pin_low_a + abs(pin_high_a - pin_low_a))/2
 
 * print the figures
 print delay high_min low_max
+print delay_rise_ns delay_fall_ns delay_skew_ns
 print slew_rise_vns slew_fall_vns
 print crowbar_rise_pct crowbar_fall_pct crowbar_rise_signed_pct crowbar_fall_signed_pct
 print gap_rise_ps gap_fall_ps

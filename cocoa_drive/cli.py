@@ -23,10 +23,15 @@ def main(argv=None):
     compare.add_argument("report")
     commands.add_parser("rating", add_help=False,
                         help="terminal voltages of every device against the kit's ratings")
+    commands.add_parser("sense", add_help=False,
+                        help="check that every leg gate waits for every gate of the other side")
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["rating"]:
         from .rating import main as rating_main
         return rating_main(argv[1:])
+    if argv[:1] == ["sense"]:
+        from .sense import main as sense_main
+        return sense_main(argv[1:])
     args = parser.parse_args(argv)
 
     try:

@@ -24,10 +24,20 @@ class DriverSizes:
     logic_n: float = 2.0
     logic_p: float = 4.0
     shifter_n: float = 6.0
-    shifter_p: float = 0.42
-    shifter_lp: float = 1.0
+    shifter_p: float = 1.0
+    shifter_lp: float = 0.5
+    keeper_n: float = 0.42
+    keeper_ln: float = 2.0
     delay_length: float = 0.5
-    delay_stages: int = 1
+    # up and dn each drive the first gate of every predriver, through select_copies gates
+    select_n: float = 1.0
+    select_p: float = 6.0
+    select_copies: int = 4
+    # fingers of the DOUT output inverters; copies of each sense gate and fingers of each
+    # inverter after the sensing
+    dout_fingers: int = 2
+    sense_strength: int = 2
+    delay_stages: int = 0
     # predriver stage fingers per leg: (first inverter, last inverter), 5 um fingers
     stage_finger: float = 5.0
     pre_p: list = field(default_factory=lambda: [(1, 4), (1, 8), (1, 1), (1, 1), (1, 1), (1, 1)])
@@ -43,6 +53,24 @@ def leg_enables(side):
     }, code_slow, code_fast
 
 
+def delay_chain(add, name, start, end, stages, sizes):
+    """Inverters in series from start to end; returns the last net, start for no stages."""
+    previous = start
+    for stage in range(stages):
+        net = end if stage == stages - 1 else f"{name}{stage}"
+        add(inverter(f"{name}{stage}", previous, net, "VDDIO_Q", "VSS", "VDDIO_Q",
+                     sizes.logic_n, sizes.logic_p, length=sizes.delay_length,
+                     nf=sizes.sense_strength, pf=sizes.sense_strength, group="nonoverlap"))
+        previous = net
+    return previous
+
+
+def repeat(add, count, make, name, *args, **kwargs):
+    """count copies of one gate in parallel, named name0, name1 and so on."""
+    for copy in range(count):
+        add(make(f"{name}{copy}", *args, **kwargs))
+
+
 def build(sizes=None, name="driver"):
     s = sizes or DriverSizes()
     q, vss = "VDDIO_Q", "VSS"
@@ -56,8 +84,19 @@ def build(sizes=None, name="driver"):
         add(inverter(f"{base}_in", pin, f"{base}_ab", "VDD", vss, "VDD",
                      s.logic_n, s.logic_p, group="shift"))
         add(shifter_core(f"{base}_core", pin, f"{base}_ab", f"{base}_y", f"{base}_yb",
-                         q, vss, q, s.shifter_n, s.shifter_p, s.shifter_lp, group="shift"))
-        add(inverter(f"{base}_out", f"{base}_yb", net, group="shift", **logic))
+                         q, vss, q, s.shifter_n, s.shifter_p, s.shifter_lp, s.keeper_n,
+                         s.keeper_ln, group="shift"))
+        fingers = s.dout_fingers if pin == "DOUT" else 1
+        add(inverter(f"{base}_out", f"{base}_yb", net, nf=fingers, pf=fingers, group="shift",
+                     **logic))
+
+    # DOUT also leaves from the other core node, so each DOUT edge starts on a falling node
+    dout = dict(logic, nf=s.dout_fingers, pf=s.dout_fingers)
+    add(inverter("ls_d_outb", "ls_d_y", "d_b", group="shift", **dout))
+
+    # copies of the other polarity, so that up and dn each read both core nodes
+    add(inverter("d_q_inv", "d_q", "d_qb", group="shift", **dout))
+    add(inverter("d_b_inv", "d_b", "d_bb", group="shift", **dout))
 
     # leg enables
     add(inverter("oe_inv", "oe_q", "oe_b", group="enable", **logic))
@@ -71,31 +110,26 @@ def build(sizes=None, name="driver"):
         add(nor(enables["step2_1v8"], ["oe_b", "mode_q", fast], enables["step2_1v8"],
                 group="enable", **logic))
 
-    # nonoverlap: each side waits for every gate of the other side, plus a delay
+    # nonoverlap: each side waits for every gate of the other side, then for delay_stages
+    # pairs of inverters; the pull-up side has one inverter more for its polarity
     gn = [f"gn{index}" for index in range(len(LEG_ROLES))]
     gp = [f"gp{index}" for index in range(len(LEG_ROLES))]
-    add(inverter("d_inv", "d_q", "d_b", group="nonoverlap", **logic))
-    add(nor("pd_sense0", gn[:3], "pd_off0", group="nonoverlap", **logic))
-    add(nor("pd_sense1", gn[3:], "pd_off1", group="nonoverlap", **logic))
-    add(nand("pd_all", ["pd_off0", "pd_off1"], "pd_on", group="nonoverlap", **logic))
-    previous = "pd_on"
-    for stage in range(2 * s.delay_stages):
-        net = "pd_on_d" if stage == 2 * s.delay_stages - 1 else f"pd_dly{stage}"
-        add(inverter(f"pd_dly{stage}", previous, net, q, vss, q, s.logic_n, s.logic_p,
-                     length=s.delay_length, group="nonoverlap"))
-        previous = net
-    add(nor("up_gate", ["d_b", "pd_on_d"], "up", group="nonoverlap", **logic))
+    sense = s.sense_strength
+    repeat(add, sense, nor, "pd_sense0_", gn[:3], "pd_off0", group="nonoverlap", **logic)
+    repeat(add, sense, nor, "pd_sense1_", gn[3:], "pd_off1", group="nonoverlap", **logic)
+    repeat(add, sense, nand, "pd_all", ["pd_off0", "pd_off1"], "pd_on", group="nonoverlap", **logic)
+    pd_on_d = delay_chain(add, "pd_dly", "pd_on", "pd_on_d", 2 * s.delay_stages, s)
+    # A core with both nodes at one level (VDD absent) selects neither side.
+    select = dict(logic, wn=s.select_n, wp=s.select_p)
+    repeat(add, s.select_copies, nor, "up_gate", ["d_b", "d_qb", pd_on_d], "up",
+           group="nonoverlap", **select)
 
-    add(nand("pu_sense0", gp[:3], "pu_on0", group="nonoverlap", **logic))
-    add(nand("pu_sense1", gp[3:], "pu_on1", group="nonoverlap", **logic))
-    add(nor("pu_all", ["pu_on0", "pu_on1"], "pu_off", group="nonoverlap", **logic))
-    previous = "pu_off"
-    for stage in range(2 * s.delay_stages + 1):
-        net = "pu_on_d" if stage == 2 * s.delay_stages else f"pu_dly{stage}"
-        add(inverter(f"pu_dly{stage}", previous, net, q, vss, q, s.logic_n, s.logic_p,
-                     length=s.delay_length, group="nonoverlap"))
-        previous = net
-    add(nor("dn_gate", ["d_q", "pu_on_d"], "dn", group="nonoverlap", **logic))
+    repeat(add, sense, nand, "pu_sense0_", gp[:3], "pu_on0", group="nonoverlap", **logic)
+    repeat(add, sense, nand, "pu_sense1_", gp[3:], "pu_on1", group="nonoverlap", **logic)
+    repeat(add, sense, nor, "pu_all", ["pu_on0", "pu_on1"], "pu_off", group="nonoverlap", **logic)
+    pu_on_d = delay_chain(add, "pu_dly", "pu_off", "pu_on_d", 2 * s.delay_stages + 1, s)
+    repeat(add, s.select_copies, nor, "dn_gate", ["d_q", "d_bb", pu_on_d], "dn",
+           group="nonoverlap", **select)
 
     # predrivers: pull-up gate = NAND(up, en), pull-down gate = AND(dn, en)
     up_enables = leg_enables("p")[0]

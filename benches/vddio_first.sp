@@ -1,0 +1,53 @@
+* Driver with VDDIO first and VDD absent
+
+.param io_supply = {vddio_nom*supply}
+.param t_ramp = 1u
+.param t_settle = 1u
+.param t_stop = {t_ramp + t_settle}
+
+Xdut DOUT OE MODE PCODE1 PCODE0 NCODE1 NCODE0 PAD VDD VSS VDDIO_Q VDDIO VSSIO driver
+
+* ramp the pad supply while the core supply and every core input stay at 0 V
+Vvdd VDD 0 0
+Vvss VSS 0 0
+Vddio_q VDDIO_Q 0 pwl(0 0 {t_ramp} {io_supply})
+Vddio VDDIO 0 pwl(0 0 {t_ramp} {io_supply})
+Vssio VSSIO 0 0
+Vmode MODE 0 0
+Vpcode1 PCODE1 0 0
+Vpcode0 PCODE0 0 0
+Vncode1 NCODE1 0 0
+Vncode0 NCODE0 0 0
+Voe OE 0 0
+Vdout DOUT 0 0
+
+* Hold PAD at half the pad supply through the pin current sense, so that a leg that
+* conducts in either direction shows as pin current.
+Vpad PAD PAD_HALF 0
+Epad PAD_HALF 0 VDDIO 0 0.5
+
+.csparam t_ramp = {t_ramp}
+.csparam t_stop = {t_stop}
+
+.options reltol=1e-4
+
+.control
+set num_threads=1
+tran 1n $&t_stop
+
+* read the settled currents over the last quarter of the settling time
+let from = t_stop - 0.25*(t_stop - t_ramp)
+let pad_current = abs(i(vpad))*1e6
+let supply_current = abs(i(vddio_q))*1e6
+meas tran pad_ua max pad_current from=$&from to=$&t_stop
+meas tran iq_ua max supply_current from=$&from to=$&t_stop
+
+* record where the DOUT shifter and the selects settle
+meas tran d_q_v find v(xdut.d_q) at=$&t_stop
+meas tran d_b_v find v(xdut.d_b) at=$&t_stop
+meas tran up_v find v(xdut.up) at=$&t_stop
+meas tran dn_v find v(xdut.dn) at=$&t_stop
+print pad_ua iq_ua d_q_v d_b_v up_v dn_v
+.endc
+
+.end

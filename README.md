@@ -31,6 +31,7 @@ The command reads and checks the specification, characterises the unit devices, 
 | `cocoa-drive views SPEC` | writes the netlist and the layout again from the saved sizes in `build/outbuf/sizes.json` |
 | `cocoa-drive compare OUT REPORT` | holds the signed crowbar charge of a signoff run against the sizing report's hand value |
 | `cocoa-drive rating --cell CELL` | the rating bench, which signoff runs at every corner (see below) |
+| `cocoa-drive sense NETLIST` | fails unless every leg gate waits for every leg gate of the other side (see below) |
 
 The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
 
@@ -79,7 +80,9 @@ The widths are split into six legs on each side, shared between the modes: the 3
 | VDDIO_Q | supply | | pad-domain logic, predrivers and the pull-up n-well |
 | VDDIO, VSSIO | supply | | sources of the pull-up and pull-down legs only |
 
-DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, enable). The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `down` only after every pull-up gate is high, each through a delay of long-channel inverters. The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
+DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. Each shifter is a cross-coupled pair (NMOS 6/0.5 µm, PMOS 1/0.5 µm) behind an inverter on VDD, with two weak NMOS keepers (0.42/2 µm) that make it a latch, so that with VDD absent neither node is left between the rails, where it would draw current through the inverter it drives. In a cross-coupled pair the node that the NMOS pulls down moves first and the other node follows through the PMOS, so the DOUT shifter has an output inverter on each node: a DOUT rise is seen first on `d_q` and a DOUT fall first on `d_b`, and the slower node finishes while the nonoverlap generator waits. Both DOUT edges therefore take the same path length to PAD.
+
+A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, enable). The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `down` only after every pull-up gate is high. The `up` and `down` gates each read both DOUT outputs, so a shifter whose two nodes sit at one level (VDD absent) selects neither side. No delay is added after the sensing by default (`delay_stages` in the sizes adds pairs of inverters to both sides). The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
 
 ## Packages
 
@@ -105,7 +108,20 @@ Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `
 
 ## Sign-off
 
-`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the delay of each 50 Mb/s edge from DOUT at 50 % of VDD to PAD at 50 % of VDDIO (`delay_rise_ns`, `delay_fall_ns`) and their difference (`delay_skew_ns`, the project's own row `delay_skew`, at most 2 ns), the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+
+### The sense check
+
+The gap rows cannot tell a generator that senses every leg gate from one that is merely skewed the right way, so `make check` also runs `cocoa-drive sense build/outbuf/netlist/driver.spice` on the generated netlist. It finds the legs as the transistors on PAD, traces the logic that drives each leg gate back to the ports and to the other leg gates, and fails unless every pull-up leg gate depends on all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates. A missing or unreadable netlist, or one without legs of both kinds, fails with exit code 2.
+
+### Runs outside CI
+
+Two benches of `signoff/driver_runs.toml` run through `signoff sim` on the extracted driver and are not part of CI:
+
+| command | bench | what it prints |
+|---|---|---|
+| `make pulse` | `benches/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | how far PAD travels in one 12 ns low pulse on a settled high and one 12 ns high pulse on a settled low (`low_reach_pct`, `high_reach_pct`), and the pulse widths at PAD |
+| `make vddio-first` | `benches/vddio_first.sp`, every CI corner, both modes | the settled VDDIO_Q current (`iq_ua`) and PAD pin current (`pad_ua`, PAD held at VDDIO/2) after VDDIO ramps in 1 µs with VDD and every core input at 0 V |
 
 ### The rating bench
 
@@ -131,6 +147,7 @@ The bench fails, and signoff with it, when the netlist is missing or holds a lin
 | `leg_halved` | the sizing step: half of pull-up leg 1, the largest 1.8 V-mode leg that is on in every code | `spec:slew_rise_1v8` |
 | `leg_halved_layout` | the layout only: half the fingers of pull-down leg 0 | `lvs` |
 | `nonoverlap_removed` | the predrivers take DOUT directly, bypassing the nonoverlap generator | `spec:nonoverlap_gap_rise_3v3` |
+| `sense_partial` | the second pull-down sense gate reads legs 0 to 2 in place of 3 to 5 | the sense check (`make check`) |
 
 Variants of these faults, with the result of one run of each, are kept in `tests/faults/variants/`.
 
