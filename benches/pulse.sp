@@ -63,16 +63,12 @@ meas tran pad_high_max_v max v(pad) from=$&t_high_pulse to=$&t_stop
 let low_reach_pct = 100*(io_supply - pad_low_min_v)/io_supply
 let high_reach_pct = 100*pad_high_max_v/io_supply
 
-* PAD pulse width at 50% of VDDIO, where PAD crosses it
-meas tran pad_low_start when v(pad)=$&pad_50 fall=1 from=$&t_low_pulse
-meas tran pad_low_end when v(pad)=$&pad_50 rise=1 from=$&t_low_pulse
-meas tran pad_high_start when v(pad)=$&pad_50 rise=1 from=$&t_high_pulse
-meas tran pad_high_end when v(pad)=$&pad_50 fall=1 from=$&t_high_pulse
-let pad_low_width_ns = (pad_low_end - pad_low_start)*1e9
-let pad_high_width_ns = (pad_high_end - pad_high_start)*1e9
+* Take the PAD pulse widths at 50% of VDDIO before the next DOUT edge. Each measure
+* finds nothing where PAD does not cross, so nothing else is computed from them.
+meas tran pad_low_width_s trig v(pad) val=$&pad_50 fall=1 targ v(pad) val=$&pad_50 rise=1 from=$&t_low_pulse to=$&t_down
+meas tran pad_high_width_s trig v(pad) val=$&pad_50 rise=1 targ v(pad) val=$&pad_50 fall=1 from=$&t_high_pulse to=$&t_stop
 
 print pad_low_min_v pad_high_max_v low_reach_pct high_reach_pct
-print pad_low_width_ns pad_high_width_ns
 .endc
 
 .end

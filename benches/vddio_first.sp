@@ -1,14 +1,16 @@
-* Driver with VDDIO first and VDD absent
+* Driver with VDDIO first, VDD absent and then VDD last
 
 .param io_supply = {vddio_nom*supply}
 .param t_ramp = 1u
 .param t_settle = 1u
-.param t_stop = {t_ramp + t_settle}
+.param t_core = {t_ramp + t_settle}
+.param t_stop = {t_core + t_ramp + t_settle}
 
 Xdut DOUT OE MODE PCODE1 PCODE0 NCODE1 NCODE0 PAD VDD VSS VDDIO_Q VDDIO VSSIO driver
 
-* ramp the pad supply while the core supply and every core input stay at 0 V
-Vvdd VDD 0 0
+* ramp the pad supply while the core supply and every core input stay at 0 V, then
+* ramp the core supply with OE and DOUT still low
+Vvdd VDD 0 pwl(0 0 {t_core} 0 {t_core + t_ramp} {vdd})
 Vvss VSS 0 0
 Vddio_q VDDIO_Q 0 pwl(0 0 {t_ramp} {io_supply})
 Vddio VDDIO 0 pwl(0 0 {t_ramp} {io_supply})
@@ -27,6 +29,8 @@ Vpad PAD PAD_HALF 0
 Epad PAD_HALF 0 VDDIO 0 0.5
 
 .csparam t_ramp = {t_ramp}
+.csparam t_core = {t_core}
+.csparam t_settle = {t_settle}
 .csparam t_stop = {t_stop}
 
 .options reltol=1e-4
@@ -35,19 +39,22 @@ Epad PAD_HALF 0 VDDIO 0 0.5
 set num_threads=1
 tran 1n $&t_stop
 
-* read the settled currents over the last quarter of the settling time
-let from = t_stop - 0.25*(t_stop - t_ramp)
+* read the settled currents over the last quarter of each settling time
 let pad_current = abs(i(vpad))*1e6
 let supply_current = abs(i(vddio_q))*1e6
-meas tran pad_ua max pad_current from=$&from to=$&t_stop
-meas tran iq_ua max supply_current from=$&from to=$&t_stop
+let absent_from = t_core - 0.25*t_settle
+let core_from = t_stop - 0.25*t_settle
+meas tran pad_ua max pad_current from=$&absent_from to=$&t_core
+meas tran iq_ua max supply_current from=$&absent_from to=$&t_core
+meas tran pad_core_ua max pad_current from=$&core_from to=$&t_stop
+meas tran iq_core_ua max supply_current from=$&core_from to=$&t_stop
 
-* record where the DOUT shifter and the selects settle
-meas tran d_q_v find v(xdut.d_q) at=$&t_stop
-meas tran d_b_v find v(xdut.d_b) at=$&t_stop
-meas tran up_v find v(xdut.up) at=$&t_stop
-meas tran dn_v find v(xdut.dn) at=$&t_stop
-print pad_ua iq_ua d_q_v d_b_v up_v dn_v
+* record where the DOUT shifter and the selects settle with VDD absent
+meas tran d_q_v find v(xdut.d_q) at=$&t_core
+meas tran d_b_v find v(xdut.d_b) at=$&t_core
+meas tran up_v find v(xdut.up) at=$&t_core
+meas tran dn_v find v(xdut.dn) at=$&t_core
+print pad_ua iq_ua pad_core_ua iq_core_ua d_q_v d_b_v up_v dn_v
 .endc
 
 .end

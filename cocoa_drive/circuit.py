@@ -113,11 +113,13 @@ def nor(name, inputs, y, supply, ground, well, wn, wp, group=""):
     return Gate(name, f"nor{len(inputs)}", pins, supply, ground, well, devices, group)
 
 
-def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, wk, lk, group=""):
+def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, wk, lk, lk_out,
+                 group=""):
     """Cross-coupled pair: A high pulls OUTB low and lets OUT rise to the supply.
 
     Two weak NMOS keepers make the pair a latch, so that a node is never left floating
-    between the rails while both inputs are low (VDD absent).
+    between the rails while both inputs are low (VDD absent). The keeper on OUT is the
+    stronger one, so that the pair powers up with OUT low, as if A were low.
     """
     devices = [
         _mos("nfet", f"{name}_n0", outbar, a, ground, "VSS", wn, 0.5, 1),
@@ -125,7 +127,7 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
         _mos("pfet", f"{name}_p0", outbar, out, supply, well, wp, lp, 1),
         _mos("pfet", f"{name}_p1", out, outbar, supply, well, wp, lp, 1),
         _mos("nfet", f"{name}_k0", outbar, out, ground, "VSS", wk, lk, 1),
-        _mos("nfet", f"{name}_k1", out, outbar, ground, "VSS", wk, lk, 1),
+        _mos("nfet", f"{name}_k1", out, outbar, ground, "VSS", wk, lk_out, 1),
     ]
     pins = {"A": a, "AB": abar, "Y": out, "YB": outbar}
     return Gate(name, "shifter", pins, supply, ground, well, devices, group)

@@ -26,8 +26,10 @@ class DriverSizes:
     shifter_n: float = 6.0
     shifter_p: float = 1.0
     shifter_lp: float = 0.5
+    # keepers of each shifter core: the one on the output side is shorter, so it powers up low
     keeper_n: float = 0.42
-    keeper_ln: float = 2.0
+    keeper_ln: float = 4.0
+    keeper_ln_out: float = 1.0
     delay_length: float = 0.5
     # up and dn each drive the first gate of every predriver, through select_copies gates
     select_n: float = 1.0
@@ -85,7 +87,7 @@ def build(sizes=None, name="driver"):
                      s.logic_n, s.logic_p, group="shift"))
         add(shifter_core(f"{base}_core", pin, f"{base}_ab", f"{base}_y", f"{base}_yb",
                          q, vss, q, s.shifter_n, s.shifter_p, s.shifter_lp, s.keeper_n,
-                         s.keeper_ln, group="shift"))
+                         s.keeper_ln, s.keeper_ln_out, group="shift"))
         fingers = s.dout_fingers if pin == "DOUT" else 1
         add(inverter(f"{base}_out", f"{base}_yb", net, nf=fingers, pf=fingers, group="shift",
                      **logic))

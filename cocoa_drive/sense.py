@@ -100,9 +100,10 @@ def main(argv=None):
         return 2
     for gate, absent in sorted(missing.items()):
         print(f"sense: leg gate {short(gate)} does not read {', '.join(short(net) for net in absent)}")
-    counts = f"{len(gates['p'])} pull-up and {len(gates['n'])} pull-down leg gates"
+    total = len(gates["p"]) + len(gates["n"])
+    counts = f"{total} leg gates ({len(gates['p'])} pull-up, {len(gates['n'])} pull-down)"
     if missing:
-        print(f"sense: FAIL, {len(missing)} of {counts} miss a gate of the other side")
+        print(f"sense: FAIL, {len(missing)} of the {counts} miss a gate of the other side")
         return 1
-    print(f"sense: pass, each of {counts} reads every gate of the other side")
+    print(f"sense: pass, each of the {counts} reads every gate of the other side")
     return 0

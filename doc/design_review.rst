@@ -177,14 +177,161 @@ Findings while building the driver
        path is slower than the pull-down path. The gap rows cannot tell a sensing generator from a
        lucky skew.
      - serious
-     - None in the design, which meets the rows. The planted fault drives both gate sets from DOUT
-       alone, which the row catches, and the tied variant is kept as a listed miss.
-     - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry.
+     - The planted fault drives both gate sets from DOUT alone, which the row catches. The tied variant
+       is kept, and the sense check of finding 13 catches it, because no leg gate then depends on the
+       other side's leg gates. It still meets every gap row on the repaired driver (at least 401 ps),
+       because the two DOUT outputs come from the two nodes of the shifter core.
+     - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry on the first
+       driver and once with the edges bench on the repaired one, and ``tests/test_sense.py``.
    * - D5
      - Thick-oxide logic at VDDIO_Q = 1.62 V has about 0.6 V of overdrive, so DOUT to PAD takes 4 to
        15 ns and the nonoverlap gap is 1.4 to 9 ns. An isolated bit at 400 Mb/s is swallowed, and the
        stretch row ``rate_400`` is missed at every CI corner.
      - serious (stretch row)
-     - Not fixed. Fewer stages between DOUT and the leg gates, and a nonoverlap margin that does not
-       add to the sensing delay, are the way to a usable eye.
+     - Partly fixed with finding 12, which removed the delay after the sensing. On the repaired driver
+       DOUT to PAD takes 3.5 to 14.6 ns and the gap is 0.95 to 7.0 ns, and ``rate_400`` is still
+       missed at every CI corner (at best 6.3 % at ff_0C_hi in the 3.3 V mode). Fewer stages
+       between DOUT and the leg gates are the way to a usable eye.
      - The edges bench prints ``eye_pct`` at every CI corner, and signoff reports the row as missed.
+
+Findings on the extracted driver
+--------------------------------
+
+The first three rows were found on the extracted driver of commit de857f4. The figures before the
+repair come from a spec-only signoff run of that driver with the delay figures added to the edges
+bench, and the figures after it from the whole signoff run of commit c0e1c40.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - In the 1.8 V mode DOUT to PAD took 16.8 ns rising and 28.8 ns falling at ss_0C_lo (12.0 ns of
+       skew), and a single 12 ns low pulse never brought PAD below 1.79 V at tt (1.62 V at
+       ss_0C_lo, so PAD did not move at all). The 3.3 V mode had
+       up to 3.5 ns of skew (ss_100C_lo). Almost all of it was the DOUT level shifter, whose slow edge
+       was pulled up by a 0.42/1 µm PMOS.
+     - serious
+     - The cross-coupled PMOS is 1/0.5 µm, and the DOUT shifter has an output inverter on each core
+       node, so that both DOUT edges start on the node that the NMOS pulls down and the slower node
+       finishes during the nonoverlap wait. The project's own row ``delay_skew`` holds the difference
+       of the two delays to 2 ns. The skew is now at most 0.35 ns in the 1.8 V mode
+       (sf_0C_corehi_iolo) and 0.84 ns in the 3.3 V mode (sf_0C_lo).
+     - The edges bench prints ``delay_rise_ns``, ``delay_fall_ns`` and ``delay_skew_ns`` at every CI
+       corner for the row ``delay_skew``. ``make pulse`` runs single 12 ns pulses at tt and ss_0C_lo in
+       both modes, and PAD now reaches at least 99.6 % of its swing in each.
+   * - 12
+     - PAD floats for the whole nonoverlap gap, 3.6 to 9.3 ns per edge in the 1.8 V mode, and
+       gate-drain coupling lifts it to 1.995 V with VDDIO at 1.98 V (ff, 0 °C).
+     - minor
+     - The delay inverters after the sensing are removed, and the sense gates, the ``up`` and ``dn``
+       gates and the DOUT outputs are stronger. The 1.8 V-mode gap is now 2.6 to 7.0 ns and the
+       3.3 V-mode gap 0.95 to 1.7 ns. What is left is the delay of six thick-oxide gates at 1.62 to
+       1.98 V, so PAD still floats that long. A probe of the edges deck at ff_0C_hi found PAD at
+       2.013 V, 33 mV above VDDIO, on the repaired driver and 2.014 V on the driver of commit
+       de857f4. The lift is set by the gate-drain charge of the legs, so the shorter gap does not
+       lower it.
+     - The gap rows at every CI corner, and the rating bench, which sees the overshoot.
+   * - 13
+     - A random fault draw made the pull-down sense gates read only legs 0 to 2, so ``up`` no longer
+       waits for legs 3 to 5. Every spec row passed at all 17 CI corners in both modes, because the
+       predriver skew alone keeps the gap positive.
+     - serious
+     - An own netlist check, ``cocoa-drive sense``, run by ``make check`` on the generated netlist. It
+       traces the logic that drives each leg gate and fails unless every pull-up leg gate depends on
+       all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates.
+     - ``tests/test_sense.py``, and the fault ``sense_partial`` in every signoff run, which the check
+       must catch. Its one run with the edges bench on the repaired driver met every edges row, so the
+       spec rows still miss it.
+
+Review of the repaired driver
+-----------------------------
+
+Before the repair was built, a fresh review broke its plan with worked cases on the schematic (one
+NOR3 gate of 4/24 µm for each of ``up`` and ``dn``, no keepers, the sense gates at logic size).
+Row R3 changed the design, and the rest hold or are open as stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Shifter headroom at fs, 0 °C, VDDIO 3.63 V. The core switches down to VDD 1.20 V and fails at
+       1.15 V, while the 0.42/1 µm PMOS switched down to 1.05 V. At the real crossing (VDD 1.62 V)
+       the skew is 0.19 ns.
+     - minor
+     - The wider PMOS stays. With the keepers of R3 a standalone core still switched at VDD 1.3 V,
+       0.32 V below the lowest VDD, at fs with VDDIO 3.63 V at 0 °C and at −40 °C, and failed at
+       1.2 V.
+     - The crossing corner ``fs_0C_corelo_iohi`` in every signoff run. The margin runs were made once
+       and are not in CI.
+   * - R2
+     - The crossing sf, 0 °C, VDD 1.62 V with VDDIO 3.63 V is not a CI corner. There the skew was
+       0.69 ns on the schematic (1.16 ns at VDD 1.4 V), and the slow part is the VDD-side inverter.
+     - minor
+     - None here. The corner list is the locked specification's.
+     - The full grid outside CI, which is not run yet.
+   * - R3
+     - VDDIO ramps with VDD at 0 V. One node of the DOUT core rises to VDDIO and the other floats at
+       0.4 to 1.9 V, and that node now drives an inverter, so VDDIO_Q drew 51 to 183 µA in the 3.3 V
+       mode (up to 12.5 µA in the 1.8 V mode) against at most 0.1 µA before. PAD stayed high-Z,
+       because the OE shifter parks low.
+     - serious
+     - Two weak NMOS keepers in every shifter core make it a latch, so each node is held at a rail.
+       With equal keepers (0.42/2 µm) the OE shifter powered up enabled at ff_100C_hi and fs_100C_lo,
+       and a leg drove 22 to 94 mA into PAD held at VDDIO/2. The keeper on the output side is
+       therefore shorter (0.42/1 µm against 0.42/4 µm), so every shifter powers up as if its input
+       were low and PAD stays high-Z.
+     - ``make vddio-first`` on the extracted driver at every CI corner, outside CI.
+   * - R4
+     - VDD collapses while VDDIO stays. Every shifter keeps its last level, and PAD stays driven
+       (1.6 to 1.8 mA into 1 kΩ to VDDIO/2), as before the repair.
+     - blocking until the isolation input exists
+     - The isolation input of the power-on reset (finding 10) must also trip when VDD is lost while
+       VDDIO stays.
+     - Belongs to the monitor and the power_up bench, which are not built yet.
+   * - R5
+     - Single 12 ns pulses at every CI corner in both modes came out 11.4 to 12.6 ns wide at full
+       swing with no overlap.
+     - holds
+     - None.
+     - ``make pulse`` on the extracted driver.
+   * - R6
+     - Single 3 ns pulses. In the 1.8 V mode the pulse is lost at 16 of 17 corners, and a 90 % swing
+       needs 3.5 to 9 ns (2.5 to 5 ns in the 3.3 V mode), because six gates of 0.5 to 0.9 ns lie
+       between the sensing and the leg gates. No required row sees this, and ``rate_400`` is a stretch
+       row.
+     - serious
+     - Not fixed. The sense and select gates were made stronger (finding 12), which shortens the chain
+       but does not remove a stage. The shortest pulse that reaches PAD is not yet stated in the README.
+     - The edges bench's eye at 400 Mb/s (stretch row ``rate_400``).
+   * - R7
+     - The gap at the fastest corners was 574 ps on the schematic. The other side's gates are already
+       at 0.02 V when the sensing declares them off, so the sensing itself is the margin, and the plan's
+       wording of a fixed added delay no longer holds.
+     - holds
+     - The README describes the generator without an added delay (``delay_stages`` is 0).
+     - The gap rows at every CI corner.
+   * - R8
+     - The schematic devices have no drain and source areas, so the schematic runs carry no junction
+       capacitance. With estimated areas the delays rose 10 to 15 % and every row still held.
+     - minor
+     - None. The sizing step's layout rounds and every signoff run use the extracted netlist.
+     - The layout rounds of the sizing report.
+   * - R9
+     - DOUT changes again before an edge has finished (752 pulses of 0.2 to 9 ns at eight corners).
+       The gates never overlapped and the crowbar charge stayed below 0.03 %. A 20 pF load with 1 kΩ
+       to VDDIO/2 and OE high kept VOH at least 98.0 % and VOL at most 1.6 % of VDDIO.
+     - holds
+     - None.
+     - Review runs only, not in CI.

@@ -41,7 +41,7 @@ def test_generated_netlist_passes(good, capsys):
     print("checking the default driver netlist")
     code, out = run(good, capsys)
     assert code == 0, out.out + out.err
-    assert "6 pull-up and 6 pull-down" in out.out
+    assert "12 leg gates (6 pull-up, 6 pull-down)" in out.out
 
 
 def test_pull_down_sense_missing_one_leg_fails(good, capsys):

@@ -80,7 +80,7 @@ The widths are split into six legs on each side, shared between the modes: the 3
 | VDDIO_Q | supply | | pad-domain logic, predrivers and the pull-up n-well |
 | VDDIO, VSSIO | supply | | sources of the pull-up and pull-down legs only |
 
-DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. Each shifter is a cross-coupled pair (NMOS 6/0.5 µm, PMOS 1/0.5 µm) behind an inverter on VDD, with two weak NMOS keepers (0.42/2 µm) that make it a latch, so that with VDD absent neither node is left between the rails, where it would draw current through the inverter it drives. In a cross-coupled pair the node that the NMOS pulls down moves first and the other node follows through the PMOS, so the DOUT shifter has an output inverter on each node: a DOUT rise is seen first on `d_q` and a DOUT fall first on `d_b`, and the slower node finishes while the nonoverlap generator waits. Both DOUT edges therefore take the same path length to PAD.
+DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. Each shifter is a cross-coupled pair (NMOS 6/0.5 µm, PMOS 1/0.5 µm) behind an inverter on VDD. Two weak NMOS keepers make each pair a latch, so that with VDD absent neither node is left between the rails, where it would draw current through the inverter it drives. The keeper on the output node is the shorter one (0.42/1 µm against 0.42/4 µm), so that every shifter powers up as if its input were low, and PAD stays high-Z while VDDIO comes up before VDD. In a cross-coupled pair the node that the NMOS pulls down moves first and the other node follows through the PMOS, so the DOUT shifter has an output inverter on each node: a DOUT rise is seen first on `d_q` and a DOUT fall first on `d_b`, and the slower node finishes while the nonoverlap generator waits. Both DOUT edges therefore take the same path length to PAD.
 
 A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, enable). The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `down` only after every pull-up gate is high. The `up` and `down` gates each read both DOUT outputs, so a shifter whose two nodes sit at one level (VDD absent) selects neither side. No delay is added after the sensing by default (`delay_stages` in the sizes adds pairs of inverters to both sides). The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
 
@@ -120,8 +120,8 @@ Two benches of `signoff/driver_runs.toml` run through `signoff sim` on the extra
 
 | command | bench | what it prints |
 |---|---|---|
-| `make pulse` | `benches/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | how far PAD travels in one 12 ns low pulse on a settled high and one 12 ns high pulse on a settled low (`low_reach_pct`, `high_reach_pct`), and the pulse widths at PAD |
-| `make vddio-first` | `benches/vddio_first.sp`, every CI corner, both modes | the settled VDDIO_Q current (`iq_ua`) and PAD pin current (`pad_ua`, PAD held at VDDIO/2) after VDDIO ramps in 1 µs with VDD and every core input at 0 V |
+| `make pulse` | `benches/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | how far PAD travels in one 12 ns low pulse on a settled high and one 12 ns high pulse on a settled low (`low_reach_pct`, `high_reach_pct`), and the pulse widths at 50 % of VDDIO (`pad_low_width_s`, `pad_high_width_s`, none where PAD does not cross) |
+| `make vddio-first` | `benches/vddio_first.sp`, every CI corner, both modes | the settled VDDIO_Q current (`iq_ua`) and PAD pin current (`pad_ua`, PAD held at VDDIO/2) after VDDIO ramps in 1 µs with VDD and every core input at 0 V, and both again (`iq_core_ua`, `pad_core_ua`) after VDD ramps in 1 µs with OE and DOUT low |
 
 ### The rating bench
 
