@@ -179,7 +179,7 @@ Findings while building the driver
      - serious
      - The planted fault drives both gate sets from DOUT alone, which the row catches. The tied variant
        is kept, and the sense check of finding 13 catches it, because no leg gate then depends on the
-       other side's leg gates. It still meets every gap row on the repaired driver (at least 401 ps),
+       other side's leg gates. It still meets every gap row on the repaired driver (at least 481 ps),
        because the two DOUT outputs come from the two nodes of the shifter core.
      - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry on the first
        driver and once with the edges bench on the repaired one, and ``tests/test_sense.py``.
@@ -190,7 +190,7 @@ Findings while building the driver
      - serious (stretch row)
      - Partly fixed with finding 12, which removed the delay after the sensing. On the repaired driver
        DOUT to PAD takes 3.5 to 14.6 ns and the gap is 0.95 to 7.0 ns, and ``rate_400`` is still
-       missed at every CI corner (at best 6.3 % at ff_0C_hi in the 3.3 V mode). Fewer stages
+       missed at every CI corner (at best 6.5 % at ff_0C_hi in the 3.3 V mode). Fewer stages
        between DOUT and the leg gates are the way to a usable eye.
      - The edges bench prints ``eye_pct`` at every CI corner, and signoff reports the row as missed.
 
@@ -199,7 +199,7 @@ Findings on the extracted driver
 
 The first three rows were found on the extracted driver of commit de857f4. The figures before the
 repair come from a spec-only signoff run of that driver with the delay figures added to the edges
-bench, and the figures after it from the whole signoff run of commit c0e1c40.
+bench, and the figures after it from the whole signoff run of commit bb3d31e.
 
 .. list-table::
    :header-rows: 1
@@ -220,11 +220,11 @@ bench, and the figures after it from the whole signoff run of commit c0e1c40.
      - The cross-coupled PMOS is 1/0.5 µm, and the DOUT shifter has an output inverter on each core
        node, so that both DOUT edges start on the node that the NMOS pulls down and the slower node
        finishes during the nonoverlap wait. The project's own row ``delay_skew`` holds the difference
-       of the two delays to 2 ns. The skew is now at most 0.35 ns in the 1.8 V mode
-       (sf_0C_corehi_iolo) and 0.84 ns in the 3.3 V mode (sf_0C_lo).
+       of the two delays to 2 ns. The skew is now at most 0.32 ns in the 1.8 V mode
+       (sf_0C_corehi_iolo) and 0.87 ns in the 3.3 V mode (sf_0C_lo).
      - The edges bench prints ``delay_rise_ns``, ``delay_fall_ns`` and ``delay_skew_ns`` at every CI
        corner for the row ``delay_skew``. ``make pulse`` runs single 12 ns pulses at tt and ss_0C_lo in
-       both modes, and PAD now reaches at least 99.6 % of its swing in each.
+       both modes, and PAD now reaches at least 99.4 % of its swing in each, with widths of 11.3 to 12.7 ns at 50 % of VDDIO.
    * - 12
      - PAD floats for the whole nonoverlap gap, 3.6 to 9.3 ns per edge in the 1.8 V mode, and
        gate-drain coupling lifts it to 1.995 V with VDDIO at 1.98 V (ff, 0 °C).
@@ -291,7 +291,9 @@ Row R3 changed the design, and the rest hold or are open as stated.
        With equal keepers (0.42/2 µm) the OE shifter powered up enabled at ff_100C_hi and fs_100C_lo,
        and a leg drove 22 to 94 mA into PAD held at VDDIO/2. The keeper on the output side is
        therefore shorter (0.42/1 µm against 0.42/4 µm), so every shifter powers up as if its input
-       were low and PAD stays high-Z.
+       were low and PAD stays high-Z. On the extracted driver of commit bb3d31e, at every CI corner in
+       both modes, VDDIO_Q then draws at most 0.084 µA and the PAD pin at most 0.048 µA with VDD
+       absent, and both stay below 0.09 µA after VDD comes up with OE low.
      - ``make vddio-first`` on the extracted driver at every CI corner, outside CI.
    * - R4
      - VDD collapses while VDDIO stays. Every shifter keeps its last level, and PAD stays driven

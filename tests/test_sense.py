@@ -44,22 +44,16 @@ def test_generated_netlist_passes(good, capsys):
     assert "12 leg gates (6 pull-up, 6 pull-down)" in out.out
 
 
-def test_pull_down_sense_missing_one_leg_fails(good, capsys):
-    print("checking a pull-down sense gate that reads gn4 in place of gn5")
-    rewire(good, "pd_sense1", "gn5", "gn4")
+@pytest.mark.parametrize("gate, old, new, leg", [("pd_sense1", "gn5", "gn4", "gp0"),
+                                                  ("pu_sense0", "gp0", "gp1", "gn0")],
+                         ids=["pull-down sense", "pull-up sense"])
+def test_sense_missing_one_leg_fails(good, capsys, gate, old, new, leg):
+    print(f"checking {gate} reading {new} in place of {old}")
+    rewire(good, gate, old, new)
     code, out = run(good, capsys)
     assert code == 1
-    assert "leg gate gp0 does not read gn5" in out.out
-    assert "gn3" not in out.out
-
-
-def test_pull_up_sense_missing_one_leg_fails(good, capsys):
-    print("checking a pull-up sense gate that reads gp1 in place of gp0")
-    rewire(good, "pu_sense0", "gp0", "gp1")
-    code, out = run(good, capsys)
-    assert code == 1
-    assert "leg gate gn0 does not read gp0" in out.out
-    assert "read gp1" not in out.out
+    assert f"leg gate {leg} does not read {old}" in out.out
+    assert f"read {new}" not in out.out
 
 
 @pytest.mark.parametrize("gate, old, new, side", [("pd_sense0", "gn0", "gn1", "gp"),

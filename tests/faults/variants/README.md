@@ -9,5 +9,5 @@ applies, and `tests/test_sense.py` that the sense check fails on the two nonover
 | patch | variant of | what was run | result |
 |---|---|---|---|
 | `leg_halved_step.patch` | leg_halved | on the driver of commit f318a96, `make size` in a copy of a built tree, then `signoff sim signoff/outbuf.toml edges --at vddio_nom=1.8` on the extracted netlist at every CI corner | caught: `slew_rise_1v8` reads 0.488 V/ns at `sf_0C_lo` and misses at two corners. The 40 µm it removes is less than the 96 µm width margin at that corner, so the width alone would not be caught. The layout generator picked a different number of leg rows for the changed finger count (106.7 × 56.5 µm against 79.0 × 73.7 µm), and the weakest slew moved with it. |
-| `nonoverlap_sense_tied.patch` | nonoverlap_removed | on the first driver, the fault entry with this patch in a whole signoff run; on the repaired driver, `cocoa-drive views` and `signoff sim signoff/outbuf.toml edges` in a patched copy, at every CI corner in both modes | not caught by the spec rows, a listed miss: on the first driver the pull-up gate path was slower than the pull-down path at every corner, and on the repaired one the two DOUT outputs come from the two nodes of the shifter core, so the gates do not overlap without sensing either (smallest gap 401 ps, `nonoverlap_gap_rise_3v3` at sf_0C_hi). Caught by the sense check. |
-| `sense_partial.patch` | a random fault draw, no planted fault | on the repaired driver, `cocoa-drive views` and `signoff sim signoff/outbuf.toml edges` in a patched copy, at every CI corner in both modes | not caught by the spec rows, a listed miss: every edges row is met (smallest gap 937 ps), because the small legs 3 to 5 turn off before the large legs 0 to 2 that `up` still waits for. Caught by the sense check, which the `[[fault]]` entry holds in every signoff run. |
+| `nonoverlap_sense_tied.patch` | nonoverlap_removed | on the first driver, the fault entry with this patch in a whole signoff run; on the repaired driver of commit bb3d31e, `cocoa-drive views` and `signoff sim signoff/outbuf.toml edges` in a patched copy, at every CI corner in both modes | not caught by the spec rows, a listed miss: on the first driver the pull-up gate path was slower than the pull-down path at every corner, and on the repaired one the two DOUT outputs come from the two nodes of the shifter core, so the gates do not overlap without sensing either (smallest gap 481 ps, `nonoverlap_gap_fall_3v3` at fs_0C_corelo_iohi). Caught by the sense check. |
+| `sense_partial.patch` | a random fault draw, no planted fault | on the repaired driver of commit bb3d31e, `cocoa-drive views` and `signoff sim signoff/outbuf.toml edges` in a patched copy, at every CI corner in both modes | not caught by the spec rows, a listed miss: every edges row is met (smallest gap 957 ps, `nonoverlap_gap_fall_3v3` at fs_0C_corelo_iohi), because the small legs 3 to 5 turn off before the large legs 0 to 2 that `up` still waits for. Caught by the sense check, which the `[[fault]]` entry holds in every signoff run. |
