@@ -1,9 +1,10 @@
-# cocoa-drive: size, lay out and sign off the output buffer
+# Output buffer build, tests and sign-off
 
 SHELL := /bin/bash
 PYTHON ?= python3
 SPEC ?= spec/outbuf.toml
 OUT ?= build/outbuf
+SIGNOFF_RUN = set -o pipefail; signoff run signoff/outbuf.toml | tee build/signoff.txt
 
 .PHONY: all install size test check signoff pulse vddio-first lock clean
 
@@ -22,12 +23,17 @@ test: install
 	$(PYTHON) -m pytest -q tests
 
 signoff: size
-	set -o pipefail; signoff run signoff/outbuf.toml | tee build/signoff.txt
+	$(SIGNOFF_RUN)
 
+# size once, then test, check the sense gates, sign off and compare
 check: size
+	@echo "== unit tests"
 	$(PYTHON) -m pytest -q tests
+	@echo "== sense gates"
 	$(PYTHON) -m cocoa_drive sense $(OUT)/netlist/driver.spice
-	$(MAKE) --no-print-directory signoff
+	@echo "== signoff run"
+	$(SIGNOFF_RUN)
+	@echo "== crowbar against the hand value"
 	$(PYTHON) -m cocoa_drive compare $(OUT) build/signoff/outbuf/report.json
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"

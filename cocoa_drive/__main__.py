@@ -1,3 +1,5 @@
+"""Command line entry"""
+
 from .cli import main
 
 raise SystemExit(main())

@@ -1,6 +1,5 @@
 """Unit device characterisation"""
 
-import argparse
 import hashlib
 import json
 import math
@@ -9,8 +8,6 @@ import queue
 import re
 import shutil
 import subprocess
-import sys
-import tomllib
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 from typing import NamedTuple
@@ -19,56 +16,19 @@ import numpy as np
 
 from . import kit
 
-REPO = Path(__file__).resolve().parents[1]
-LIMITS = (REPO / "signoff" / "outbuf.limits.toml", REPO / "signoff" / "outbuf_grid.limits.toml")
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "unit_sweep.sp"
 
-VDDIO_NOMINALS = {"1v8": 1.8, "3v3": 3.3}
-
-# a point belongs to the mode whose nominal VDDIO lies within this share of it
+# a table point belongs to the mode whose nominal VDDIO lies within this share of it
 MODE_SPAN = 0.15
 
 UNIT_WIDTH_UM = 10.0
 LENGTH_UM = kit.MIN_LENGTH_UM
 STEP = 0.005
 SWING = (0.2, 0.8)
-ITERATIONS = 300
+NEWTON_ITERATIONS = 300
 MAX_WORKERS = 2
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-
-DECK = """\
-* unit device drive sweep, {process} {temp:g} C
-.lib "{library}" {process}
-.temp {temp:g}
-.options itl1={iterations} itl2={iterations}
-
-XN ndrain ngate 0 0 {nfet} W={width:g} L={length:g}
-VNG ngate 0 0
-VND ndrain 0 0
-
-XP pdrain pgate psource psource {pfet} W={width:g} L={length:g}
-VPS psource 0 0
-VPG pgate 0 0
-VPD pdrain 0 0
-
-.control
-set num_threads=1
-set rndseed=1
-set wr_singlescale
-set wr_vecnames
-{sweeps}
-quit
-.endc
-.end
-"""
-
-SWEEP = """\
-alter VNG dc={vddio:.6g}
-alter VPS dc={vddio:.6g}
-dc VND 0 {vddio:.6g} {step:.12g}
-wrdata nfet_{index}.txt i(VND)
-dc VPD 0 {vddio:.6g} {step:.12g}
-wrdata pfet_{index}.txt i(VPD)"""
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.IGNORECASE)
 
@@ -77,7 +37,8 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-class Point(NamedTuple):
+class BiasPoint(NamedTuple):
+    """Process, temperature and pad supply at which the unit devices are swept."""
     process: str
     temp: float
     vddio: float
@@ -87,9 +48,9 @@ class Point(NamedTuple):
 
 
 class Extremes(NamedTuple):
-    weakest: Point
+    weakest: BiasPoint
     weakest_current: float
-    strongest: Point
+    strongest: BiasPoint
     strongest_current: float
 
     @property
@@ -100,44 +61,12 @@ class Extremes(NamedTuple):
 class Spread(NamedTuple):
     ratio: float
     process: str
-    weakest: Point
-    strongest: Point
+    weakest: BiasPoint
+    strongest: BiasPoint
 
 
 def make_point(process, temp, vddio):
-    return Point(str(process), float(temp), round(float(vddio), 4))
-
-
-def corner_points(limits_paths=LIMITS):
-    points = set()
-    for path in limits_paths:
-        try:
-            with open(path, "rb") as handle:
-                document = tomllib.load(handle)
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise CharacteriseError(f"{path}: cannot read the corner table ({error})") from error
-        corners = document.get("corner")
-        if not isinstance(corners, list) or not corners:
-            raise CharacteriseError(f"{path}: no [[corner]] entries")
-
-        for index, corner in enumerate(corners, 1):
-            name = corner.get("name", f"number {index}") if isinstance(corner, dict) else f"number {index}"
-            try:
-                process = corner["process"]
-                temp = corner["temp"]
-                supply = corner["params"]["supply"]
-            except (KeyError, TypeError) as error:
-                raise CharacteriseError(f"{path}: corner {name} has no {error}") from error
-            if process not in kit.PROCESSES:
-                raise CharacteriseError(f"{path}: corner {name} names unknown process {process!r}")
-            for field, value in (("temp", temp), ("params.supply", supply)):
-                if isinstance(value, bool) or not isinstance(value, (int, float)):
-                    raise CharacteriseError(f"{path}: corner {name} has a non-numeric {field} {value!r}")
-            if supply <= 0:
-                raise CharacteriseError(f"{path}: corner {name} has supply {supply}")
-            for nominal in VDDIO_NOMINALS.values():
-                points.add(make_point(process, temp, nominal * supply))
-    return sorted(points)
+    return BiasPoint(str(process), float(temp), round(float(vddio), 4))
 
 
 def model_files(library):
@@ -174,10 +103,9 @@ def cache_key(library):
         "width_um": UNIT_WIDTH_UM,
         "length_um": LENGTH_UM,
         "step": STEP,
-        "iterations": ITERATIONS,
+        "iterations": NEWTON_ITERATIONS,
         "spiceinit": SPICEINIT,
-        "deck": DECK,
-        "sweep": SWEEP,
+        "deck": read_bench(),
     }
     digest.update(json.dumps(settings, sort_keys=True).encode())
     return digest.hexdigest()
@@ -253,16 +181,13 @@ class Table:
         return swing_average(sweep, current, point.vddio)
 
 
-def mode_points(table, mode):
-    if isinstance(mode, str):
-        if mode not in VDDIO_NOMINALS:
-            raise ValueError(f"unknown mode {mode!r}, expected one of {', '.join(VDDIO_NOMINALS)}")
-        nominal = VDDIO_NOMINALS[mode]
-    else:
-        nominal = float(mode)
+def points_near(table, nominal):
+    """Table points whose VDDIO lies within MODE_SPAN of a mode's nominal VDDIO."""
+    if isinstance(nominal, bool) or not isinstance(nominal, (int, float)) or nominal <= 0:
+        raise ValueError(f"nominal VDDIO {nominal!r} is not a positive number")
     points = [point for point in table.points if abs(point.vddio / nominal - 1) <= MODE_SPAN]
     if not points:
-        raise CharacteriseError(f"the table holds no point of mode {mode}")
+        raise CharacteriseError(f"the table holds no point near VDDIO {nominal:g} V")
     return points
 
 
@@ -274,9 +199,10 @@ def _measure(table, figure):
     raise ValueError(f"unknown figure {figure!r}, expected average or mid")
 
 
-def extremes(table, mode, device, figure="average"):
+def drive_extremes(table, nominal, device, figure="average"):
+    """Weakest and strongest unit device current near a nominal VDDIO."""
     measure = _measure(table, figure)
-    values = [(measure(device, point), point) for point in mode_points(table, mode)]
+    values = [(measure(device, point), point) for point in points_near(table, nominal)]
     weakest = min(values, key=lambda item: item[0])
     strongest = max(values, key=lambda item: item[0])
     return Extremes(weakest[1], weakest[0], strongest[1], strongest[0])
@@ -335,6 +261,13 @@ def read_sweep(path, vddio, steps):
     return sweep, data[:, 1]
 
 
+def read_bench():
+    try:
+        return BENCH.read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read the bench {BENCH} ({error.strerror})") from error
+
+
 def _steps(vddio):
     return max(1, math.ceil(round(vddio / STEP, 6)))
 
@@ -346,11 +279,11 @@ def _run_group(ngspice, library, process, temp, vddios, folder):
             stale.unlink()
 
     # write the deck
-    sweeps = "\n".join(SWEEP.format(vddio=vddio, step=vddio / _steps(vddio), index=index)
-                       for index, vddio in enumerate(vddios))
-    deck = DECK.format(process=process, temp=temp, library=library, iterations=ITERATIONS,
-                       nfet=kit.DEVICES["nfet"], pfet=kit.DEVICES["pfet"],
-                       width=UNIT_WIDTH_UM, length=LENGTH_UM, sweeps=sweeps)
+    deck = read_bench().format(
+        library=library, process=process, temp=f"{temp:g}", iterations=NEWTON_ITERATIONS,
+        nfet=kit.DEVICES["nfet"], pfet=kit.DEVICES["pfet"], width=f"{UNIT_WIDTH_UM:g}",
+        length=f"{LENGTH_UM:g}", step=f"{STEP:g}",
+        supplies=" ".join(f"{vddio:.6g}" for vddio in vddios))
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / "sweep.cir").write_text(deck)
 
@@ -483,48 +416,23 @@ def sweep(points, cache_dir="build/char", workers=2, progress=print):
 
 # report
 
-def format_report(table):
+def format_report(table, modes):
+    """Drive extremes and process spread of each mode, modes given as name to nominal VDDIO."""
     lines = []
     header = f"{'mode':5} {'device':6} {'figure':8} {'weakest':18} {'uA/um':>7}   {'strongest':18} {'uA/um':>7} {'ratio':>6}"
     lines.append(header)
-    for mode in VDDIO_NOMINALS:
+    for mode, nominal in modes.items():
         for device in kit.DEVICES:
             for figure in ("average", "mid"):
-                found = extremes(table, mode, device, figure)
+                found = drive_extremes(table, nominal, device, figure)
                 lines.append(f"{mode:5} {device:6} {figure:8} {found.weakest.label():18} "
                              f"{found.weakest_current * 1e6:7.1f}   {found.strongest.label():18} "
                              f"{found.strongest_current * 1e6:7.1f} {found.ratio:6.2f}")
     lines.append("")
     lines.append(f"{'mode':5} {'device':6} {'spread within one process (average current)':44} {'ratio':>6}")
-    for mode in VDDIO_NOMINALS:
+    for mode, nominal in modes.items():
         for device in kit.DEVICES:
-            spread = process_spread(table, mode_points(table, mode), device)
+            spread = process_spread(table, points_near(table, nominal), device)
             where = f"{spread.process}: {spread.weakest.label()} to {spread.strongest.label()}"
             lines.append(f"{mode:5} {device:6} {where:44} {spread.ratio:6.2f}")
     return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="python3 -m cocoa_drive.characterise",
-        description="Sweep the unit devices at every CI and grid corner and print the drive extremes.")
-    parser.add_argument("limits", nargs="*", default=[str(path) for path in LIMITS],
-                        help="corner tables (default: the CI and grid tables under signoff/)")
-    parser.add_argument("--cache-dir", default="build/char")
-    parser.add_argument("--workers", type=int, default=2)
-    args = parser.parse_args(argv)
-
-    try:
-        points = corner_points(args.limits)
-        print(f"{len(points)} points from {len(args.limits)} corner tables")
-        table = sweep(points, args.cache_dir, args.workers)
-        print(f"{table.runs} ngspice runs")
-        print(format_report(table))
-    except (CharacteriseError, kit.KitError) as error:
-        print(f"characterise: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -2,10 +2,7 @@
 
 from dataclasses import dataclass, field
 
-MODELS = {
-    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
-    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
-}
+from .kit import DEVICES, MIN_LENGTH_UM
 
 
 @dataclass
@@ -17,7 +14,7 @@ class Device:
     source: str
     body: str
     width: float
-    length: float = 0.5
+    length: float = MIN_LENGTH_UM
     fingers: int = 1
 
     @property
@@ -26,7 +23,7 @@ class Device:
 
     def spice(self):
         line = (f"XM{self.name} {self.drain} {self.gate} {self.source} {self.body} "
-                f"{MODELS[self.kind]} W={self.width:g} L={self.length:g}")
+                f"{DEVICES[self.kind]} W={self.width:g} L={self.length:g}")
         if self.fingers > 1:
             line += f" m={self.fingers}"
         return line
@@ -77,10 +74,11 @@ def _mos(kind, name, drain, gate, source, body, width, length, fingers):
     return Device(name, kind, drain, gate, source, body, width, length, fingers)
 
 
-def inverter(name, a, y, supply, ground, well, wn, wp, length=0.5, nf=1, pf=1, group=""):
+def inverter(name, a, y, supply, ground, well, wn, wp, length=MIN_LENGTH_UM, n_fingers=1,
+             p_fingers=1, group=""):
     devices = [
-        _mos("nfet", f"{name}_n", y, a, ground, "VSS", wn, length, nf),
-        _mos("pfet", f"{name}_p", y, a, supply, well, wp, length, pf),
+        _mos("nfet", f"{name}_n", y, a, ground, "VSS", wn, length, n_fingers),
+        _mos("pfet", f"{name}_p", y, a, supply, well, wp, length, p_fingers),
     ]
     return Gate(name, "inv", {"A": a, "Y": y}, supply, ground, well, devices, group)
 
@@ -90,10 +88,10 @@ def nand(name, inputs, y, supply, ground, well, wn, wp, group=""):
     node = ground
     for index, a in enumerate(reversed(inputs)):
         top = y if index == len(inputs) - 1 else f"{name}_s{index}"
-        devices.append(_mos("nfet", f"{name}_n{index}", top, a, node, "VSS", wn, 0.5, 1))
+        devices.append(_mos("nfet", f"{name}_n{index}", top, a, node, "VSS", wn, MIN_LENGTH_UM, 1))
         node = top
     for index, a in enumerate(inputs):
-        devices.append(_mos("pfet", f"{name}_p{index}", y, a, supply, well, wp, 0.5, 1))
+        devices.append(_mos("pfet", f"{name}_p{index}", y, a, supply, well, wp, MIN_LENGTH_UM, 1))
     pins = {f"A{index}": a for index, a in enumerate(inputs)}
     pins["Y"] = y
     return Gate(name, f"nand{len(inputs)}", pins, supply, ground, well, devices, group)
@@ -104,10 +102,10 @@ def nor(name, inputs, y, supply, ground, well, wn, wp, group=""):
     node = supply
     for index, a in enumerate(inputs):
         bottom = y if index == len(inputs) - 1 else f"{name}_s{index}"
-        devices.append(_mos("pfet", f"{name}_p{index}", bottom, a, node, well, wp, 0.5, 1))
+        devices.append(_mos("pfet", f"{name}_p{index}", bottom, a, node, well, wp, MIN_LENGTH_UM, 1))
         node = bottom
     for index, a in enumerate(inputs):
-        devices.append(_mos("nfet", f"{name}_n{index}", y, a, ground, "VSS", wn, 0.5, 1))
+        devices.append(_mos("nfet", f"{name}_n{index}", y, a, ground, "VSS", wn, MIN_LENGTH_UM, 1))
     pins = {f"A{index}": a for index, a in enumerate(inputs)}
     pins["Y"] = y
     return Gate(name, f"nor{len(inputs)}", pins, supply, ground, well, devices, group)
@@ -122,8 +120,8 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
     stronger one, so that the pair powers up with OUT low, as if A were low.
     """
     devices = [
-        _mos("nfet", f"{name}_n0", outbar, a, ground, "VSS", wn, 0.5, 1),
-        _mos("nfet", f"{name}_n1", out, abar, ground, "VSS", wn, 0.5, 1),
+        _mos("nfet", f"{name}_n0", outbar, a, ground, "VSS", wn, MIN_LENGTH_UM, 1),
+        _mos("nfet", f"{name}_n1", out, abar, ground, "VSS", wn, MIN_LENGTH_UM, 1),
         _mos("pfet", f"{name}_p0", outbar, out, supply, well, wp, lp, 1),
         _mos("pfet", f"{name}_p1", out, outbar, supply, well, wp, lp, 1),
         _mos("nfet", f"{name}_k0", outbar, out, ground, "VSS", wk, lk, 1),
@@ -134,6 +132,6 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
 
 
 def leg(name, kind, pad, gate, source, body, width, fingers, group=""):
-    device = _mos(kind, name, pad, gate, source, body, width, 0.5, fingers)
+    device = _mos(kind, name, pad, gate, source, body, width, MIN_LENGTH_UM, fingers)
     return Gate(name, f"{kind[0]}leg", {"D": pad, "G": gate, "S": source, "B": body},
                 source, source, body, [device], group)

@@ -8,6 +8,10 @@ from .spec import SpecError
 
 
 def main(argv=None):
+    # Send each progress line on as it is printed, also into a pipe or a CI log.
+    if hasattr(sys.stdout, "reconfigure"):
+        sys.stdout.reconfigure(line_buffering=True)
+
     parser = argparse.ArgumentParser(prog="cocoa-drive")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, text in (("size", "size, write the netlist and lay out"),

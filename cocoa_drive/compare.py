@@ -5,7 +5,6 @@ import re
 from pathlib import Path
 
 SUPPLY_OF_EDGE = {"rise": "VSSIO", "fall": "VDDIO"}
-MODES = {"1v8": "1.8", "3v3": "3.3"}
 LIMIT = 2.0
 
 
@@ -62,18 +61,19 @@ def compare_crowbar(out, report, progress=print):
     if not sizing.is_file():
         raise CompareError(f"no sizing report {sizing}")
     sized = json.loads(sizing.read_text())
-    if "hand_crowbar" not in sized or "cload" not in sized:
-        raise CompareError(f"{sizing} holds no hand_crowbar or cload")
-    hand, cload = sized["hand_crowbar"], sized["cload"]
+    missing = [key for key in ("hand_crowbar", "cload", "modes", "cell") if key not in sized]
+    if missing:
+        raise CompareError(f"{sizing} holds no {', '.join(missing)}")
+    hand, cload, modes = sized["hand_crowbar"], sized["cload"], sized["modes"]
     if not report.is_file():
         raise CompareError(f"no signoff report {report}")
     runs = report.parent / "spec" / "edges"
-    netlist = report.parent / "netlists" / "driver.spice"
+    netlist = report.parent / "netlists" / f"{sized['cell']}.spice"
     failed = 0
     progress("signed crowbar charge at tt, % of CL*VDDIO")
     progress("  mode edge   bench  wiring  device  hand   ratio")
-    for mode, nominal in MODES.items():
-        log = runs / f"tt_vddio_nom_{nominal}" / "run.log"
+    for mode, nominal in modes.items():
+        log = runs / f"tt_vddio_nom_{nominal:g}" / "run.log"
         for edge, supply in SUPPLY_OF_EDGE.items():
             bench = bench_figure(log, f"crowbar_{edge}_signed_pct")
             wiring = 100 * coupling(netlist, "PAD", supply) / cload

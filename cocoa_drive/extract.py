@@ -1,10 +1,11 @@
-"""Magic extraction with parasitic capacitance, for the post-layout sizing loop"""
+"""Magic extraction for the sizing loop"""
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
+
+from . import kit
 
 SCRIPT = """drc off
 path search [concat "{layout}" [path search]]
@@ -33,7 +34,10 @@ def extract(layout_dir, cell, folder, timeout=600):
         raise ExtractError(f"no layout {layout_dir / cell}.mag")
     if shutil.which("magic") is None:
         raise ExtractError("magic is not on PATH")
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    try:
+        rcfile = kit.magic_rc()
+    except kit.KitError as error:
+        raise ExtractError(str(error)) from error
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)

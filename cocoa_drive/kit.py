@@ -24,6 +24,16 @@ DEVICES = {
 MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42
 
+# Magic start-up file relative to the kit folder
+MAGIC_RC = "libs.tech/magic/{folder}.magicrc"
+
+# Thick-oxide gate charge at tt, 25 C: Cox from toxe, overlap from cgdo, Leff = L - 2 lint.
+# The hand crowbar estimate uses these.
+DEVICE_CHARGE = {
+    "nfet": {"cox": 3.453e-11 / 1.16e-8, "cov": 2.755e-10, "leff": 0.5e-6 - 2 * 7.65e-8, "vth": 0.84},
+    "pfet": {"cox": 3.453e-11 / 1.175e-8, "cov": 1.942e-10, "leff": 0.5e-6 - 2 * 4.54e-8, "vth": 0.95},
+}
+
 
 @dataclass(frozen=True)
 class Rating:
@@ -100,6 +110,19 @@ def kit_root(name=NAME):
     if not root.is_dir():
         raise KitError(f"kit {name!r} is not installed: {root} does not exist")
     return root
+
+
+def folder(name=NAME):
+    """Name of the kit's folder under $PDK_ROOT, which Magic also uses as its technology name."""
+    kit_root(name)
+    return FOLDERS[name]
+
+
+def magic_rc(name=NAME):
+    path = kit_root(name) / MAGIC_RC.format(folder=FOLDERS[name])
+    if not path.is_file():
+        raise KitError(f"Magic start-up file of kit {name!r} is missing: {path}")
+    return path
 
 
 def model_library(name=NAME):

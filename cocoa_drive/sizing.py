@@ -1,16 +1,17 @@
-"""Leg sizing from the drive table, checked by schematic transients"""
+"""Hand sizing of the legs"""
 
 import math
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 
-from .driver import LEG_ROLES, DriverSizes
+from .kit import DEVICE_CHARGE
 
 EDGE_DEVICE = {"rise": "p", "fall": "n"}
 TABLE_DEVICE = {"n": "nfet", "p": "pfet"}
 STEP_GRID = [round(0.02 * index, 2) for index in range(26)]
-ITERATIONS = 3
-LAYOUT_ITERATIONS = 1
-FANOUT = 6.0
+
+# rounds of the loop: on the schematic, then on the extracted layout
+SCHEMATIC_ROUNDS = 3
+LAYOUT_ROUNDS = 2
 
 
 class SizingError(ValueError):
@@ -22,40 +23,6 @@ def step_count(code):
     if code not in (0, 1, 2):
         raise SizingError(f"code {code!r} is not 0, 1 or 2")
     return 2 - code
-
-
-@dataclass
-class Point:
-    name: str
-    mode: str
-    process: str
-    temp: float
-    vdd: float
-    vddio: float
-    p_code: int
-    n_code: int
-
-    @property
-    def key(self):
-        return (self.name, self.mode)
-
-    def code(self, device):
-        return self.p_code if device == "p" else self.n_code
-
-    def as_dict(self):
-        return dict(asdict(self), key=self.key)
-
-
-def corner_points(corners, modes):
-    """One point per corner and mode, with VDDIO = the mode's nominal VDDIO * supply."""
-    points = []
-    for corner in corners:
-        params = corner["params"]
-        for mode, nominal in modes.items():
-            points.append(Point(corner["name"], mode, corner["process"], corner["temp"],
-                                corner["vdd"], round(nominal * params["supply"], 4),
-                                params["p_code"], params["n_code"]))
-    return points
 
 
 def spread(currents, steps, a):
@@ -80,7 +47,7 @@ def choose_step(groups, windows):
 
 def drive(table, device, point):
     """Swing-averaged current per um of width."""
-    return table.average_current(TABLE_DEVICE[device], (point.process, point.temp, point.vddio))
+    return table.average_current(TABLE_DEVICE[device], point.bias)
 
 
 @dataclass
@@ -116,7 +83,7 @@ def hand_size(table, points, windows, cload):
     return HandModel(a, width0)
 
 
-def extremes(model, table, points, cload):
+def slew_extremes(model, table, points, cload):
     """Weakest and strongest point of each mode and edge by hand slew."""
     chosen = {}
     for mode in sorted({point.mode for point in points}):
@@ -137,42 +104,17 @@ def recentre(model, measured, chosen, windows):
         model.width0[(mode, EDGE_DEVICE[edge])] *= scale
 
 
-def split_legs(model, finger):
-    """Physical legs shared between modes: the 3.3 V width, plus what the 1.8 V mode adds."""
-    legs = {}
-    for device in "np":
-        common = model.width0[("3v3", device)]
-        extra = model.width0[("1v8", device)] - common
-        if extra <= 0:
-            raise SizingError(f"the 1.8 V mode needs less {device}-leg width than the 3.3 V mode")
-        widths = [common, extra, model.a * common, model.a * extra, model.a * common, model.a * extra]
-        legs[device] = [max(1, round(width / finger[device])) for width in widths]
-    return legs
+def hand_crowbar(enabled_width, modes, cload):
+    """Signed charge of the leg that turns off, as a share of CL*VDDIO, at the typical code.
 
-
-def predriver(leg_width, stage_finger):
-    """Final inverter at a fanout of about six on the leg gate, and one stage before it."""
-    per_finger = stage_finger * 1.5
-    last = max(1, round(leg_width / (FANOUT * per_finger)))
-    first = max(1, round(last / FANOUT))
-    return first, last
-
-
-def driver_sizes(model, base=None):
-    sizes = base or DriverSizes()
-    finger = {"n": sizes.leg_finger_n, "p": sizes.leg_finger_p}
-    legs = split_legs(model, finger)
-    sizes.legs_n, sizes.legs_p = legs["n"], legs["p"]
-    sizes.pre_n = [predriver(count * finger["n"], sizes.stage_finger) for count in legs["n"]]
-    sizes.pre_p = [predriver(count * finger["p"], sizes.stage_finger) for count in legs["p"]]
-    return sizes
-
-
-def enabled_width(sizes, device, mode, code):
-    """Width switched on for a mode and code, from the physical legs."""
-    counts = sizes.legs_n if device == "n" else sizes.legs_p
-    finger = sizes.leg_finger_n if device == "n" else sizes.leg_finger_p
-    on = {"base": True, "base_1v8": mode == "1v8",
-          "step1": code <= 1, "step1_1v8": mode == "1v8" and code <= 1,
-          "step2": code == 0, "step2_1v8": mode == "1v8" and code == 0}
-    return finger * sum(count for role, count in zip(LEG_ROLES, counts) if on[role])
+    enabled_width(device, mode) gives the width in um that a mode switches on at code 1.
+    """
+    result = {}
+    for mode, nominal in modes.items():
+        for edge, device in (("rise", "n"), ("fall", "p")):
+            width = enabled_width(device, mode) * 1e-6
+            facts = DEVICE_CHARGE[TABLE_DEVICE[device]]
+            channel = facts["cox"] * width * facts["leff"] * max(0.0, nominal - facts["vth"])
+            overlap = facts["cov"] * width * nominal
+            result[f"{mode}_{edge}"] = -100 * (channel / 2 + overlap) / (cload * nominal)
+    return result

@@ -1,4 +1,4 @@
-"""Schematic transient of the driver for the sizing loop"""
+"""Slew transients of the sizing loop"""
 
 import hashlib
 import json
@@ -8,44 +8,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-DECK = """* driver slew check {name}
-.lib {lib} {process}
-.include {netlist}
-.temp {temp}
-.option method=gear reltol=1e-4
-.param vio={vddio} vcore={vdd}
-Vvdd VDD 0 {{vcore}}
-Vvss VSS 0 0
-Vq VDDIO_Q 0 {{vio}}
-Vvddio VDDIO 0 {{vio}}
-Vvssio VSSIO 0 0
-Vdout DOUT 0 PWL(0 0 {t_rise}n 0 {t_rise_end}n {{vcore}} {t_fall}n {{vcore}} {t_fall_end}n 0)
-Voe OE 0 {{vcore}}
-Vmode MODE 0 {mode}
-Vpf PCODE1 0 {pf}
-Vps PCODE0 0 {ps}
-Vnf NCODE1 0 {nf}
-Vns NCODE0 0 {ns}
-Xdut {ports} driver
-Vpad PAD load 0
-Cload load 0 {cload}
-.control
-set num_threads=1
-tran 5p {t_stop}n
-meas tran t20r when v(pad)={low} rise=1
-meas tran t80r when v(pad)={high} rise=1
-meas tran t80f when v(pad)={high} fall=1
-meas tran t20f when v(pad)={low} fall=1
-let rise_end = t80r + 5e-9
-let fall_end = t20f + 5e-9
-meas tran q_rise integ i(vvssio) from={t_rise}n to=$&rise_end
-meas tran q_fall integ i(vvddio) from={t_fall}n to=$&fall_end
-echo "slew_rise = $&t20r $&t80r"
-echo "slew_fall = $&t80f $&t20f"
-echo "charge = $&q_rise $&q_fall"
-.endc
-.end
-"""
+BENCH = Path(__file__).resolve().parents[1] / "benches" / "sizing_slew.sp"
 
 RESULT = re.compile(r"^(slew_rise|slew_fall|charge) = (\S+) (\S+)\s*$", re.M)
 
@@ -55,13 +18,13 @@ class SlewCheckError(RuntimeError):
 
 
 def code_levels(code, vdd):
-    """Thermometer code: value 2 is PF=PS=1, 1 is PF=1 PS=0, 0 is both low."""
+    """Levels of the fast and slow code bits: 2 sets both, 1 the fast bit only, 0 neither."""
     if code not in (0, 1, 2):
         raise SlewCheckError(f"code {code!r} is not 0, 1 or 2")
     return (vdd if code >= 1 else 0.0), (vdd if code >= 2 else 0.0)
 
 
-def subcircuit_ports(netlist, cell="driver"):
+def subcircuit_ports(netlist, cell):
     """Port order of the cell, so that a schematic and an extraction are both instantiated by name."""
     text = Path(netlist).read_text().replace("\n+", " ")
     match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
@@ -70,17 +33,21 @@ def subcircuit_ports(netlist, cell="driver"):
     return match.group(1).split()
 
 
-def write_deck(point, netlist, lib, cload, folder):
+def write_deck(point, netlist, lib, cload, folder, cell, bench=BENCH):
     vddio = point["vddio"]
-    pf, ps = code_levels(point["p_code"], point["vdd"])
-    nf, ns = code_levels(point["n_code"], point["vdd"])
-    timing = dict(t_rise=2, t_rise_end=2.1, t_fall=37, t_fall_end=37.1, t_stop=72)
-    text = DECK.format(
-        name=point["name"], lib=lib, process=point["process"], netlist=netlist,
-        ports=" ".join(subcircuit_ports(netlist)),
-        temp=point["temp"], vddio=vddio, vdd=point["vdd"], cload=cload,
-        mode=point["vdd"] if point["mode"] == "3v3" else 0.0,
-        pf=pf, ps=ps, nf=nf, ns=ns, low=0.2 * vddio, high=0.8 * vddio, **timing)
+    p_fast, p_slow = code_levels(point["p_code"], point["vdd"])
+    n_fast, n_slow = code_levels(point["n_code"], point["vdd"])
+    try:
+        template = Path(bench).read_text()
+    except OSError as error:
+        raise SlewCheckError(f"cannot read the bench {bench} ({error.strerror})") from error
+    text = template.format(
+        library=lib, process=point["process"], netlist=netlist, temp=point["temp"],
+        vddio=vddio, vdd=point["vdd"], cload=cload, cell=cell,
+        ports=" ".join(subcircuit_ports(netlist, cell)),
+        mode_level=point["vdd"] if point["mode_pin"] else 0.0,
+        p_fast=p_fast, p_slow=p_slow, n_fast=n_fast, n_slow=n_slow,
+        low=0.2 * vddio, high=0.8 * vddio)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "slew.sp"
     deck.write_text(text)
@@ -112,8 +79,8 @@ def run_key(deck, netlist):
     return hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
 
 
-def run_point(point, netlist, lib, cload, folder):
-    deck = write_deck(point, netlist, lib, cload, folder)
+def run_point(point, netlist, lib, cload, folder, cell):
+    deck = write_deck(point, netlist, lib, cload, folder, cell)
     key = run_key(deck, netlist)
     cached = folder / "result.json"
     if cached.exists():
@@ -133,14 +100,14 @@ def run_point(point, netlist, lib, cload, folder):
     return result
 
 
-def run_points(points, netlist, lib, cload, folder, workers=2, progress=print):
+def run_points(points, netlist, lib, cload, folder, cell, workers=2, progress=print):
     folder = Path(folder)
     netlist = os.path.abspath(netlist)
     results = {}
 
     def one(indexed):
         index, point = indexed
-        result = run_point(point, netlist, lib, cload, folder / f"{index:02d}_{point['name']}")
+        result = run_point(point, netlist, lib, cload, folder / f"{index:02d}_{point['name']}", cell)
         progress(f"  transient {point['name']} {point['mode']}: rise {result['slew_rise'] / 1e9:.3f} "
                  f"fall {result['slew_fall'] / 1e9:.3f} V/ns")
         return point["key"], result

@@ -148,6 +148,8 @@ def load(path):
         raise SpecError(None, f"{path}: cannot read the specification ({error.strerror})") from error
     except tomllib.TOMLDecodeError as error:
         raise SpecError(None, f"{path}: not valid TOML ({error})") from error
+    except UnicodeDecodeError as error:
+        raise SpecError(None, f"{path}: not UTF-8 text (byte {error.start} is {error.object[error.start]:#04x})") from error
 
     values = {}
     _walk(document, SCHEMA, "", values)
@@ -199,7 +201,7 @@ def load(path):
     )
 
 
-def _mode_points(spec, mode, table):
+def _window_points(spec, mode, table):
     return [point for point in table.points
             if mode.vddio_low - VOLT_MATCH <= point.vddio <= mode.vddio_high + VOLT_MATCH
             and spec.temp_min <= point.temp <= spec.temp_max]
@@ -210,7 +212,7 @@ def check_window(spec, table):
 
     results = []
     for mode in spec.modes.values():
-        points = _mode_points(spec, mode, table)
+        points = _window_points(spec, mode, table)
 
         # the table must hold every process at the edges of temperature and supply
         for process in kit.PROCESSES:

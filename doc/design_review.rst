@@ -1,11 +1,13 @@
 Design review findings
 ======================
 
-The plan of the output buffer was broken with worked cases before design work began, and two
-later reads of the plan added more. This table keeps each finding with the fix the project carries
-and the test or run that covers it. A finding whose covering work belongs to a later block says so.
-Figures come from the runs named in the last column. Severity is blocking (the block would be
-signed off wrong), serious (a row or fault would pass on a broken design) or minor.
+A design review breaks the plan of the output buffer with worked cases before design work, so that
+each fault is fixed before it is built. You find each finding here with its severity, the fix that
+the project carries, and the test or run that covers it. The first review broke the plan before
+design work began, and later reads of the plan and of the built driver added more. Where the
+covering work belongs to a later block, the row says so. Figures come from the runs named in the
+last column. Severity is blocking (the block would be signed off wrong), serious (a row or fault
+would pass on a broken design) or minor.
 
 Findings of the first review
 ----------------------------
@@ -144,16 +146,15 @@ Findings while building the driver
      - Fix
      - Test or run
    * - D1
-     - The PMOS rows of the architecture's drive table agree with the current at \|Vds\| = VDDIO,
-       not at VDDIO/2 as the table says. At VDDIO/2 the PMOS gives 17 to 19 % less (for example
+     - The PMOS rows of the plan's drive table agree with the current at \|Vds\| = VDDIO, not at
+       VDDIO/2 as the table says. At VDDIO/2 the PMOS gives 17 to 19 % less (for example
        13.8 µA/µm against 16 at sf, 0 °C, 1.62 V). A tool sized from the table would make the
        pull-up too narrow.
      - minor
      - The tool never uses mid-swing currents. It sizes from the current averaged over the 20–80 %
-       swing, which reproduces the architecture's four transients within 4 %.
-     - ``python3 -m cocoa_drive.characterise`` prints both currents, and the NMOS point of the table
-       (tt, 0 °C, 3.3 V, 334 µA/µm) is held within 5 % by ``tests/test_characterise.py``. The
-       architecture document itself is not changed here.
+       swing, which reproduces the plan's four transients within 4 %.
+     - ``cocoa-drive characterise spec/outbuf.toml`` prints both currents, and the NMOS point of the
+       table (tt, 0 °C, 3.3 V, 334 µA/µm) is held within 5 % by ``tests/test_characterise.py``.
    * - D2
      - The first layout lowered the weakest 1.8 V-mode rise slew from 0.558 V/ns on the schematic to
        0.502 V/ns on the extracted netlist, 0.5 % above the limit, because the leg gate wiring slows

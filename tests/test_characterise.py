@@ -156,14 +156,14 @@ def test_extremes_pick_the_right_points(order):
         ("pfet", ("fs", 0, 1.98)): 9e-4,
         ("pfet", ("sf", 0, 1.62)): 0.1e-4,
     })
-    found = characterise.extremes(table, "3v3", "pfet")
+    found = characterise.drive_extremes(table, 3.3, "pfet")
     weak, strong = (("ss", 100, 2.97), ("ff", 0, 3.63)) if first < second else (("ff", 0, 3.63), ("ss", 100, 2.97))
     assert found.weakest == make_point(*weak)
     assert found.strongest == make_point(*strong)
     assert found.weakest_current == pytest.approx(1e-4)
     assert found.strongest_current == pytest.approx(2e-4)
     assert found.ratio == pytest.approx(2.0)
-    low = characterise.extremes(table, "1v8", "pfet")
+    low = characterise.drive_extremes(table, 1.8, "pfet")
     assert (low.weakest.process, low.strongest.process) == ("sf", "fs")
 
 
@@ -182,39 +182,10 @@ def test_process_spread_takes_the_largest_process(order):
 
 def test_mode_without_points_raises():
     table = flat_table({("nfet", ("tt", 25, 1.8)): 1e-4})
-    with pytest.raises(CharacteriseError, match="3v3"):
-        characterise.extremes(table, "3v3", "nfet")
-    with pytest.raises(ValueError, match="5v0"):
-        characterise.extremes(table, "5v0", "nfet")
-
-
-# corner tables
-
-def test_corner_points_of_the_locked_tables():
-    ci = characterise.corner_points(characterise.LIMITS[:1])
-    both = characterise.corner_points(characterise.LIMITS)
-    assert len(ci) == 30
-    assert len(both) == 150
-    assert both == sorted(set(both))
-    assert set(ci) <= set(both)
-    assert make_point("ss", 100, 2.97) in ci
-
-
-def test_corner_points_are_sorted_and_unique():
-    points = characterise.corner_points([CASES / "limits_two.toml"])
-    assert points == [make_point("ss", 0, 1.62), make_point("ss", 0, 2.97),
-                      make_point("tt", 25, 1.8), make_point("tt", 25, 3.3)]
-
-
-@pytest.mark.parametrize("case, pattern", [
-    ("limits_no_supply.toml", "ss_0C_lo has no 'supply'"),
-    ("limits_unknown_process.toml", "unknown process 'xx'"),
-    ("absent.toml", "cannot read"),
-    ("spec_garbled.toml", "cannot read"),
-])
-def test_bad_corner_table_raises(case, pattern):
-    with pytest.raises(CharacteriseError, match=pattern):
-        characterise.corner_points([CASES / case])
+    with pytest.raises(CharacteriseError, match="3.3 V"):
+        characterise.drive_extremes(table, 3.3, "nfet")
+    with pytest.raises(ValueError, match="positive"):
+        characterise.drive_extremes(table, "3v3", "nfet")
 
 
 # cache key

@@ -1,4 +1,4 @@
-"""Signed crowbar comparison between the signoff bench and the hand value"""
+"""Crowbar comparison tests"""
 
 import json
 
@@ -13,7 +13,8 @@ BENCH = {"1.8": (-0.74, -1.85), "3.3": (-0.27, -0.18)}
 def make_run(tmp_path, bench=BENCH, hand=HAND, netlist="C1 PAD VDDIO 140f\nC2 VSSIO PAD 0.04p\nC3 PAD VSS 1p\n"):
     out = tmp_path / "out"
     out.mkdir()
-    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": hand, "cload": 2e-11}))
+    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": hand, "cload": 2e-11, "cell": "driver",
+                                                        "modes": {"1v8": 1.8, "3v3": 3.3}}))
     signoff = tmp_path / "signoff"
     for nominal, (rise, fall) in bench.items():
         folder = signoff / "spec" / "edges" / f"tt_vddio_nom_{nominal}"
@@ -84,6 +85,7 @@ def test_a_garbled_log_fails(tmp_path):
 def test_a_sizing_report_without_the_load_fails(tmp_path):
     print("checking a sizing report with no load")
     out, report = make_run(tmp_path)
-    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": HAND}))
+    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": HAND, "cell": "driver",
+                                                        "modes": {"1v8": 1.8, "3v3": 3.3}}))
     with pytest.raises(compare.CompareError):
         compare.compare_crowbar(out, report)

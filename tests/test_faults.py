@@ -1,4 +1,4 @@
-"""Planted faults: headers, how they apply, and what leg_halved removes"""
+"""Planted faults"""
 
 import json
 import subprocess

@@ -1,13 +1,13 @@
-"""Layout generator of the driver cell"""
+"""Layout engine and the floorplan of the driver cell"""
 
 import copy
 import re
 
 import pytest
 
-from cocoa_drive import driver
+from cocoa_drive.cells import driver
 from cocoa_drive.circuit import Cell, inverter, leg
-from cocoa_drive.layout import LayoutError, build_layout, generator, legs, magic, plan_layout
+from cocoa_drive.layout import LayoutError, build_layout, engine, legs, magic, rows
 
 
 @pytest.fixture(scope="module")
@@ -18,7 +18,7 @@ def cell():
 @pytest.fixture(scope="module")
 def plan(cell):
     print("planning the driver layout")
-    return plan_layout(cell)
+    return driver.floorplan(cell)
 
 
 @pytest.fixture(scope="module")
@@ -43,9 +43,10 @@ def gate_widths(plan):
     flat = plan.flat_shapes()
     widths = {}
     for net, (x0, y0, x1, y1) in plan.leg_heads:
-        for layer, (a, b, c, d) in flat:
-            if layer in ("mvnmos", "mvpmos") and x0 <= a and c <= x1 and y0 <= b and d <= y1:
-                widths[net] = widths.get(net, 0) + (d - b)
+        for layer, (left, bottom, right, top) in flat:
+            if (layer in ("mvnmos", "mvpmos") and x0 <= left and right <= x1 and y0 <= bottom
+                    and top <= y1):
+                widths[net] = widths.get(net, 0) + (top - bottom)
     return widths
 
 
@@ -70,7 +71,7 @@ def test_script_writes_cell_and_gds(script):
 
 def test_script_is_repeatable(cell, script, tmp_path_factory):
     print("planning a second time")
-    again = magic.script(plan_layout(cell), "driver", tmp_path_factory.mktemp("layout"))
+    again = magic.script(driver.floorplan(cell), "driver", tmp_path_factory.mktemp("layout"))
     strip = lambda text: re.sub(r"\S*/layout\d*\S*", "", text)
     assert strip(again) == strip(script)
 
@@ -90,7 +91,7 @@ def test_halving_one_leg_changes_the_layout_only(cell, monkeypatch):
     original = legs.leg_fingers
     monkeypatch.setattr(legs, "leg_fingers", lambda gate: original(gate) // 2
                         if gate.name == "pd_leg0" else original(gate))
-    drawn = gate_widths(plan_layout(cell))
+    drawn = gate_widths(driver.floorplan(cell))
     device = next(gate for gate in cell.gates if gate.name == "pd_leg0").devices[0]
     assert drawn[device.gate] == round(device.width * 1000) * (device.fingers // 2)
     assert device.fingers == driver.DriverSizes().legs_n[0]
@@ -100,16 +101,29 @@ def test_split_rows_keeps_every_finger():
     cell = small_cell()
     pull = [gate for gate in cell.gates if gate.kind == "pleg"]
     for per_row in (1, 3, 4, 5):
-        rows = legs.split_rows(pull, per_row)
-        assert sum(count for groups in rows for _, count in groups) == 4
-        assert all(sum(count for _, count in groups) <= per_row for groups in rows)
+        split = legs.split_rows(pull, per_row)
+        assert sum(count for groups in split for _, count in groups) == 4
+        assert all(sum(count for _, count in groups) <= per_row for groups in split)
 
 
 def test_small_cell_plans(tmp_path):
-    plan = plan_layout(small_cell())
+    plan = driver.floorplan(small_cell())
     assert gate_widths(plan) == {"gp0": 20000, "gn0": 15000}
     text = magic.script(plan, "small", tmp_path)
     assert "label gp0 c metal4" in text and "label gn0 c metal4" in text
+
+
+def test_engine_plans_a_cell_of_logic_only(tmp_path):
+    cell = Cell("logic", ["A", "Y", "VDDIO_Q", "VSS"])
+    cell.gates = [inverter("first", "A", "middle", "VDDIO_Q", "VSS", "VDDIO_Q", 1.0, 2.0),
+                  inverter("second", "middle", "Y", "VDDIO_Q", "VSS", "VDDIO_Q", 1.0, 2.0)]
+    cell.probes = ["middle"]
+    plan = engine.plan_logic(cell)
+    assert plan.area > 0 and len(plan.rows) == 1
+    text = magic.script(plan, "logic", tmp_path)
+    pins = re.findall(r"^_laygo2_generate_pin (\S+) (metal\d)", text, flags=re.M)
+    assert sorted(name for name, _ in pins) == sorted(cell.ports)
+    assert re.search(r"^label middle c metal\d$", text, flags=re.M)
 
 
 # garbled or missing input
@@ -118,56 +132,57 @@ def test_unknown_gate_kind_fails(cell):
     broken = copy.deepcopy(cell)
     broken.gates[0].kind = "xor2"
     with pytest.raises(LayoutError, match="unknown gate kind 'xor2'"):
-        plan_layout(broken)
+        driver.floorplan(broken)
 
 
 def test_zero_width_fails():
     broken = small_cell()
     broken.gates[0].devices[0].width = 0
     with pytest.raises(LayoutError, match="width 0 um is not positive"):
-        plan_layout(broken)
+        driver.floorplan(broken)
 
 
 def test_width_just_below_minimum_fails():
     with pytest.raises(LayoutError, match="below 420 nm"):
-        plan_layout(small_cell(wn=0.415))
-    plan_layout(small_cell(wn=0.42))
+        driver.floorplan(small_cell(wn=0.415))
+    driver.floorplan(small_cell(wn=0.42))
 
 
 def test_length_just_below_minimum_fails():
     with pytest.raises(LayoutError, match="below 500 nm"):
-        plan_layout(small_cell(length=0.495))
+        driver.floorplan(small_cell(length=0.495))
 
 
 def test_width_off_grid_fails():
     with pytest.raises(LayoutError, match="off the 5 nm grid"):
-        plan_layout(small_cell(wp=2.001))
+        driver.floorplan(small_cell(wp=2.001))
 
 
 def test_unknown_device_kind_fails():
     broken = small_cell()
     broken.gates[0].devices[0].kind = "nokit"
     with pytest.raises(LayoutError, match="unknown kind 'nokit'"):
-        plan_layout(broken)
+        driver.floorplan(broken)
 
 
-def test_missing_legs_fail():
+def test_driver_floorplan_refuses_missing_legs():
     broken = small_cell()
     broken.gates = [gate for gate in broken.gates if gate.kind != "nleg"]
+    engine.check_cell(broken)
     with pytest.raises(LayoutError, match="needs pull-up and pull-down legs"):
-        plan_layout(broken)
+        driver.floorplan(broken)
 
 
 def test_empty_cell_fails():
     with pytest.raises(LayoutError, match="has no gates"):
-        plan_layout(Cell("empty", ["A"]))
+        driver.floorplan(Cell("empty", ["A"]))
 
 
 def test_wrong_body_fails():
     broken = small_cell()
     broken.gates[0].devices[0].body = "VSSIO"
     with pytest.raises(LayoutError, match="body VSSIO"):
-        plan_layout(broken)
+        driver.floorplan(broken)
 
 
 def test_magic_script_error_fails(tmp_path):
@@ -186,7 +201,7 @@ def test_garbled_gds_fails(tmp_path):
 
 def test_small_cell_builds_in_magic(tmp_path):
     print("painting a small cell in Magic")
-    gds = build_layout(small_cell(), tmp_path)
+    gds = build_layout(small_cell(), tmp_path, driver.floorplan)
     assert gds == tmp_path.resolve() / "small.gds"
     assert gds.stat().st_size > 1000
     text = (tmp_path / "small.mag").read_text()
@@ -206,24 +221,24 @@ def test_missing_magic_fails(tmp_path, monkeypatch):
 # routing helpers
 
 def test_pack_tracks_spacing_limit():
-    assert generator.pack_tracks({"a": (0, 1000), "b": (1300, 2000)}) == {"a": 0, "b": 0}
-    assert generator.pack_tracks({"a": (0, 1000), "b": (1295, 2000)}) == {"a": 0, "b": 1}
+    assert rows.pack_tracks({"a": (0, 1000), "b": (1300, 2000)}) == {"a": 0, "b": 0}
+    assert rows.pack_tracks({"a": (0, 1000), "b": (1295, 2000)}) == {"a": 0, "b": 1}
 
 
 def test_pack_tracks_in_both_orders():
-    forward = generator.pack_tracks({"a": (0, 5000), "b": (100, 200), "c": (6000, 7000)})
-    backward = generator.pack_tracks({"c": (6000, 7000), "b": (100, 200), "a": (0, 5000)})
+    forward = rows.pack_tracks({"a": (0, 5000), "b": (100, 200), "c": (6000, 7000)})
+    backward = rows.pack_tracks({"c": (6000, 7000), "b": (100, 200), "a": (0, 5000)})
     assert forward == backward == {"a": 0, "b": 1, "c": 0}
 
 
 def test_row_height_takes_the_widest_device_in_either_order():
     heights = []
     for widths in ((1.0, 3.0), (3.0, 1.0)):
-        row = generator.Row("VDDIO_Q", "VSS", "VDDIO_Q", [])
+        row = rows.Row("VDDIO_Q", "VSS", "VDDIO_Q", [])
         for index, width in enumerate(widths):
-            generator.place_gate(row, inverter(f"i{index}", "A", f"Y{index}", "VDDIO_Q", "VSS",
-                                               "VDDIO_Q", width, 2.0))
-        generator.size_row(row, {})
+            rows.place_gate(row, inverter(f"i{index}", "A", f"Y{index}", "VDDIO_Q", "VSS",
+                                          "VDDIO_Q", width, 2.0))
+        rows.size_row(row, {})
         heights.append((row.pmos_top, row.height))
     assert heights[0] == heights[1]
 
@@ -231,9 +246,9 @@ def test_row_height_takes_the_widest_device_in_either_order():
 def test_least_area_choice_ignores_order(cell, monkeypatch):
     chosen = []
     for choices in ((2, 4), (4, 2)):
-        monkeypatch.setattr(generator, "LEG_ROW_CHOICES", choices)
-        plan = plan_layout(cell, route=False)
-        areas = {rows: plan_layout(cell, rows, route=False).area for rows in choices}
+        monkeypatch.setattr(driver, "LEG_ROW_CHOICES", choices)
+        plan = driver.floorplan(cell, route=False)
+        areas = {count: driver.floorplan(cell, count, route=False).area for count in choices}
         assert areas[2] != areas[4]
         assert plan.leg_rows == min(areas, key=areas.get)
         chosen.append(plan.leg_rows)
@@ -243,7 +258,7 @@ def test_least_area_choice_ignores_order(cell, monkeypatch):
 def test_column_slots_are_unique_per_net(plan):
     for row in plan.rows:
         owners = {}
-        for net, pins in generator.row_nets(row).items():
+        for net, pins in rows.row_nets(row).items():
             for slot, _ in pins:
                 owners.setdefault(slot, set()).add(net)
         assert all(len(nets) == 1 for nets in owners.values())

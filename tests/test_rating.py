@@ -1,4 +1,4 @@
-"""Rating bench: netlist reading, limits, worst pick, bad input and a hand check"""
+"""Rating bench tests"""
 
 import os
 import shutil

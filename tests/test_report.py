@@ -29,7 +29,7 @@ def test_hand_slew_agrees_with_the_transient_at_tt(report):
 
 
 def test_hand_crowbar_agrees_within_two_times_at_tt(report):
-    print("checking the signed crowbar charge at tt against design review item 2")
+    print("checking the signed crowbar charge at tt against the hand value")
     for row in typical_rows(report):
         hand = report["hand_crowbar"][f"{row['mode']}_{row['edge']}"]
         simulated = row["crowbar_signed_pct"]

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from cocoa_drive import driver, sense
+from cocoa_drive import sense
+from cocoa_drive.cells import driver
 from cocoa_drive.cli import main
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,7 +117,7 @@ def test_planted_nonoverlap_faults_fail(tmp_path, patch):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stdout + done.stderr
     netlist = tmp_path / "driver.spice"
-    script = f"from cocoa_drive import driver; open({str(netlist)!r}, 'w').write(driver.build().spice())"
+    script = f"from cocoa_drive.cells import driver; open({str(netlist)!r}, 'w').write(driver.build().spice())"
     subprocess.run([sys.executable, "-c", script], cwd=tmp_path, check=True)
     done = subprocess.run([sys.executable, "-m", "cocoa_drive", "sense", str(netlist)], cwd=tmp_path,
                           capture_output=True, text=True)

@@ -1,11 +1,17 @@
-"""Sizing equations and the schematic slew check"""
+"""Sizing equations and the slew transients"""
 
 import math
+import select
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import pytest
 
-from cocoa_drive import sizing, slewcheck
-from cocoa_drive.driver import DriverSizes
+from cocoa_drive import corners, sizing, slewcheck
+from cocoa_drive.cells import driver
+from cocoa_drive.cells.driver import DriverSizes
 
 
 class FlatTable:
@@ -19,10 +25,11 @@ class FlatTable:
 
 
 def make_point(name, process, p_code=1, n_code=1, mode="1v8"):
-    return sizing.Point(name, mode, process, 25, 1.8, 1.8, p_code, n_code)
+    return corners.ModePoint(name, mode, process, 25, 1.8, 1.8, p_code, n_code, int(mode == "3v3"))
 
 
 WINDOWS = {"1v8": (0.5e9, 1.5e9), "3v3": (0.8e9, 2.4e9)}
+PINS = {"1v8": 0, "3v3": 1}
 
 
 def test_step_count_follows_the_code():
@@ -51,7 +58,7 @@ def test_extremes_in_both_orders(order):
     table = FlatTable({"ss": 1e-5, "ff": 3e-5, "tt": 2e-5})
     points = [make_point("ss", "ss", 1, 1), make_point("ff", "ff", 1, 1), make_point("tt", "tt")][::order]
     model = sizing.HandModel(0.1, {("1v8", "p"): 100.0, ("1v8", "n"): 100.0})
-    weak, strong = sizing.extremes(model, table, points, 2e-11)[("1v8", "rise")]
+    weak, strong = sizing.slew_extremes(model, table, points, 2e-11)[("1v8", "rise")]
     assert (weak.name, strong.name) == ("ss", "ff")
 
 
@@ -75,11 +82,11 @@ def test_legs_add_up_to_the_mode_widths():
     print("checking the leg split")
     model = sizing.HandModel(0.2, {("3v3", "p"): 200.0, ("1v8", "p"): 600.0,
                                    ("3v3", "n"): 100.0, ("1v8", "n"): 200.0})
-    sizes = sizing.driver_sizes(model, DriverSizes())
+    sizes = driver.size(model, PINS, DriverSizes())
     for mode, device in (("3v3", "p"), ("1v8", "p"), ("3v3", "n"), ("1v8", "n")):
         for code in (0, 1, 2):
             wanted = model.width(mode, device, code)
-            got = sizing.enabled_width(sizes, device, mode, code)
+            got = driver.enabled_width(sizes, device, PINS[mode], code)
             assert abs(got - wanted) <= 3 * 5.0, (mode, device, code, got, wanted)
 
 
@@ -88,7 +95,7 @@ def test_a_1v8_mode_narrower_than_the_3v3_mode_is_refused():
     model = sizing.HandModel(0.2, {("3v3", "p"): 200.0, ("1v8", "p"): 150.0,
                                    ("3v3", "n"): 100.0, ("1v8", "n"): 200.0})
     with pytest.raises(sizing.SizingError):
-        sizing.driver_sizes(model, DriverSizes())
+        driver.size(model, PINS, DriverSizes())
 
 
 def test_code_levels():
@@ -125,10 +132,10 @@ def test_ports_follow_the_subcircuit_line(tmp_path):
     print("checking the port order of a netlist")
     netlist = tmp_path / "driver.spice"
     netlist.write_text("* x\n.subckt driver DOUT MODE PAD\n+ VSS VSSIO\nX0 a b c d m\n.ends\n")
-    assert slewcheck.subcircuit_ports(netlist) == ["DOUT", "MODE", "PAD", "VSS", "VSSIO"]
+    assert slewcheck.subcircuit_ports(netlist, "driver") == ["DOUT", "MODE", "PAD", "VSS", "VSSIO"]
     netlist.write_text("* no cell here\n")
     with pytest.raises(slewcheck.SlewCheckError):
-        slewcheck.subcircuit_ports(netlist)
+        slewcheck.subcircuit_ports(netlist, "driver")
 
 
 def test_extraction_without_a_layout_fails(tmp_path):
@@ -149,10 +156,12 @@ def test_extraction_without_magic_fails(tmp_path, monkeypatch):
 
 def test_points_take_the_modes_of_the_specification():
     print("checking VDDIO of each point")
-    corners = [{"name": "tt", "process": "tt", "temp": 25, "vdd": 1.8,
-                "params": {"supply": 0.9, "p_code": 1, "n_code": 1}}]
-    points = sizing.corner_points(corners, {"1v8": 1.8, "2v5": 2.5})
-    assert [(p.mode, p.vddio) for p in points] == [("1v8", 1.62), ("2v5", 2.25)]
+    grid = [{"name": "tt", "process": "tt", "temp": 25, "vdd": 1.8,
+             "params": {"supply": 0.9, "p_code": 1, "n_code": 1}}]
+    points = corners.mode_points(grid, {"2v5": 2.5, "1v8": 1.8})
+    assert [(p.mode, p.vddio, p.mode_pin) for p in points] == [("2v5", 2.25, 1), ("1v8", 1.62, 0)]
+    points = corners.mode_points(grid, {"1v8": 1.8, "2v5": 2.5})
+    assert [(p.mode, p.vddio, p.mode_pin) for p in points] == [("1v8", 1.62, 0), ("2v5", 2.25, 1)]
 
 
 def test_views_without_saved_sizes_fail(tmp_path):
@@ -162,3 +171,53 @@ def test_views_without_saved_sizes_fail(tmp_path):
     run = flow.Flow("spec/outbuf.toml", tmp_path / "out", workers=1)
     with pytest.raises(SpecError, match="sizes"):
         run.load_sizes()
+
+
+# step control of the sizing bench against 5 ps fixed steps
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP_POINTS = [
+    ("tt_25C_nom", "1v8", "tt", 25, 1.8, 1.8, 1, 1, 0),
+    ("sf_0C_lo", "1v8", "sf", 0, 1.62, 1.62, 0, 2, 0),
+    ("tt_25C_nom", "3v3", "tt", 25, 1.8, 3.3, 1, 1, 1),
+    ("fs_100C_lo", "3v3", "fs", 100, 1.62, 2.97, 2, 0, 1),
+]
+
+
+def run_bench(bench, point, folder):
+    from cocoa_drive import kit
+    netlist = str(CASES / "slew_small.spice")
+    deck = slewcheck.write_deck(point, netlist, str(kit.model_library()), 2e-11, folder, "driver", bench)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return slewcheck.parse(done.stdout, point["vddio"], 2e-11)
+
+
+@pytest.mark.parametrize("values", STEP_POINTS, ids=lambda values: f"{values[0]}-{values[1]}")
+def test_sizing_bench_agrees_with_5ps_steps(values, tmp_path):
+    point = corners.ModePoint(*values).as_dict()
+    print(f"running the small driver at {point['name']}, {point['mode']} mode, both step controls")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        adaptive, fixed = pool.map(lambda job: run_bench(job[0], job[1], tmp_path / job[2]), [
+            (slewcheck.BENCH, point, "adaptive"),
+            (CASES / "sizing_slew_5ps.sp", point, "fixed")])
+    for figure in ("slew_rise", "slew_fall", "crowbar_rise_signed", "crowbar_fall_signed"):
+        change = adaptive[figure] / fixed[figure] - 1
+        print(f"  {figure}: {fixed[figure]:.4g} with 5 ps steps, {adaptive[figure]:.4g} adaptive, "
+              f"{100 * change:+.3f} %")
+        assert abs(change) < 0.01, figure
+
+
+def test_progress_lines_reach_a_pipe_before_the_run_ends():
+    print("checking that a progress line leaves the process at once")
+    script = "import time; from cocoa_drive import flow; flow.say('round 0'); time.sleep(60)"
+    process = subprocess.Popen([sys.executable, "-c", script], stdout=subprocess.PIPE,
+                               cwd=Path(__file__).resolve().parents[1])
+    try:
+        ready, _, _ = select.select([process.stdout], [], [], 20)
+        assert ready, "no progress line within 20 s"
+        assert process.stdout.readline() == b"round 0\n"
+    finally:
+        process.kill()
+        process.wait()

@@ -1,11 +1,13 @@
 """Specification reader tests"""
 
+import random
 from pathlib import Path
 
 import pytest
 
 from cocoa_drive import characterise, kit, spec
 from cocoa_drive.characterise import Table, make_point
+from cocoa_drive.cli import main
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -92,6 +94,25 @@ def test_garbled_and_missing_files_are_refused(tmp_path):
         spec.load(CASES / "spec_garbled.toml")
     with pytest.raises(spec.SpecError, match="cannot read"):
         spec.load(tmp_path / "absent.toml")
+
+
+def binary_case():
+    """The bytes of tests/cases/spec_binary.toml: 300 random bytes from a fixed seed."""
+    return random.Random(8).randbytes(300)
+
+
+def test_binary_case_is_its_generator_output():
+    assert (CASES / "spec_binary.toml").read_bytes() == binary_case()
+
+
+def test_binary_file_exits_2_naming_the_file(capsys):
+    print("checking a specification that is not text")
+    code = main(["check", str(CASES / "spec_binary.toml")])
+    error = capsys.readouterr().err
+    print(f"  exit {code}: {error.strip()}")
+    assert code == 2
+    assert "spec_binary.toml" in error and "UTF-8" in error
+    assert "Traceback" not in error
 
 
 def test_string_where_a_table_belongs_is_refused(tmp_path):

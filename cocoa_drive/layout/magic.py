@@ -1,6 +1,5 @@
-"""Export through laygo2 to a Magic script, and Magic in batch"""
+"""Magic export and batch run"""
 
-import os
 import re
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ import laygo2.interface.magic
 from laygo2.object.database import Design, Library
 from laygo2.object.physical import Pin
 
+from .. import kit
 from . import tech
 
 MAGIC_TIMEOUT = 900
@@ -61,9 +61,10 @@ def run(script_path, out_dir, cell_name):
     out_dir = Path(out_dir).resolve()
     if shutil.which("magic") is None:
         raise RuntimeError("magic is not on PATH")
-    rcfile = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / tech.TECH / "libs.tech/magic/sky130A.magicrc"
-    if not rcfile.is_file():
-        raise RuntimeError(f"Magic rc file {rcfile} is missing")
+    try:
+        rcfile = kit.magic_rc()
+    except kit.KitError as error:
+        raise RuntimeError(str(error)) from error
     for suffix in (".mag", ".gds"):
         (out_dir / f"{cell_name}{suffix}").unlink(missing_ok=True)
     (out_dir / "laygo2" / tech.LIBRARY).mkdir(parents=True, exist_ok=True)

@@ -6,8 +6,10 @@ from laygo2.object.grid import (CircularMapping, CircularMappingArray, OneDimGri
 from laygo2.object.physical import Rect, VirtualInstance
 from laygo2.object.template import UserDefinedTemplate
 
+from .. import kit
+
 LIBRARY = "cocoa"
-TECH = "sky130A"
+TECH = kit.FOLDERS[kit.NAME]
 
 # laygo2 coordinates are in nanometres, and Magic's internal unit is 5 nm.
 MAGIC_SCALE = 0.2
@@ -34,8 +36,8 @@ DIFF_TO_TAP = 420
 WELL_ENCLOSURE = 330
 WELL_TO_NDIFF = 340
 WELL_SPACING = 2000
-MIN_WIDTH = 420
-MIN_LENGTH = 500
+MIN_WIDTH = round(kit.MIN_WIDTH_UM * 1000)
+MIN_LENGTH = round(kit.MIN_LENGTH_UM * 1000)
 
 # gate head, from the diffusion edge
 POLY_BAR = (185, 455)

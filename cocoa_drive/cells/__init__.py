@@ -1,0 +1,5 @@
+"""Cells of the output buffer"""
+
+from . import driver
+
+CELLS = {driver.NAME: driver}

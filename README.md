@@ -35,6 +35,44 @@ The command reads and checks the specification, characterises the unit devices, 
 
 The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
 
+The tool's own decks are templates in `benches/`, beside the ones that signoff runs. The tool fills the fields in braces and writes each filled deck into its run folder, where you can repeat it with `ngspice -b`.
+
+| bench | run by | filled copy |
+|---|---|---|
+| `benches/unit_sweep.sp` | `cocoa-drive characterise`, one run for each process and temperature | `build/char/runs/WORKER/sweep.cir` (kept only when a sweep fails) |
+| `benches/sizing_slew.sp` | `cocoa-drive size`, one run for each checked corner and round | `build/outbuf/sizing/ROUND/runs/NN_CORNER/slew.sp` |
+
+The sizing transient uses adaptive steps with tight step control (`reltol=1e-4`, `trtol=1`, steps of at most 100 ps). On the nine decks of the last sizing round of the driver of commit bb3d31e, run once with fixed 5 ps steps and once with this control, no slew or signed crowbar figure moved by more than 0.24 %, and the runs took 0.23 of the CPU time. `tests/test_sizing.py` holds this on a small driver (`tests/cases/slew_small.spice`) against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
+
+### Views
+
+Every view of a cell has a folder of its own under the output folder (`build/outbuf` by default).
+
+| cell | view | path | written by |
+|---|---|---|---|
+| `driver` | sizes | `build/outbuf/sizes.json` | `cocoa-drive size SPEC` |
+| `driver` | sizing report | `build/outbuf/sizing_report.md`, `.json` | `cocoa-drive size SPEC` |
+| `driver` | netlist | `build/outbuf/netlist/driver.spice` | `cocoa-drive size SPEC` or `cocoa-drive views SPEC` |
+| `driver` | layout | `build/outbuf/layout/driver.tcl`, `.mag`, `.gds` | `cocoa-drive size SPEC` or `cocoa-drive views SPEC` |
+
+## Code
+
+The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_drive/cells/` holds one module for each cell with its circuit, its sizing step and its floorplan. Today `driver` is the only cell.
+
+| module | content |
+|---|---|
+| `spec.py` | the specification reader |
+| `kit.py` | the kit facts: model names, PDK root, model library, Magic start-up file, minimum sizes, ratings, gate charge |
+| `corners.py` | the corner grid of the specification and the points of each mode |
+| `characterise.py` | the DC sweeps of the unit devices and the drive table |
+| `sizing.py` | the hand model, the step `a`, the recentring and the hand crowbar charge |
+| `slewcheck.py`, `extract.py` | the sizing transients and the Magic extraction that the loop runs |
+| `flow.py`, `report.py` | the sizing flow for a cell, and its report |
+| `circuit.py` | devices, gates, cells and the SPICE writer |
+| `layout/` | the laygo2 technology, the row placer and router (`rows.py`, `engine.py`), the leg arrays and the Magic export |
+| `compare.py`, `sense.py`, `rating.py` | the project's own checks |
+| `cells/driver.py` | the `driver` circuit, its leg split and predriver sizes, and its floorplan |
+
 ### The specification
 
 `spec/outbuf.toml` is the default. Every quantity is a string with its unit, so that a wrong unit is caught.
@@ -86,13 +124,13 @@ A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, ena
 
 ## Packages
 
-`make` installs the package with `pip install -e ".[test]"`. laygo2 0.6.9 imports numpy, PyYAML and matplotlib without declaring them, so `pyproject.toml` lists all three.
+`make` installs the package with `pip install -e ".[test]"` once, and leaves the stamp `build/.installed`, so that later targets and `.ci/run` do not install again. laygo2 0.6.9 imports numpy, PyYAML and matplotlib without declaring them, so `pyproject.toml` lists all three.
 
 ## Layout
 
-The layout of `driver` is drawn by `cocoa_drive.layout`, which holds the project's own SKY130 technology for laygo2. Its templates paint Magic layers directly (`mvndiff`, `mvpdiff`, `poly`, `locali`, `metal1` and so on) and cover a thick-oxide transistor of any width, length and finger count with its gate and diffusion contacts, tap strips, closed tap rings and via stacks. laygo2 exports a Magic Tcl script, and Magic writes the `.mag` and the GDS, adding the implants and the thick-oxide marker.
+The layout of `driver` is drawn by `cocoa_drive.layout` and the floorplan in `cocoa_drive/cells/driver.py`. The layout package holds the project's own SKY130 technology for laygo2. Its templates paint Magic layers directly (`mvndiff`, `mvpdiff`, `poly`, `locali`, `metal1` and so on) and cover a thick-oxide transistor of any width, length and finger count with its gate and diffusion contacts, tap strips, closed tap rings and via stacks. laygo2 exports a Magic Tcl script, and Magic writes the `.mag` and the GDS, adding the implants and the thick-oxide marker.
 
-The logic gates are placed in rows, PMOS over NMOS, with the ground rail and substrate taps along the bottom of each row and the supply rail and well taps along the top. Each pin has its own metal2 column, each net its own metal3 track in its row, and a net that leaves its row has a metal4 trunk. The level-shifter input inverters on VDD sit at the end of the first row in an n-well of their own. The pull-up legs sit in an n-well inside an n+ ring on VDDIO_Q and the pull-down legs inside a p+ ring on VSS, with a tap rung under every row of fingers, so both rings lie between any pull-up and any pull-down leg. The PAD strap runs between the two rings, and the VDDIO and VSSIO straps along their outer sides. Every substrate tap is on VSS, so VSS and VSSIO stay separate nets. The generator tries two to six rows of leg fingers and keeps the count that gives the least area.
+The logic gates are placed in rows, PMOS over NMOS, with the ground rail and substrate taps along the bottom of each row and the supply rail and well taps along the top. Each pin has its own metal2 column, each net its own metal3 track in its row, and a net that leaves its row has a metal4 trunk. The level-shifter input inverters on VDD sit at the end of the first row in an n-well of their own. The pull-up legs sit in an n-well inside an n+ ring on VDDIO_Q and the pull-down legs inside a p+ ring on VSS, with a tap rung under every row of fingers, so both rings lie between any pull-up and any pull-down leg. The PAD strap runs between the two rings, and the VDDIO and VSSIO straps along their outer sides. Every substrate tap is on VSS, so VSS and VSSIO stay separate nets. The floorplan of `driver` tries two to six rows of leg fingers and keeps the count that gives the least area.
 
 | file in `build/outbuf/layout/` | content |
 |---|---|
