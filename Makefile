@@ -27,13 +27,13 @@ signoff: size
 
 # size once, then test, check the sense gates, sign off and compare
 check: size
-	@echo "== unit tests"
+	@echo "== unit tests ($$(date -u +%T))"
 	$(PYTHON) -m pytest -q tests
-	@echo "== sense gates"
+	@echo "== sense gates ($$(date -u +%T))"
 	$(PYTHON) -m cocoa_drive sense $(OUT)/netlist/driver.spice
-	@echo "== signoff run"
+	@echo "== signoff run ($$(date -u +%T))"
 	$(SIGNOFF_RUN)
-	@echo "== crowbar against the hand value"
+	@echo "== crowbar against the hand value ($$(date -u +%T))"
 	$(PYTHON) -m cocoa_drive compare $(OUT) build/signoff/outbuf/report.json
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"

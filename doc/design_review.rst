@@ -198,7 +198,8 @@ Findings while building the driver
 Findings on the extracted driver
 --------------------------------
 
-The first three rows were found on the extracted driver of commit de857f4. The figures before the
+The first three rows were found on the extracted driver of commit de857f4, and row 14 in the
+sizing runs of commit 34490e4. The figures before the
 repair come from a spec-only signoff run of that driver with the delay figures added to the edges
 bench, and the figures after it from the whole signoff run of commit bb3d31e.
 
@@ -249,6 +250,21 @@ bench, and the figures after it from the whole signoff run of commit bb3d31e.
      - ``tests/test_sense.py``, and the fault ``sense_partial`` in every signoff run, which the check
        must catch. Its one run with the edges bench on the repaired driver met every edges row, so the
        spec rows still miss it.
+   * - 14
+     - The sizing transients moved from fixed 5 ps steps to adaptive steps, which read the slews 0.1
+       to 0.2 % lower. That moved the rounding of two code-step legs in the first layout round, and
+       the finished driver has one finger less on pull-up legs 0 and 1 (41 and 92 against 42 and
+       93). In signoff the weakest 3.3 V-mode rise slew fell 2.5 %, to 0.938 V/ns, and the crowbar,
+       delay_skew and oe_hiz figures moved by up to 2.4 % (oe_hiz, a leakage of 0.13 µA, by 26 %).
+       The loop rounds every leg to whole 5 µm fingers, so a few tenths of a percent in a transient
+       can move a leg.
+     - minor
+     - None yet. Every required row is still met, and the margins of the sizing report show how far
+       each weakest corner is from its limit. Finer fingers or a rounding that keeps the last
+       round's legs where a rescale moves them by less than half a finger would make the result
+       steady.
+     - The sizing runs of commit 34490e4 with both step controls and with 20 ps steps, and the
+       signoff run of its timed CI pass, in the CI budget, section "Sizing transients".
 
 Review of the repaired driver
 -----------------------------

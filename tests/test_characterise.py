@@ -206,3 +206,10 @@ def test_cache_key_follows_nested_includes(tmp_path):
     deep.unlink()
     with pytest.raises(CharacteriseError, match="deep.spice is missing"):
         characterise.cache_key(library)
+
+
+def test_a_missing_sweep_bench_fails(tmp_path, monkeypatch):
+    print("checking the DC sweep without its bench")
+    monkeypatch.setattr(characterise, "BENCH", tmp_path / "absent.sp")
+    with pytest.raises(CharacteriseError, match="cannot read the bench"):
+        characterise.read_bench()

@@ -221,3 +221,11 @@ def test_progress_lines_reach_a_pipe_before_the_run_ends():
     finally:
         process.kill()
         process.wait()
+
+
+def test_a_missing_sizing_bench_fails(tmp_path):
+    print("checking the sizing transient without its bench")
+    point = corners.ModePoint(*STEP_POINTS[0]).as_dict()
+    with pytest.raises(slewcheck.SlewCheckError, match="cannot read the bench"):
+        slewcheck.write_deck(point, str(CASES / "slew_small.spice"), "models.lib", 2e-11, tmp_path,
+                             "driver", tmp_path / "absent.sp")

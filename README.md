@@ -42,7 +42,7 @@ The tool's own decks are templates in `benches/`, beside the ones that signoff r
 | `benches/unit_sweep.sp` | `cocoa-drive characterise`, one run for each process and temperature | `build/char/runs/WORKER/sweep.cir` (kept only when a sweep fails) |
 | `benches/sizing_slew.sp` | `cocoa-drive size`, one run for each checked corner and round | `build/outbuf/sizing/ROUND/runs/NN_CORNER/slew.sp` |
 
-The sizing transient uses adaptive steps with tight step control (`reltol=1e-4`, `trtol=1`, steps of at most 100 ps). On the nine decks of the last sizing round of the driver of commit bb3d31e, run once with fixed 5 ps steps and once with this control, no slew or signed crowbar figure moved by more than 0.24 %, and the runs took 0.23 of the CPU time. `tests/test_sizing.py` holds this on a small driver (`tests/cases/slew_small.spice`) against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
+The sizing transient uses adaptive steps with tight step control (`reltol=1e-4`, `trtol=1`, steps of at most 100 ps). On the nine decks of the last sizing round of the driver of commit bb3d31e, run once with fixed 5 ps steps and once with this control, no slew or signed crowbar figure moved by more than 0.24 %, and the runs took 0.23 of the CPU time. Because the loop rounds every leg to whole fingers, a driver sized with this control can differ by one finger from one sized with 5 ps steps (the CI budget, section "Sizing transients"). `tests/test_sizing.py` holds this on a small driver (`tests/cases/slew_small.spice`) against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
 
 ### Views
 
