@@ -14,9 +14,9 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import kit
+from . import BENCHES, kit
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "unit_sweep.sp"
+BENCH = BENCHES / "unit_sweep.sp"
 
 # a table point belongs to the mode whose nominal VDDIO lies within this share of it
 MODE_SPAN = 0.15

@@ -4,6 +4,21 @@ from dataclasses import dataclass, field
 
 from .kit import DEVICES, MIN_LENGTH_UM
 
+# gate kinds that layout can place
+INVERTER = "inv"
+SHIFTER = "shifter"
+MAX_INPUTS = 3
+LOGIC_KINDS = ({INVERTER, SHIFTER} | {f"nand{count}" for count in range(2, MAX_INPUTS + 1)}
+               | {f"nor{count}" for count in range(2, MAX_INPUTS + 1)})
+# a leg is one output transistor with its own gate, kind by device
+PULL_UP, PULL_DOWN = "pleg", "nleg"
+LEG_KINDS = {PULL_UP: "pfet", PULL_DOWN: "nfet"}
+GATE_KINDS = LOGIC_KINDS | set(LEG_KINDS)
+
+
+class CircuitError(ValueError):
+    pass
+
 
 @dataclass
 class Device:
@@ -80,10 +95,17 @@ def inverter(name, a, y, supply, ground, well, wn, wp, length=MIN_LENGTH_UM, n_f
         _mos("nfet", f"{name}_n", y, a, ground, "VSS", wn, length, n_fingers),
         _mos("pfet", f"{name}_p", y, a, supply, well, wp, length, p_fingers),
     ]
-    return Gate(name, "inv", {"A": a, "Y": y}, supply, ground, well, devices, group)
+    return Gate(name, INVERTER, {"A": a, "Y": y}, supply, ground, well, devices, group)
+
+
+def input_count(name, inputs):
+    if not 2 <= len(inputs) <= MAX_INPUTS:
+        raise CircuitError(f"gate {name}: {len(inputs)} inputs, layout places 2 to {MAX_INPUTS}")
+    return len(inputs)
 
 
 def nand(name, inputs, y, supply, ground, well, wn, wp, group=""):
+    count = input_count(name, inputs)
     devices = []
     node = ground
     for index, a in enumerate(reversed(inputs)):
@@ -94,10 +116,11 @@ def nand(name, inputs, y, supply, ground, well, wn, wp, group=""):
         devices.append(_mos("pfet", f"{name}_p{index}", y, a, supply, well, wp, MIN_LENGTH_UM, 1))
     pins = {f"A{index}": a for index, a in enumerate(inputs)}
     pins["Y"] = y
-    return Gate(name, f"nand{len(inputs)}", pins, supply, ground, well, devices, group)
+    return Gate(name, f"nand{count}", pins, supply, ground, well, devices, group)
 
 
 def nor(name, inputs, y, supply, ground, well, wn, wp, group=""):
+    count = input_count(name, inputs)
     devices = []
     node = supply
     for index, a in enumerate(inputs):
@@ -108,7 +131,7 @@ def nor(name, inputs, y, supply, ground, well, wn, wp, group=""):
         devices.append(_mos("nfet", f"{name}_n{index}", y, a, ground, "VSS", wn, MIN_LENGTH_UM, 1))
     pins = {f"A{index}": a for index, a in enumerate(inputs)}
     pins["Y"] = y
-    return Gate(name, f"nor{len(inputs)}", pins, supply, ground, well, devices, group)
+    return Gate(name, f"nor{count}", pins, supply, ground, well, devices, group)
 
 
 def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, wk, lk, lk_out,
@@ -128,10 +151,24 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
         _mos("nfet", f"{name}_k1", out, outbar, ground, "VSS", wk, lk_out, 1),
     ]
     pins = {"A": a, "AB": abar, "Y": out, "YB": outbar}
-    return Gate(name, "shifter", pins, supply, ground, well, devices, group)
+    return Gate(name, SHIFTER, pins, supply, ground, well, devices, group)
+
+
+def leg_kind(device_kind):
+    """Gate kind of a leg of pfet or nfet devices."""
+    for kind, device in LEG_KINDS.items():
+        if device == device_kind:
+            return kind
+    raise CircuitError(f"no leg of device kind {device_kind!r}")
+
+
+def is_leg(gate, device_kind=None):
+    if gate.kind not in LEG_KINDS:
+        return False
+    return device_kind is None or LEG_KINDS[gate.kind] == device_kind
 
 
 def leg(name, kind, pad, gate, source, body, width, fingers, group=""):
     device = _mos(kind, name, pad, gate, source, body, width, MIN_LENGTH_UM, fingers)
-    return Gate(name, f"{kind[0]}leg", {"D": pad, "G": gate, "S": source, "B": body},
+    return Gate(name, leg_kind(kind), {"D": pad, "G": gate, "S": source, "B": body},
                 source, source, body, [device], group)

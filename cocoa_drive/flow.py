@@ -1,25 +1,28 @@
 """Sizing flow"""
 
 import json
-import math
+import os
 import sys
 import threading
-import time
 from dataclasses import asdict
 from pathlib import Path
 
-from . import characterise, corners, extract, report, sizing, slewcheck
+from . import characterise, corners, report
 from . import spec as specification
 from .cells import CELLS
+from .circuit import Cell
 from .kit import model_library
 from .layout import build_layout
 
-STEPS = ["check", "characterise", "size", "views"]
-
-# Every round also runs the MODE-high mode at these corners, where a pull-down leg behind its
-# own predriver is compared with the hand value.
-PREDRIVER_CORNERS = ("fs_100C_lo", "sf_0C_hi")
-
+# each command's help and steps, in order
+COMMANDS = {
+    "check": ("read and check the specification", ("check",)),
+    "characterise": ("sweep the unit devices and print the drive table", ("check", "characterise")),
+    "size": ("size each cell, then write its views", ("check", "size", "views")),
+    "views": ("write each cell's netlist and layout again from its saved sizes", ("check", "views")),
+}
+# commands that work on cells, all of them unless one is named
+CELL_COMMANDS = ("size", "views")
 
 _PRINTING = threading.Lock()
 
@@ -29,6 +32,10 @@ def say(line):
     with _PRINTING:
         sys.stdout.write(f"{line}\n")
         sys.stdout.flush()
+
+
+def default_workers():
+    return max(1, min(4, len(os.sched_getaffinity(0))))
 
 
 def spec_values(spec):
@@ -42,183 +49,110 @@ def spec_values(spec):
         "tolerance": tolerances.pop(),
         "temperature": (spec.temp_min, spec.temp_max),
         "cload": spec.load,
+        "clock": spec.clock,
         "windows": {name: (mode.slew_min, mode.slew_max) for name, mode in spec.modes.items()},
         "vddio": {name: mode.vddio for name, mode in spec.modes.items()},
     }
 
 
-class Flow:
-    def __init__(self, spec_path, out="build/outbuf", workers=None, progress=say, cell="driver"):
-        if cell not in CELLS:
-            raise specification.SpecError("cell", f"no cell {cell!r} (known: {', '.join(sorted(CELLS))})")
+class Context:
+    """The checked specification and the facts that every sizing step reads.
+
+    The drive table of the unit devices is swept on first use, so that a cell that needs none
+    costs no simulation.
+    """
+
+    def __init__(self, spec_path, out, workers, progress):
         self.spec_path = spec_path
         self.out = Path(out)
-        self.workers = workers or slewcheck.default_workers()
+        self.workers = workers
         self.progress = progress
-        self.cell_module = CELLS[cell]
-        self.report = {"spec": str(spec_path), "cell": cell, "steps": {}}
-
-    def step(self, name):
-        self.progress(f"[{name}]")
-        self.report["steps"][name] = time.strftime("%Y-%m-%d %H:%M:%S")
-
-    def check(self):
-        self.step("check")
-        self.spec = specification.load(self.spec_path)
+        self.spec = specification.load(spec_path)
         self.values = spec_values(self.spec)
         self.corners = corners.grid_corners(self.values)
         self.points = corners.mode_points(self.corners, self.values["vddio"])
-        self.mode_pins = corners.mode_pins(self.values["vddio"])
+        self.library = str(model_library(self.values["kit"]))
+        self._table = None
 
-    def characterise(self):
-        self.step("characterise")
-        wanted = sorted({point.bias for point in self.points})
-        self.table = characterise.sweep(wanted, cache_dir="build/char", workers=min(2, self.workers),
-                                        progress=self.progress)
-        specification.check_window(self.spec, self.table)
+    @property
+    def table(self):
+        if self._table is None:
+            self.progress("[characterise]")
+            wanted = sorted({point.bias for point in self.points})
+            self._table = characterise.sweep(wanted, cache_dir="build/char",
+                                             workers=min(2, self.workers), progress=self.progress)
+            specification.check_window(self.spec, self._table)
+        return self._table
 
-    def size(self):
-        """Centre the slews on the schematic, then on the extracted layout."""
-        self.step("size")
-        values = self.values
-        windows, cload = values["windows"], values["cload"]
-        self.model = sizing.hand_size(self.table, self.points, windows, cload)
-        self.progress(f"  step a = {self.model.a:.2f}, W0 = " + ", ".join(
-            f"{mode} {device} {width:.0f} um" for (mode, device), width in sorted(self.model.width0.items())))
-        self.library = str(model_library(values["kit"]))
-        rounds = [("schematic", index) for index in range(sizing.SCHEMATIC_ROUNDS)]
-        rounds += [("layout", index) for index in range(sizing.LAYOUT_ROUNDS)]
-        records = []
-        for number, (view, index) in enumerate(rounds):
-            sizes = self.cell_module.size(self.model, self.mode_pins, self.cell_module.Sizes())
-            folder = self.out / "sizing" / f"{view}{index}"
-            netlist = self._view_netlist(view, sizes, folder)
-            chosen = sizing.slew_extremes(self.model, self.table, self.points, cload)
-            checked = self._check_points(chosen)
-            self.progress(f"  {view} round {index}: {len(checked)} transients")
-            measured = slewcheck.run_points([point.as_dict() for point in checked], netlist,
-                                            self.library, cload, folder / "runs",
-                                            cell=self.cell_module.NAME, workers=self.workers,
-                                            progress=self.progress)
-            record = self._record(number, sizes, chosen, checked, measured)
-            record["view"] = view
-            records.append(record)
-            if number < len(rounds) - 1:
-                sizing.recentre(self.model, measured, chosen, windows)
-        self.sizes = sizes
-        self.report["step_a"] = self.model.a
-        self.report["iterations"] = records
-        self.report["final"] = records[-1]
 
-    def _view_netlist(self, view, sizes, folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        name = self.cell_module.NAME
-        cell = self.cell_module.build(sizes)
-        schematic = folder / f"{name}.spice"
-        schematic.write_text(cell.spice())
-        if view == "schematic":
-            return schematic
-        build_layout(cell, folder / "layout", self.cell_module.floorplan)
-        return extract.extract(folder / "layout", cell.name, folder / "extracted")
+def pick_cells(name=None):
+    """The named cell, or every cell in the order that the block needs."""
+    if name is None:
+        return list(CELLS.values())
+    if name not in CELLS:
+        raise specification.SpecError("cell", f"no cell {name!r} (known: {', '.join(CELLS)})")
+    return [CELLS[name]]
 
-    def _check_points(self, chosen):
-        typical = [point for point in self.points if point.process == "tt" and point.temp == 25
-                   and math.isclose(point.vddio, self.values["vddio"][point.mode])]
-        picked = {point.key: point for point in typical}
-        picked.update({point.key: point for point in self.points
-                       if point.name in PREDRIVER_CORNERS and point.mode_pin == 1})
-        for weak, strong in chosen.values():
-            picked.setdefault(weak.key, weak)
-            picked.setdefault(strong.key, strong)
-        return [picked[key] for key in sorted(picked)]
 
-    def _width(self, sizes, device, point):
-        return self.cell_module.enabled_width(sizes, device, point.mode_pin, point.code(device))
+class Flow:
+    def __init__(self, spec_path, out="build/outbuf", workers=None, progress=say, cell=None):
+        self.kinds = pick_cells(cell)
+        self.spec_path = spec_path
+        self.out = Path(out)
+        self.workers = workers or default_workers()
+        self.progress = progress
+        self.sizes = {}
 
-    def _record(self, iteration, sizes, chosen, checked, measured):
-        values = self.values
-        cload, windows = values["cload"], values["windows"]
-        rows = []
-        for point in checked:
-            for edge, device in sizing.EDGE_DEVICE.items():
-                current = sizing.drive(self.table, device, point)
-                width = self._width(sizes, device, point)
-                hand = current * width / cload
-                transient = measured[point.key]["slew_" + edge]
-                rows.append({
-                    "corner": point.name, "mode": point.mode, "edge": edge,
-                    "width_um": round(width, 2), "hand_vns": hand / 1e9,
-                    "transient_vns": transient / 1e9, "error_pct": 100 * (hand / transient - 1),
-                    "crowbar_signed_pct": 100 * measured[point.key]["crowbar_" + edge + "_signed"],
-                })
-        margins = {}
-        for (mode, edge), (weak, strong) in chosen.items():
-            low, high = windows[mode]
-            slew_weak = measured[weak.key]["slew_" + edge]
-            slew_strong = measured[strong.key]["slew_" + edge]
-            width_weak = self._width(sizes, sizing.EDGE_DEVICE[edge], weak)
-            margins[f"{mode}_{edge}"] = {
-                "weakest": weak.name, "weakest_vns": slew_weak / 1e9,
-                "margin_min_pct": 100 * (slew_weak / low - 1),
-                "weakest_width_um": width_weak,
-                "width_margin_um": width_weak * (1 - low / slew_weak),
-                "strongest": strong.name, "strongest_vns": slew_strong / 1e9,
-                "margin_max_pct": 100 * (1 - slew_strong / high),
-            }
-        return {"iteration": iteration, "sizes": asdict(sizes),
-                "width0_um": {f"{mode}_{device}": width for (mode, device), width in self.model.width0.items()},
-                "rows": rows, "margins": margins}
+    def run(self, command):
+        steps = COMMANDS[command][1]
+        self.progress("[check]")
+        self.context = Context(self.spec_path, self.out, self.workers, self.progress)
+        if "characterise" in steps:
+            self.progress(characterise.format_report(self.context.table, self.context.values["vddio"]))
+        for kind in self.kinds if command in CELL_COMMANDS else ():
+            if "size" in steps:
+                self.size(kind)
+            if "views" in steps:
+                self.views(kind)
+        return self.sizes
 
-    def save_sizes(self):
-        self.out.mkdir(parents=True, exist_ok=True)
-        (self.out / "sizes.json").write_text(json.dumps(asdict(self.sizes), indent=1) + "\n")
+    def size(self, kind):
+        """Run the cell's sizing step, or take its default sizes, and save them."""
+        self.progress(f"[size {kind.name}]")
+        if kind.size is None:
+            sizes = kind.sizes()
+        else:
+            sized = kind.size(self.context)
+            sizes = sized.sizes
+            path = report.write(self.out / "report", kind.name, self.spec_path, sized.report, sized.text)
+            self.progress(f"  wrote {path}")
+        self.sizes[kind.name] = sizes
+        path = self.sizes_path(kind)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(asdict(sizes), indent=1) + "\n")
+        self.progress(f"  wrote {path}")
 
-    def load_sizes(self):
-        path = self.out / "sizes.json"
+    def sizes_path(self, kind):
+        return self.out / "sizes" / f"{kind.name}.json"
+
+    def load_sizes(self, kind):
+        path = self.sizes_path(kind)
         if not path.exists():
             raise specification.SpecError("sizes", f"no sizes at {path}, run cocoa-drive size first")
-        self.sizes = self.cell_module.Sizes(**json.loads(path.read_text()))
+        return kind.sizes(**json.loads(path.read_text()))
 
-    def netlist(self):
-        self.step("netlist")
+    def views(self, kind):
+        """Write the cell's netlist and layout from its sizes."""
+        sizes = self.sizes.get(kind.name) or self.load_sizes(kind)
+        cell = kind.build(sizes)
+        self.progress(f"[netlist {kind.name}]")
+        self.progress(f"  wrote {self.write_netlist(cell)}")
+        self.progress(f"[layout {kind.name}]")
+        self.progress(f"  wrote {build_layout(cell, self.out / 'layout', kind.floorplan)}")
+
+    def write_netlist(self, cell: Cell):
         folder = self.out / "netlist"
         folder.mkdir(parents=True, exist_ok=True)
-        self.cell = self.cell_module.build(self.sizes)
-        path = folder / f"{self.cell.name}.spice"
-        path.write_text(self.cell.spice(
-            title=f"{self.cell.name}, written by cocoa-drive from {self.spec_path}"))
-        self.progress(f"  wrote {path}")
-
-    def layout(self):
-        self.step("layout")
-        path = build_layout(self.cell, self.out / "layout", self.cell_module.floorplan)
-        self.progress(f"  wrote {path}")
-
-    def write_report(self):
-        values = self.values
-        pins = self.mode_pins
-        self.report["cload"] = values["cload"]
-        self.report["modes"] = values["vddio"]
-        self.report["hand_crowbar"] = sizing.hand_crowbar(
-            lambda device, mode: self.cell_module.enabled_width(self.sizes, device, pins[mode], 1),
-            values["vddio"], values["cload"])
-        (self.out / "sizing_report.json").write_text(json.dumps(self.report, indent=1) + "\n")
-        (self.out / "sizing_report.md").write_text(report.sizing_text(self.report))
-        self.progress(f"  wrote {self.out / 'sizing_report.md'}")
-
-    def run(self, steps=STEPS):
-        self.check()
-        if "size" in steps:
-            self.characterise()
-            self.size()
-            self.save_sizes()
-            self.write_report()
-        elif "characterise" in steps:
-            self.characterise()
-            self.progress(characterise.format_report(self.table, self.values["vddio"]))
-        if "views" in steps:
-            if "size" not in steps:
-                self.load_sizes()
-            self.netlist()
-            self.layout()
-        return self.report
+        path = folder / f"{cell.name}.spice"
+        path.write_text(cell.spice(title=f"{cell.name}, written by cocoa-drive from {self.spec_path}"))
+        return path

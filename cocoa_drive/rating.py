@@ -9,26 +9,17 @@ from pathlib import Path
 
 import numpy
 
-from . import kit
+from . import BENCHES
+from .netlist import Device, NetlistError, devices
 
-DECK = Path(__file__).resolve().parent.parent / "benches" / "rating.sp"
+# the deck of a cell's rating bench, in the cell's bench folder
+DECK = "rating.sp"
 # the file that the deck's write command names
 RAW = "rating.raw"
-INSTANCE = "xdut"
-GROUND = {"0", "gnd"}
-DIRECTIVES_KEPT = {".param", ".global", ".option", ".options", ".end"}
 
 
 class RatingError(RuntimeError):
     pass
-
-
-@dataclass
-class Device:
-    name: str
-    kind: str
-    nets: dict
-    rating: kit.Rating
 
 
 @dataclass
@@ -42,151 +33,6 @@ class Finding:
     @property
     def share(self):
         return self.volts / self.limit
-
-
-@dataclass
-class Subcircuit:
-    name: str
-    ports: list
-    lines: list
-
-
-# read the netlist
-
-def logical_lines(text):
-    """Join continuation lines and drop comments, keeping the first line number of each."""
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise RatingError(f"line {number}: a continuation with nothing to continue")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
-            continue
-        lines.append((number, line))
-    return [(number, re.sub(r"\s*=\s*", "=", line)) for number, line in lines]
-
-
-def read_subcircuits(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RatingError(f"no netlist at {path}")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError as error:
-        raise RatingError(f"{path} is not a text netlist: {error}") from error
-    subcircuits, current, global_nets = {}, None, set()
-    for number, line in logical_lines(text):
-        tokens = line.split()
-        word = tokens[0].lower()
-        if word == ".subckt":
-            if current is not None:
-                raise RatingError(f"{path}:{number}: .subckt inside {current.name}")
-            if len(tokens) < 2:
-                raise RatingError(f"{path}:{number}: .subckt without a name")
-            ports = [token for token in tokens[2:] if "=" not in token]
-            current = Subcircuit(tokens[1].lower(), ports, [])
-        elif word == ".ends":
-            if current is None:
-                raise RatingError(f"{path}:{number}: .ends without .subckt")
-            subcircuits[current.name] = current
-            current = None
-        elif word == ".global":
-            global_nets.update(token.lower() for token in tokens[1:])
-        elif word.startswith("."):
-            if word not in DIRECTIVES_KEPT:
-                raise RatingError(f"{path}:{number}: the rating bench does not read {tokens[0]}")
-        elif current is None:
-            raise RatingError(f"{path}:{number}: an element outside any subcircuit: {line}")
-        else:
-            current.lines.append((number, tokens))
-    if current is not None:
-        raise RatingError(f"{path}: subcircuit {current.name} has no .ends")
-    return subcircuits, global_nets
-
-
-def split_instance(tokens):
-    """Nodes and kind of an X line: the kind is the last token that is not a parameter."""
-    plain = [token for token in tokens[1:] if "=" not in token]
-    if len(plain) < 2:
-        raise ValueError("an instance needs at least one node and a kind")
-    return plain[:-1], plain[-1].lower()
-
-
-def devices(path, cell):
-    """Every rated device under the cell, with each terminal's net as ngspice names it."""
-    subcircuits, global_nets = read_subcircuits(path)
-    top = subcircuits.get(cell.lower())
-    if top is None:
-        raise RatingError(f"{path} holds no subcircuit {cell}")
-    found, unrated, wiring = [], {}, {"capacitors": 0, "resistors": 0}
-
-    def walk(subcircuit, prefix, port_nets, depth):
-        if depth > 20:
-            raise RatingError(f"{path}: subcircuits nest more than 20 deep under {cell}")
-        mapping = {port.lower(): net for port, net in zip(subcircuit.ports, port_nets)}
-
-        def net(name):
-            name = name.lower()
-            if name in GROUND:
-                return "0"
-            if name in mapping:
-                return mapping[name]
-            if name in global_nets:
-                return name
-            return f"{prefix}.{name}"
-
-        for number, tokens in subcircuit.lines:
-            where = f"{path}:{number}"
-            letter = tokens[0][0].lower()
-            name = f"{prefix}.{tokens[0].lower()}"
-            if letter in "cr":
-                if len(tokens) < 4:
-                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
-                wiring["capacitors" if letter == "c" else "resistors"] += 1
-                continue
-            if letter == "x":
-                try:
-                    nodes, kind = split_instance(tokens)
-                except ValueError as error:
-                    raise RatingError(f"{where}: {error}: {' '.join(tokens)}") from error
-            elif letter == "m":
-                if len(tokens) < 6:
-                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
-                nodes, kind = tokens[1:5], tokens[5].lower()
-            elif letter == "d":
-                if len(tokens) < 4:
-                    raise RatingError(f"{where}: cannot read {' '.join(tokens)}")
-                nodes, kind = tokens[1:3], tokens[3].lower()
-            else:
-                raise RatingError(f"{where}: element {tokens[0]} is not a device the bench can rate")
-
-            if kind in subcircuits:
-                child = subcircuits[kind]
-                if len(nodes) != len(child.ports):
-                    raise RatingError(f"{where}: {len(nodes)} nodes for {kind}, which has "
-                                      f"{len(child.ports)} ports")
-                walk(child, name, [net(node) for node in nodes], depth + 1)
-                continue
-            rating = kit.rating(kind)
-            if rating is None:
-                unrated.setdefault(kind, []).append(name)
-                continue
-            if len(nodes) != len(rating.terminals):
-                raise RatingError(f"{where}: {len(nodes)} nodes for {kind}, whose terminals are "
-                                  f"{' '.join(rating.terminals)}")
-            terminals = {terminal: net(node) for terminal, node in zip(rating.terminals, nodes)}
-            found.append(Device(name, kind, terminals, rating))
-
-    walk(top, INSTANCE, [port.lower() for port in top.ports], 0)
-    if unrated:
-        listed = "; ".join(f"{kind} ({len(names)}, first {names[0]})" for kind, names in sorted(unrated.items()))
-        raise RatingError(f"no rating for device kind {listed}")
-    if not found:
-        raise RatingError(f"{path}: no device under {cell}")
-    return found, wiring
 
 
 # read the waveforms
@@ -315,7 +161,9 @@ def simulate(deck):
     return time, waves
 
 
-def run(cell, netlist, header, folder, template=DECK, progress=print):
+def run(cell, netlist, header, folder, template=None, progress=print):
+    """Rate every device of the cell with the rating deck of its bench folder, or template."""
+    template = template or BENCHES / cell / DECK
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not Path(header).is_file():
@@ -346,7 +194,7 @@ def main(argv=None):
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--deck", default=str(DECK))
+    parser.add_argument("--deck", help=f"the deck to run, by default the cell's own {DECK}")
     args = parser.parse_args(argv)
 
     def progress(line):
@@ -357,7 +205,7 @@ def main(argv=None):
             if not getattr(args, option):
                 raise RatingError(f"no --{option} and no SIGNOFF_{option.upper()} in the environment")
         run(args.cell, args.netlist, args.header, args.dir, args.deck, progress)
-    except RatingError as error:
+    except (RatingError, NetlistError) as error:
         print(f"rating: {error}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -4,7 +4,7 @@ import json
 
 import pytest
 
-from cocoa_drive import compare
+from cocoa_drive.cells.driver import compare
 
 HAND = {"1v8_rise": -0.6, "1v8_fall": -1.7, "3v3_rise": -0.33, "3v3_fall": -0.65}
 BENCH = {"1.8": (-0.74, -1.85), "3.3": (-0.27, -0.18)}
@@ -12,8 +12,8 @@ BENCH = {"1.8": (-0.74, -1.85), "3.3": (-0.27, -0.18)}
 
 def make_run(tmp_path, bench=BENCH, hand=HAND, netlist="C1 PAD VDDIO 140f\nC2 VSSIO PAD 0.04p\nC3 PAD VSS 1p\n"):
     out = tmp_path / "out"
-    out.mkdir()
-    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": hand, "cload": 2e-11, "cell": "driver",
+    (out / "report").mkdir(parents=True)
+    (out / "report" / "driver.json").write_text(json.dumps({"hand_crowbar": hand, "cload": 2e-11, "cell": "driver",
                                                         "modes": {"1v8": 1.8, "3v3": 3.3}}))
     signoff = tmp_path / "signoff"
     for nominal, (rise, fall) in bench.items():
@@ -85,7 +85,7 @@ def test_a_garbled_log_fails(tmp_path):
 def test_a_sizing_report_without_the_load_fails(tmp_path):
     print("checking a sizing report with no load")
     out, report = make_run(tmp_path)
-    (out / "sizing_report.json").write_text(json.dumps({"hand_crowbar": HAND, "cell": "driver",
+    (out / "report" / "driver.json").write_text(json.dumps({"hand_crowbar": HAND, "cell": "driver",
                                                         "modes": {"1v8": 1.8, "3v3": 3.3}}))
     with pytest.raises(compare.CompareError):
         compare.compare_crowbar(out, report)

@@ -45,8 +45,8 @@ def load_built(name):
 
 def test_leg_halved_removes_more_than_the_margin():
     print("checking the leg that leg_halved halves against the weakest-corner margin")
-    sizes = load_built("sizes.json")
-    report = load_built("sizing_report.json")
+    sizes = load_built("sizes/driver.json")
+    report = load_built("report/driver.json")
     patch = (FAULTS / "leg_halved.patch").read_text()
     assert "sizes.legs_p[1] //= 2" in patch
 

@@ -6,6 +6,7 @@ import re
 import pytest
 
 from cocoa_drive.cells import driver
+from cocoa_drive.cells.driver import plan as driver_plan
 from cocoa_drive.circuit import Cell, inverter, leg
 from cocoa_drive.layout import LayoutError, build_layout, engine, legs, magic, rows
 
@@ -246,9 +247,9 @@ def test_row_height_takes_the_widest_device_in_either_order():
 def test_least_area_choice_ignores_order(cell, monkeypatch):
     chosen = []
     for choices in ((2, 4), (4, 2)):
-        monkeypatch.setattr(driver, "LEG_ROW_CHOICES", choices)
+        monkeypatch.setattr(driver_plan, "LEG_ROW_CHOICES", choices)
         plan = driver.floorplan(cell, route=False)
-        areas = {count: driver.floorplan(cell, count, route=False).area for count in choices}
+        areas = {count: driver.floorplan(cell, route=False, leg_rows=count).area for count in choices}
         assert areas[2] != areas[4]
         assert plan.leg_rows == min(areas, key=areas.get)
         chosen.append(plan.leg_rows)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from cocoa_drive import kit, rating
+from cocoa_drive import kit, netlist, rating
 
 CASES = Path(__file__).resolve().parent / "cases"
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -22,7 +22,7 @@ def one_device(tmp_path, kind, nodes):
     """A netlist of one device whose terminals sit on their own ports."""
     path = tmp_path / f"{kind}.spice"
     path.write_text(f".subckt one {' '.join(nodes)}\nX1 {' '.join(nodes)} {kind} w=1 l=1\n.ends one\n")
-    found, _ = rating.devices(path, "one")
+    found, _ = netlist.devices(path, "one")
     return found
 
 
@@ -100,7 +100,7 @@ def test_the_worst_device_is_found_in_either_order(tmp_path, order):
     lines = [f"X{name} {nets[name][0]} {nets[name][1]} {MIM} w=1 l=1" for name in names]
     path = tmp_path / "two.spice"
     path.write_text(".subckt two a b c d\n" + "\n".join(lines) + "\n.ends two\n")
-    found, _ = rating.devices(path, "two")
+    found, _ = netlist.devices(path, "two")
     time, waves = levels(a=3.0, b=0.0, c=4.0, d=0.0)
     top = rating.worst(rating.evaluate(found, time, waves))
     assert top.device.name == "xdut.xhigh"
@@ -114,7 +114,7 @@ def test_the_worst_kind_is_found_in_either_order(tmp_path, order):
     names = ["nfet", "mim"] if order == "nfet first" else ["mim", "nfet"]
     path = tmp_path / "mixed.spice"
     path.write_text(".subckt mixed a g c\n" + "\n".join(lines[name] for name in names) + "\n.ends\n")
-    found, _ = rating.devices(path, "mixed")
+    found, _ = netlist.devices(path, "mixed")
     for gate, mim, expected in ((3.3, 2.5, "xdut.xn"), (3.3, 3.9, "xdut.xc")):
         time, waves = levels(a=0.0, g=gate, c=mim)
         top = rating.worst(rating.evaluate(found, time, waves))
@@ -124,22 +124,11 @@ def test_the_worst_kind_is_found_in_either_order(tmp_path, order):
 
 def test_the_worst_time_is_found_in_either_order():
     print("checking the worst time of one pair")
-    device = rating.Device("xdut.x1", MIM, {"c0": "a", "c1": "0"}, kit.RATINGS[MIM])
+    device = netlist.Device("xdut.x1", MIM, {"c0": "a", "c1": "0"}, kit.RATINGS[MIM])
     time = numpy.array([0.0, 1.0, 2.0])
     for wave, expected in (([1.0, 4.0, 2.0], 1.0), ([1.0, 2.0, 4.0], 2.0), ([4.0, 2.0, 1.0], 0.0)):
         top = rating.worst(rating.evaluate([device], time, {"a": numpy.array(wave)}))
         assert top.time == expected and top.volts == 4.0
-
-
-def test_every_device_of_the_case_is_found_with_its_nets():
-    print("checking the device list of a netlist with every rated kind")
-    found, wiring = rating.devices(CASES / "rating_devices.spice", "stack")
-    by_name = {device.name: device for device in found}
-    assert sorted(by_name) == ["xdut.xc1", "xdut.xd1.xr1", "xdut.xmn", "xdut.xmp", "xdut.xr2"]
-    assert by_name["xdut.xd1.xr1"].nets == {"r0": "a", "r1": "xdut.inner", "b": "d"}
-    assert by_name["xdut.xmp"].nets == {"d": "c", "g": "b", "s": "a", "b": "d"}
-    assert by_name["xdut.xr2"].kind == "sky130_fd_pr__res_xhigh_po_0p35"
-    assert wiring == {"capacitors": 1, "resistors": 1}
 
 
 def test_every_kind_in_the_case_has_a_source():
@@ -147,50 +136,6 @@ def test_every_kind_in_the_case_has_a_source():
     for kind, entry in kit.RATINGS.items():
         assert entry.source.startswith("Device Details"), kind
         assert all(set(pair) <= set(entry.terminals) for pair in entry.pairs), kind
-
-
-def test_a_missing_netlist_fails(tmp_path):
-    print("checking a missing netlist")
-    with pytest.raises(rating.RatingError, match="no netlist"):
-        rating.devices(tmp_path / "none.spice", "driver")
-
-
-def test_a_garbled_line_fails():
-    print("checking a garbled netlist line")
-    with pytest.raises(rating.RatingError, match="rating_garbled.spice:4"):
-        rating.devices(CASES / "rating_garbled.spice", "stack")
-
-
-@pytest.mark.parametrize("text, message", [
-    (".subckt one a b\nX1 a sky130_fd_pr__cap_mim_m3_1\n", "no .ends"),
-    (".subckt one a b\nX1 a sky130_fd_pr__cap_mim_m3_1 w=1\n.ends\n", "1 nodes"),
-    (".subckt one a b\nC1 a\n.ends\n", "cannot read"),
-    (".subckt one a b\n.include other.spice\nX1 a b sky130_fd_pr__cap_mim_m3_1\n.ends\n", "does not read"),
-    (".subckt one a b\nV1 a b 1\n.ends\n", "not a device"),
-    ("X1 a b sky130_fd_pr__cap_mim_m3_1\n", "outside any subcircuit"),
-    (".subckt one a b\nR1 a b 1k\n.ends\n", "no device"),
-    (".subckt other a b\nX1 a b sky130_fd_pr__cap_mim_m3_1\n.ends\n", "no subcircuit one"),
-])
-def test_a_broken_netlist_fails(tmp_path, text, message):
-    print(f"checking a broken netlist: {message}")
-    path = tmp_path / "broken.spice"
-    path.write_text(text)
-    with pytest.raises(rating.RatingError, match=message):
-        rating.devices(path, "one")
-
-
-def test_a_binary_netlist_fails(tmp_path):
-    print("checking a netlist that is not text")
-    path = tmp_path / "binary.spice"
-    path.write_bytes(bytes(range(128, 256)) * 3)
-    with pytest.raises(rating.RatingError, match="not a text netlist"):
-        rating.devices(path, "one")
-
-
-def test_a_thin_oxide_device_fails_by_name():
-    print("checking a 1.8 V device")
-    with pytest.raises(rating.RatingError, match="sky130_fd_pr__nfet_01v8 .1, first xdut.xmthin"):
-        rating.devices(CASES / "rating_thin.spice", "stack")
 
 
 def test_a_missing_waveform_fails(tmp_path):

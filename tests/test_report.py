@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-REPORT = Path(__file__).resolve().parent.parent / "build" / "outbuf" / "sizing_report.json"
+REPORT = Path(__file__).resolve().parent.parent / "build" / "outbuf" / "report" / "driver.json"
 
 
 @pytest.fixture(scope="module")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from cocoa_drive import sense
+from cocoa_drive.cells.driver import sense
 from cocoa_drive.cells import driver
 from cocoa_drive.cli import main
 

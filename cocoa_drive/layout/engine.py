@@ -3,12 +3,10 @@
 import math
 from dataclasses import dataclass, field
 
+from ..circuit import GATE_KINDS, LEG_KINDS, is_leg
 from . import tech
 from .rows import LayoutError, draw_row, nanometres, route_row, row_nets, size_row, split_logic
 from .tech import COLUMN_PITCH, TRACK_PITCH, TRUNK_PITCH, box
-
-GATE_KINDS = {"inv", "nand2", "nand3", "nor2", "nor3", "shifter", "pleg", "nleg"}
-LEG_KINDS = {"pleg": "pfet", "nleg": "nfet"}
 
 ROW_GAP = 660
 SUPPLY_STRAP = 2000
@@ -16,6 +14,14 @@ SUPPLY_STRAP = 2000
 STRAP_CLEARANCE = 1000
 # width in nm that plan_logic fills its rows to
 LOGIC_WIDTH = 20000
+
+
+@dataclass
+class LogicRows:
+    """Logic rows placed and routed between the supply straps."""
+    rows: list
+    ground_strap: tuple
+    trunk_ys: dict
 
 
 @dataclass
@@ -202,28 +208,46 @@ def finish(plan, rows, trunks):
     return plan
 
 
+def place_logic(plan, cell, gates, well_strap, ground_strap, trunks, bottom, below=(), outside=(),
+                route=True):
+    """Fill the gates into rows between the supply straps, give trunks, stack the rows from
+    bottom up, draw them and route them.
+
+    trunks holds the trunks placed already, such as those of a leg array, and takes the new ones.
+    below and outside are passed on to give_trunks and route_rows. The ground strap moves right
+    where the logic or a trunk comes too close to it.
+    """
+    rows, left, right = fill_logic(gates, well_strap, ground_strap)
+    ports = set(cell.ports)
+    give_trunks(rows, trunks, left, right, ports, below=below)
+    ground_strap = clear_strap(ground_strap, right, trunks)
+    stack_rows(rows, trunks, bottom)
+    draw_rows(plan, rows, well_strap, ground_strap)
+    trunk_ys = route_rows(plan, rows, trunks, ports, outside, route)
+    return LogicRows(rows, ground_strap, trunk_ys)
+
+
+def close(plan, cell, placed, trunks):
+    """Label the ports and probes, and frame the plan."""
+    label_nets(plan, cell, placed.rows, trunks, placed.trunk_ys)
+    return finish(plan, placed.rows, trunks)
+
+
 def plan_logic(cell, width=LOGIC_WIDTH, route=True):
     """Plan a cell of logic gates only, in rows about width nm wide between two supply straps."""
     check_cell(cell)
-    legs = [gate.name for gate in cell.gates if gate.kind in LEG_KINDS]
+    legs = [gate.name for gate in cell.gates if is_leg(gate)]
     if legs:
         raise LayoutError(f"cell {cell.name}: legs {', '.join(legs)} need a floorplan of their own")
     plan = Plan()
     well_strap = (0, SUPPLY_STRAP)
     ground_left = well_strap[1] + STRAP_CLEARANCE + width + STRAP_CLEARANCE
-    ground_strap = (ground_left, ground_left + SUPPLY_STRAP)
-    rows, left, right = fill_logic(cell.gates, well_strap, ground_strap)
     trunks = {}
-    ports = set(cell.ports)
-    give_trunks(rows, trunks, left, right, ports)
-    ground_strap = clear_strap(ground_strap, right, trunks)
-    stack_rows(rows, trunks, 0)
-    draw_rows(plan, rows, well_strap, ground_strap)
-    trunk_ys = route_rows(plan, rows, trunks, ports, route=route)
-    bottom = rows[-1].base
-    strap_rails(plan, rows, (well_strap, bottom, ()), (ground_strap, bottom, ()))
-    label_nets(plan, cell, rows, trunks, trunk_ys)
-    return finish(plan, rows, trunks)
+    placed = place_logic(plan, cell, cell.gates, well_strap,
+                         (ground_left, ground_left + SUPPLY_STRAP), trunks, 0, route=route)
+    bottom = placed.rows[-1].base
+    strap_rails(plan, placed.rows, (well_strap, bottom, ()), (placed.ground_strap, bottom, ()))
+    return close(plan, cell, placed, trunks)
 
 
 # trunks

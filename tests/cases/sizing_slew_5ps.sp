@@ -1,51 +1,85 @@
-* Sizing transient with 5 ps fixed steps, the reference of the sizing bench's step control
+* Driver sizing transient with fixed 5 ps steps, the reference of the sizing bench's step control
 
-* The sizing bench before its step control was loosened, kept for tests/test_sizing.py.
+* The sizing bench with fixed 5 ps steps and gear integration, kept for tests/test_sizing.py.
 .lib {library} {process}
 .include {netlist}
 .temp {temp}
-.option method=gear reltol=1e-4
-.param vio={vddio} vcore={vdd}
 
-* supplies
-Vvdd VDD 0 {{vcore}}
-Vvss VSS 0 0
-Vq VDDIO_Q 0 {{vio}}
-Vvddio VDDIO 0 {{vio}}
-Vvssio VSSIO 0 0
+* set the pad supply, mode and codes
+.param vdd = {vdd}
+.param io_supply = {vddio}
+.param cload = {cload}
+.param clk_mhz = {clk_mhz}
+.param mode_level = {mode_level}
+.param pf_level = {p_fast}
+.param ps_level = {p_slow}
+.param nf_level = {n_fast}
+.param ns_level = {n_slow}
 
-* DOUT rises at 2 ns and falls at 37 ns; OE, MODE and the codes are static
-Vdout DOUT 0 PWL(0 0 2n 0 2.1n {{vcore}} 37n {{vcore}} 37.1n 0)
-Voe OE 0 {{vcore}}
-Vmode MODE 0 {mode_level}
-Vpcode1 PCODE1 0 {p_fast}
-Vpcode0 PCODE0 0 {p_slow}
-Vncode1 NCODE1 0 {n_fast}
-Vncode0 NCODE0 0 {n_slow}
+* place the edges as the edges bench does
+.param edge = 100p
+.param bit_slow = 20n
+.param t_rise = {{1/(clk_mhz*1e6)}}
+.param t_fall = {{t_rise + bit_slow}}
+.param t_stop = {{t_fall + 35n}}
 
-* the cell, with PAD into the load through a current sense
 Xdut {ports} {cell}
-Vpad PAD load 0
-Cload load 0 {cload}
+
+* drive the supplies
+Vvdd VDD 0 {{vdd}}
+Vvss VSS 0 0
+Vddio_q VDDIO_Q 0 {{io_supply}}
+Vddio VDDIO 0 {{io_supply}}
+Vssio VSSIO 0 0
+
+* drive the static inputs, and DOUT up and down once
+Vmode MODE 0 {{mode_level}}
+Vpcode1 PCODE1 0 {{pf_level}}
+Vpcode0 PCODE0 0 {{ps_level}}
+Vncode1 NCODE1 0 {{nf_level}}
+Vncode0 NCODE0 0 {{ns_level}}
+Voe OE 0 {{vdd}}
+Vdout DOUT 0 pwl(0 0 {{t_rise}} 0 {{t_rise + edge}} {{vdd}} {{t_fall}} {{vdd}} {{t_fall + edge}} 0)
+
+* load PAD through the pin current sense
+Vpad PAD LOAD 0
+Cload LOAD 0 {{cload}}
+
+* pass the timeline to the measurements
+.csparam t_rise = {{t_rise}}
+.csparam t_fall = {{t_fall}}
+.csparam t_stop = {{t_stop}}
+.csparam io_supply = {{io_supply}}
+.csparam cload = {{cload}}
+
+.options method=gear reltol=1e-4
 
 .control
 set num_threads=1
-tran 5p 72n
+tran 5p $&t_stop
 
-* slew between 20 and 80 % of VDDIO
-meas tran t20r when v(pad)={low} rise=1
-meas tran t80r when v(pad)={high} rise=1
-meas tran t80f when v(pad)={high} fall=1
-meas tran t20f when v(pad)={low} fall=1
+* measure the slew between 20 and 80 % of VDDIO
+let pad_20 = 0.2*io_supply
+let pad_80 = 0.8*io_supply
+meas tran pad_rise_20 when v(pad)=$&pad_20 rise=1 from=$&t_rise
+meas tran pad_rise_80 when v(pad)=$&pad_80 rise=1 from=$&t_rise
+meas tran pad_fall_80 when v(pad)=$&pad_80 fall=1 from=$&t_fall
+meas tran pad_fall_20 when v(pad)=$&pad_20 fall=1 from=$&t_fall
+let slew_rise_vns = 0.6*io_supply/((pad_rise_80 - pad_rise_20)*1e9)
+let slew_fall_vns = 0.6*io_supply/((pad_fall_20 - pad_fall_80)*1e9)
 
-* charge in the leg that turns off, until 5 ns after the edge
-let rise_end = t80r + 5e-9
-let fall_end = t20f + 5e-9
-meas tran q_rise integ i(vvssio) from=2n to=$&rise_end
-meas tran q_fall integ i(vvddio) from=37n to=$&fall_end
+* integrate the current out through VSSIO on the rise and in from VDDIO on the fall
+let crowbar_out = i(vssio)
+let crowbar_in = -i(vddio)
+let rise_end = pad_rise_80 + 5n
+let fall_end = pad_fall_20 + 5n
+meas tran charge_rise_signed integ crowbar_out from=$&t_rise to=$&rise_end
+meas tran charge_fall_signed integ crowbar_in from=$&t_fall to=$&fall_end
+let crowbar_rise_signed_pct = 100*charge_rise_signed/(cload*io_supply)
+let crowbar_fall_signed_pct = 100*charge_fall_signed/(cload*io_supply)
 
-echo "slew_rise = $&t20r $&t80r"
-echo "slew_fall = $&t80f $&t20f"
-echo "charge = $&q_rise $&q_fall"
+* print the figures
+print slew_rise_vns slew_fall_vns
+print crowbar_rise_signed_pct crowbar_fall_signed_pct
 .endc
 .end

@@ -1,8 +1,12 @@
 """Signed crowbar charge of the signoff run against the hand value"""
 
+import argparse
 import json
 import re
+import sys
 from pathlib import Path
+
+from .circuit import NAME
 
 SUPPLY_OF_EDGE = {"rise": "VSSIO", "fall": "VDDIO"}
 LIMIT = 2.0
@@ -57,7 +61,7 @@ def judge(hand, device_part):
 
 def compare_crowbar(out, report, progress=print):
     out, report = Path(out), Path(report)
-    sizing = out / "sizing_report.json"
+    sizing = out / "report" / f"{NAME}.json"
     if not sizing.is_file():
         raise CompareError(f"no sizing report {sizing}")
     sized = json.loads(sizing.read_text())
@@ -85,3 +89,17 @@ def compare_crowbar(out, report, progress=print):
             progress(f"  {mode} {edge:5s} {bench:+6.2f} {wiring:+6.2f} {device_part:+7.2f} {value:+6.2f} "
                      f"{ratio:5.2f} {'ok' if good else 'FAIL'}")
     return 1 if failed else 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="cocoa-drive compare",
+        description="hold the signed crowbar charge of a signoff run against the hand value")
+    parser.add_argument("out", help="the output folder of cocoa-drive size")
+    parser.add_argument("report", help="report.json of the signoff run")
+    args = parser.parse_args(argv)
+    try:
+        return compare_crowbar(args.out, args.report)
+    except CompareError as error:
+        print(f"cocoa-drive: {error}", file=sys.stderr)
+        return 2

@@ -4,19 +4,23 @@ import argparse
 import sys
 from collections import deque
 
-from . import rating
+from ...netlist import NetlistError, flatten, read_subcircuits
+from .circuit import NAME
 
 
 class SenseError(RuntimeError):
     pass
 
 
-def leg_gates(transistors, pad):
-    """Gate nets of the transistors with a channel terminal on PAD, by channel type."""
+def on_pad(device, pad):
+    return pad in (device.nets["d"], device.nets["s"])
+
+
+def leg_gates(legs):
+    """Gate nets of the legs, by channel type."""
     gates = {"n": set(), "p": set()}
-    for device in transistors:
-        if pad in (device.nets["d"], device.nets["s"]):
-            gates[device.rating.channel].add(device.nets["g"])
+    for device in legs:
+        gates[device.rating.channel].add(device.nets["g"])
     return gates
 
 
@@ -43,19 +47,19 @@ def fan_in(start, drivers, stops):
     return reached
 
 
-def check(path, cell="driver", pad="PAD"):
+def check(path, cell=NAME, pad="PAD"):
     """Missing opposite-side leg gates for every leg gate, or SenseError if it cannot tell."""
     try:
-        found, _ = rating.devices(path, cell)
-        subcircuits, _ = rating.read_subcircuits(path)
-    except rating.RatingError as error:
+        subcircuits, global_nets = read_subcircuits(path)
+        found, _ = flatten(subcircuits, global_nets, cell, path)
+    except NetlistError as error:
         raise SenseError(str(error)) from None
     ports = {port.lower() for port in subcircuits[cell.lower()].ports}
     pad = pad.lower()
     if pad not in ports:
         raise SenseError(f"{path}: {cell} has no port {pad.upper()}")
     transistors = [device for device in found if device.rating.channel in ("n", "p")]
-    gates = leg_gates(transistors, pad)
+    gates = leg_gates([device for device in transistors if on_pad(device, pad)])
     for channel, kind in (("p", "pull-up"), ("n", "pull-down")):
         if not gates[channel]:
             raise SenseError(f"{path}: no {kind} leg on {pad.upper()}")
@@ -63,7 +67,7 @@ def check(path, cell="driver", pad="PAD"):
     # legs are the end of every cone, so their channels are left out
     drivers = {}
     for device in transistors:
-        if pad in (device.nets["d"], device.nets["s"]):
+        if on_pad(device, pad):
             continue
         for terminal in ("d", "s"):
             drivers.setdefault(device.nets[terminal], []).append(device)
@@ -89,7 +93,7 @@ def main(argv=None):
         prog="cocoa-drive sense",
         description="fail unless every leg gate waits for every leg gate of the other side")
     parser.add_argument("netlist")
-    parser.add_argument("--cell", default="driver")
+    parser.add_argument("--cell", default=NAME)
     args = parser.parse_args(argv)
 
     print(f"sense: reading {args.netlist}", flush=True)

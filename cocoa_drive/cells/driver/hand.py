@@ -1,9 +1,9 @@
-"""Hand sizing of the legs"""
+"""Hand model of the leg widths"""
 
 import math
 from dataclasses import dataclass
 
-from .kit import DEVICE_CHARGE
+from ...kit import DEVICE_CHARGE
 
 EDGE_DEVICE = {"rise": "p", "fall": "n"}
 TABLE_DEVICE = {"n": "nfet", "p": "pfet"}

@@ -2,15 +2,21 @@
 
 import hashlib
 import json
+import math
 import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-BENCH = Path(__file__).resolve().parents[1] / "benches" / "sizing_slew.sp"
+from .. import BENCHES
+from .circuit import NAME
 
-RESULT = re.compile(r"^(slew_rise|slew_fall|charge) = (\S+) (\S+)\s*$", re.M)
+BENCH = BENCHES / NAME / "sizing_slew.sp"
+
+# figures that the deck prints, as name = value
+FIGURES = ("slew_rise_vns", "slew_fall_vns", "crowbar_rise_signed_pct", "crowbar_fall_signed_pct")
+RESULT = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
 
 class SlewCheckError(RuntimeError):
@@ -33,7 +39,7 @@ def subcircuit_ports(netlist, cell):
     return match.group(1).split()
 
 
-def write_deck(point, netlist, lib, cload, folder, cell, bench=BENCH):
+def write_deck(point, netlist, lib, cload, clock, folder, cell, bench=BENCH):
     vddio = point["vddio"]
     p_fast, p_slow = code_levels(point["p_code"], point["vdd"])
     n_fast, n_slow = code_levels(point["n_code"], point["vdd"])
@@ -43,33 +49,39 @@ def write_deck(point, netlist, lib, cload, folder, cell, bench=BENCH):
         raise SlewCheckError(f"cannot read the bench {bench} ({error.strerror})") from error
     text = template.format(
         library=lib, process=point["process"], netlist=netlist, temp=point["temp"],
-        vddio=vddio, vdd=point["vdd"], cload=cload, cell=cell,
+        vddio=vddio, vdd=point["vdd"], cload=cload, clk_mhz=clock / 1e6, cell=cell,
         ports=" ".join(subcircuit_ports(netlist, cell)),
         mode_level=point["vdd"] if point["mode_pin"] else 0.0,
-        p_fast=p_fast, p_slow=p_slow, n_fast=n_fast, n_slow=n_slow,
-        low=0.2 * vddio, high=0.8 * vddio)
+        p_fast=p_fast, p_slow=p_slow, n_fast=n_fast, n_slow=n_slow)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "slew.sp"
     deck.write_text(text)
     return deck
 
 
-def parse(text, vddio, cload):
-    found = {key: (float(a), float(b)) for key, a, b in RESULT.findall(text)}
-    missing = {"slew_rise", "slew_fall", "charge"} - set(found)
+def parse(text):
+    """Slews in V/s and signed crowbar charges as shares of CL*VDDIO, from the printed figures."""
+    found = {}
+    for name, value in RESULT.findall(text):
+        if name in FIGURES:
+            if name in found:
+                raise SlewCheckError(f"ngspice printed {name} twice")
+            try:
+                found[name] = float(value)
+            except ValueError:
+                raise SlewCheckError(f"ngspice printed {name} = {value}, not a number") from None
+    missing = [name for name in FIGURES if name not in found]
     if missing:
-        raise SlewCheckError(f"ngspice printed no {', '.join(sorted(missing))}")
-    t20r, t80r = found["slew_rise"]
-    t80f, t20f = found["slew_fall"]
-    if not (t80r > t20r > 0 and t20f > t80f > 0):
-        raise SlewCheckError(f"crossing times out of order: {found}")
-    q_rise, q_fall = found["charge"]
-    swing = 0.6 * vddio
+        raise SlewCheckError(f"ngspice printed no {', '.join(missing)}")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SlewCheckError(f"a figure is not finite: {found}")
+    if not (found["slew_rise_vns"] > 0 and found["slew_fall_vns"] > 0):
+        raise SlewCheckError(f"a slew is not positive: {found}")
     return {
-        "slew_rise": swing / (t80r - t20r),
-        "slew_fall": swing / (t20f - t80f),
-        "crowbar_rise_signed": q_rise / (cload * vddio),
-        "crowbar_fall_signed": -q_fall / (cload * vddio),
+        "slew_rise": found["slew_rise_vns"] * 1e9,
+        "slew_fall": found["slew_fall_vns"] * 1e9,
+        "crowbar_rise_signed": found["crowbar_rise_signed_pct"] / 100,
+        "crowbar_fall_signed": found["crowbar_fall_signed_pct"] / 100,
     }
 
 
@@ -79,8 +91,8 @@ def run_key(deck, netlist):
     return hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
 
 
-def run_point(point, netlist, lib, cload, folder, cell):
-    deck = write_deck(point, netlist, lib, cload, folder, cell)
+def run_point(point, netlist, lib, cload, clock, folder, cell):
+    deck = write_deck(point, netlist, lib, cload, clock, folder, cell)
     key = run_key(deck, netlist)
     cached = folder / "result.json"
     if cached.exists():
@@ -95,19 +107,20 @@ def run_point(point, netlist, lib, cload, folder, cell):
     (folder / "ngspice.out").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise SlewCheckError(f"ngspice failed on {point['name']}, see {folder}/ngspice.out")
-    result = parse(done.stdout, point["vddio"], cload)
+    result = parse(done.stdout)
     cached.write_text(json.dumps({"key": key, "result": result}))
     return result
 
 
-def run_points(points, netlist, lib, cload, folder, cell, workers=2, progress=print):
+def run_points(points, netlist, lib, cload, clock, folder, cell, workers=2, progress=print):
     folder = Path(folder)
     netlist = os.path.abspath(netlist)
     results = {}
 
     def one(indexed):
         index, point = indexed
-        result = run_point(point, netlist, lib, cload, folder / f"{index:02d}_{point['name']}", cell)
+        result = run_point(point, netlist, lib, cload, clock, folder / f"{index:02d}_{point['name']}",
+                           cell)
         progress(f"  transient {point['name']} {point['mode']}: rise {result['slew_rise'] / 1e9:.3f} "
                  f"fall {result['slew_fall'] / 1e9:.3f} V/ns")
         return point["key"], result
@@ -116,7 +129,3 @@ def run_points(points, netlist, lib, cload, folder, cell, workers=2, progress=pr
         for key, result in pool.map(one, enumerate(points)):
             results[key] = result
     return results
-
-
-def default_workers():
-    return max(1, min(4, len(os.sched_getaffinity(0))))

@@ -1,0 +1,175 @@
+"""Driver circuit"""
+
+from dataclasses import dataclass, field
+
+from ...circuit import Cell, inverter, leg, nand, nor, shifter_core
+
+NAME = "driver"
+
+PORTS = ["DOUT", "OE", "MODE", "PCODE1", "PCODE0", "NCODE1", "NCODE0", "PAD",
+         "VDD", "VSS", "VDDIO_Q", "VDDIO", "VSSIO"]
+
+# leg order: base shared by both modes, base added in the 1.8 V mode, then the two code steps
+LEG_ROLES = ["base", "base_1v8", "step1", "step1_1v8", "step2", "step2_1v8"]
+
+SHIFTED = [("DOUT", "d_q"), ("OE", "oe_q"), ("MODE", "mode_q"),
+           ("PCODE1", "pf_q"), ("PCODE0", "ps_q"), ("NCODE1", "nf_q"), ("NCODE0", "ns_q")]
+
+@dataclass
+class DriverSizes:
+    """Per-finger widths in um; leg widths are finger width times finger count."""
+    leg_finger_n: float = 5.0
+    leg_finger_p: float = 5.0
+    legs_n: list = field(default_factory=lambda: [19, 20, 3, 3, 3, 3])
+    legs_p: list = field(default_factory=lambda: [44, 86, 7, 13, 7, 13])
+    logic_n: float = 2.0
+    logic_p: float = 4.0
+    shifter_n: float = 6.0
+    shifter_p: float = 1.0
+    shifter_lp: float = 0.5
+    # keepers of each shifter core: the one on the output side is shorter, so it powers up low
+    keeper_n: float = 0.42
+    keeper_ln: float = 4.0
+    keeper_ln_out: float = 1.0
+    delay_length: float = 0.5
+    # up and dn each drive the first gate of every predriver, through select_copies gates
+    select_n: float = 1.0
+    select_p: float = 6.0
+    select_copies: int = 4
+    # fingers of the DOUT output inverters; copies of each sense gate and fingers of each
+    # inverter after the sensing
+    dout_fingers: int = 2
+    sense_strength: int = 2
+    delay_stages: int = 0
+    # predriver stage fingers per leg: (first inverter, last inverter), 5 um fingers
+    stage_finger: float = 5.0
+    pre_p: list = field(default_factory=lambda: [(1, 4), (1, 8), (1, 1), (1, 1), (1, 1), (1, 1)])
+    pre_n: list = field(default_factory=lambda: [(1, 2), (1, 2), (1, 1), (1, 1), (1, 1), (1, 1)])
+
+
+Sizes = DriverSizes
+
+
+def leg_enables(side):
+    code_fast, code_slow = ("pf_q", "ps_q") if side == "p" else ("nf_q", "ns_q")
+    return {
+        "base": "oe_q", "base_1v8": "en_bx",
+        "step1": f"en_{side}1c", "step1_1v8": f"en_{side}1x",
+        "step2": f"en_{side}2c", "step2_1v8": f"en_{side}2x",
+    }, code_slow, code_fast
+
+
+def delay_chain(add, name, start, end, stages, sizes):
+    """Inverters in series from start to end; returns the last net, start for no stages."""
+    previous = start
+    for stage in range(stages):
+        net = end if stage == stages - 1 else f"{name}{stage}"
+        add(inverter(f"{name}{stage}", previous, net, "VDDIO_Q", "VSS", "VDDIO_Q",
+                     sizes.logic_n, sizes.logic_p, length=sizes.delay_length,
+                     n_fingers=sizes.sense_strength, p_fingers=sizes.sense_strength,
+                     group="nonoverlap"))
+        previous = net
+    return previous
+
+
+def repeat(add, count, make, name, *args, **kwargs):
+    """count copies of one gate in parallel, named name0, name1 and so on."""
+    for copy in range(count):
+        add(make(f"{name}{copy}", *args, **kwargs))
+
+
+def build(sizes=None, name=NAME):
+    sizes = sizes or DriverSizes()
+    io_supply, ground = "VDDIO_Q", "VSS"
+    cell = Cell(name, list(PORTS))
+    add = cell.gates.append
+    logic = dict(supply=io_supply, ground=ground, well=io_supply, wn=sizes.logic_n,
+                 wp=sizes.logic_p)
+
+    # level shifters from the VDD domain
+    for pin, net in SHIFTED:
+        base = f"ls_{net[:-2]}"
+        add(inverter(f"{base}_in", pin, f"{base}_ab", "VDD", ground, "VDD",
+                     sizes.logic_n, sizes.logic_p, group="shift"))
+        add(shifter_core(f"{base}_core", pin, f"{base}_ab", f"{base}_y", f"{base}_yb",
+                         io_supply, ground, io_supply, sizes.shifter_n, sizes.shifter_p,
+                         sizes.shifter_lp, sizes.keeper_n, sizes.keeper_ln, sizes.keeper_ln_out,
+                         group="shift"))
+        fingers = sizes.dout_fingers if pin == "DOUT" else 1
+        add(inverter(f"{base}_out", f"{base}_yb", net, n_fingers=fingers, p_fingers=fingers,
+                     group="shift", **logic))
+
+    # DOUT also leaves from the other core node, so each DOUT edge starts on a falling node
+    dout = dict(logic, n_fingers=sizes.dout_fingers, p_fingers=sizes.dout_fingers)
+    add(inverter("ls_d_outb", "ls_d_y", "d_b", group="shift", **dout))
+
+    # copies of the other polarity, so that up and dn each read both core nodes
+    add(inverter("d_q_inv", "d_q", "d_qb", group="shift", **dout))
+    add(inverter("d_b_inv", "d_b", "d_bb", group="shift", **dout))
+
+    # leg enables
+    add(inverter("oe_inv", "oe_q", "oe_b", group="enable", **logic))
+    add(nor("en_bx", ["oe_b", "mode_q"], "en_bx", group="enable", **logic))
+    for side in "pn":
+        enables, slow, fast = leg_enables(side)
+        add(nor(enables["step1"], ["oe_b", slow], enables["step1"], group="enable", **logic))
+        add(nor(enables["step1_1v8"], ["oe_b", "mode_q", slow], enables["step1_1v8"],
+                group="enable", **logic))
+        add(nor(enables["step2"], ["oe_b", fast], enables["step2"], group="enable", **logic))
+        add(nor(enables["step2_1v8"], ["oe_b", "mode_q", fast], enables["step2_1v8"],
+                group="enable", **logic))
+
+    # nonoverlap: each side waits for every gate of the other side, then for delay_stages
+    # pairs of inverters; the pull-up side has one inverter more for its polarity
+    gn = [f"gn{index}" for index in range(len(LEG_ROLES))]
+    gp = [f"gp{index}" for index in range(len(LEG_ROLES))]
+    sense = sizes.sense_strength
+    repeat(add, sense, nor, "pd_sense0_", gn[:3], "pd_off0", group="nonoverlap", **logic)
+    repeat(add, sense, nor, "pd_sense1_", gn[3:], "pd_off1", group="nonoverlap", **logic)
+    repeat(add, sense, nand, "pd_all", ["pd_off0", "pd_off1"], "pd_on", group="nonoverlap", **logic)
+    pd_on_d = delay_chain(add, "pd_dly", "pd_on", "pd_on_d", 2 * sizes.delay_stages, sizes)
+    # A core with both nodes at one level (VDD absent) selects neither side.
+    select = dict(logic, wn=sizes.select_n, wp=sizes.select_p)
+    repeat(add, sizes.select_copies, nor, "up_gate", ["d_b", "d_qb", pd_on_d], "up",
+           group="nonoverlap", **select)
+
+    repeat(add, sense, nand, "pu_sense0_", gp[:3], "pu_on0", group="nonoverlap", **logic)
+    repeat(add, sense, nand, "pu_sense1_", gp[3:], "pu_on1", group="nonoverlap", **logic)
+    repeat(add, sense, nor, "pu_all", ["pu_on0", "pu_on1"], "pu_off", group="nonoverlap", **logic)
+    pu_on_d = delay_chain(add, "pu_dly", "pu_off", "pu_on_d", 2 * sizes.delay_stages + 1, sizes)
+    repeat(add, sizes.select_copies, nor, "dn_gate", ["d_q", "d_bb", pu_on_d], "dn",
+           group="nonoverlap", **select)
+
+    # predrivers: pull-up gate = NAND(up, en), pull-down gate = AND(dn, en)
+    up_enables = leg_enables("p")[0]
+    dn_enables = leg_enables("n")[0]
+    finger = sizes.stage_finger
+    stage = dict(supply=io_supply, ground=ground, well=io_supply, wn=finger / 2, wp=finger)
+    for index, role in enumerate(LEG_ROLES):
+        first, last = sizes.pre_p[index]
+        add(nand(f"pu{index}_nand", ["up", up_enables[role]], f"pu{index}_a",
+                 group="predrive", **logic))
+        add(inverter(f"pu{index}_buf", f"pu{index}_a", f"pu{index}_b", n_fingers=first,
+                     p_fingers=first, group="predrive", **stage))
+        add(inverter(f"pu{index}_drv", f"pu{index}_b", gp[index], n_fingers=last,
+                     p_fingers=last, group="predrive", **stage))
+
+        first, last = sizes.pre_n[index]
+        add(nand(f"pd{index}_nand", ["dn", dn_enables[role]], f"pd{index}_a",
+                 group="predrive", **logic))
+        add(inverter(f"pd{index}_inv", f"pd{index}_a", f"pd{index}_b", **logic, group="predrive"))
+        add(inverter(f"pd{index}_buf", f"pd{index}_b", f"pd{index}_c", n_fingers=first,
+                     p_fingers=first, group="predrive", **stage))
+        add(inverter(f"pd{index}_drv", f"pd{index}_c", gn[index], n_fingers=last,
+                     p_fingers=last, group="predrive", **stage))
+
+    # output legs
+    for index, fingers in enumerate(sizes.legs_p):
+        add(leg(f"pu_leg{index}", "pfet", "PAD", gp[index], "VDDIO", "VDDIO_Q",
+                sizes.leg_finger_p, fingers, group="pullup"))
+    for index, fingers in enumerate(sizes.legs_n):
+        add(leg(f"pd_leg{index}", "nfet", "PAD", gn[index], "VSSIO", "VSS",
+                sizes.leg_finger_n, fingers, group="pulldown"))
+
+    cell.probes = gp + gn
+    return cell
