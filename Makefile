@@ -2,25 +2,37 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
 SPEC ?= spec/outbuf.toml
 OUT ?= build/outbuf
 SIGNOFF_RUN = set -o pipefail; signoff run signoff/outbuf.toml | tee build/signoff.txt
 
+# Put the venv first on PATH for every recipe, because signoff runs the bench
+# commands and the fault builds by name (python3 -m cocoa_drive, make size).
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 .PHONY: all install size test check signoff pulse vddio-first lock clean
+.DELETE_ON_ERROR:
 
 all: size
 
 install: build/.installed
 
-build/.installed: pyproject.toml
-	$(PYTHON) -m pip install -q -e ".[test]"
-	mkdir -p build && touch $@
+# make the venv again whenever pyproject.toml changes
+$(VENV)/pyvenv.cfg: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+
+build/.installed: $(VENV)/pyvenv.cfg
+	$(VENV_PYTHON) -m pip install -q --disable-pip-version-check -e ".[test]"
+	touch $@
 
 size: install
-	$(PYTHON) -m cocoa_drive size $(SPEC) --out $(OUT)
+	$(VENV_PYTHON) -m cocoa_drive size $(SPEC) --out $(OUT)
 
 test: install
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 
 signoff: size
 	$(SIGNOFF_RUN)
@@ -28,13 +40,13 @@ signoff: size
 # size once, then test, check the sense gates, sign off and compare
 check: size
 	@echo "== unit tests ($$(date -u +%T))"
-	$(PYTHON) -m pytest -q tests
+	$(VENV_PYTHON) -m pytest -q tests
 	@echo "== sense gates ($$(date -u +%T))"
-	$(PYTHON) -m cocoa_drive sense $(OUT)/netlist/driver.spice
+	$(VENV_PYTHON) -m cocoa_drive sense $(OUT)/netlist/driver.spice
 	@echo "== signoff run ($$(date -u +%T))"
 	$(SIGNOFF_RUN)
 	@echo "== crowbar against the hand value ($$(date -u +%T))"
-	$(PYTHON) -m cocoa_drive compare $(OUT) build/signoff/outbuf/report.json
+	$(VENV_PYTHON) -m cocoa_drive compare $(OUT) build/signoff/outbuf/report.json
 	@echo "open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending || echo "  none"
 
@@ -49,4 +61,4 @@ lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
 clean:
-	rm -rf build
+	rm -rf build cocoa_drive.egg-info

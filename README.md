@@ -6,14 +6,16 @@ The block is built in stages. The first stage is the cell `driver`: the output l
 
 ## Getting started
 
-You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`, kit `sky130A`), ngspice, Magic, Netgen and KLayout on `PATH`, Python 3.11 or later, and the sign-off command `signoff`. `signoff` is a tool the project needs and does not ship. Two commands do all of the set-up on a fresh machine:
+You need a machine with the SKY130 PDK under `$PDK_ROOT` (default `/opt/pdk`, kit `sky130A`), ngspice, Magic, Netgen and KLayout on `PATH`, Python 3.11 or later with its `venv` module (Debian's package `python3-venv`), and the sign-off command `signoff`. `signoff` is a tool the project needs and does not ship. Two commands do all of the set-up on a fresh machine:
 
 ```
-make          # install the Python packages, then size and lay out spec/outbuf.toml into build/outbuf
+make          # make build/venv and install the package, then size and lay out spec/outbuf.toml into build/outbuf
 make check    # the unit tests, then signoff run signoff/outbuf.toml, then the open items
 ```
 
-Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints at the end. CI runs `.ci/run`, which installs what it uses and calls `make check`.
+`make` creates a virtual environment in `build/venv` from the `python3` on your `PATH` and installs the package and its imports there, so a system Python that refuses `pip install` (Debian's, for example) works too. To use another interpreter, remove `build/venv` and run `make PYTHON=python3.12`, or give the interpreter's full path. To run `cocoa-drive` yourself, activate the environment with `. build/venv/bin/activate`.
+
+Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list of open items in `signoff/pending`, which `make check` prints at the end. CI runs `.ci/run`, which installs what it uses (`python3-venv` too, where `python3` cannot create a venv with pip) and calls `make check`.
 
 ## Sizing a buffer
 
@@ -124,7 +126,7 @@ A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, ena
 
 ## Packages
 
-`make` installs the package with `pip install -e ".[test]"` once, and leaves the stamp `build/.installed`, so that later targets and `.ci/run` do not install again. laygo2 0.6.9 imports numpy, PyYAML and matplotlib without declaring them, so `pyproject.toml` lists all three.
+`make` installs the package into `build/venv` with `pip install -e ".[test]"` once, and leaves the stamp `build/.installed`, so that later targets and `.ci/run` do not install again. The venv is created again when `pyproject.toml` changes. Every Python step of the Makefile runs with the venv's interpreter, and its recipes have `build/venv/bin` first on `PATH`, because signoff runs the bench commands and fault builds of `signoff/outbuf.toml` by name (`python3 -m cocoa_drive`, `make size`). `make clean` removes the venv with the rest of `build/`. laygo2 0.6.9 imports numpy, PyYAML and matplotlib without declaring them, so `pyproject.toml` lists all three.
 
 ## Layout
 
