@@ -4,10 +4,13 @@ Design review findings
 A design review breaks the plan of the output buffer with worked cases before design work, so that
 each fault is fixed before it is built. You find each finding here with its severity, the fix that
 the project carries, and the test or run that covers it. The first review broke the plan before
-design work began, and later reads of the plan and of the built driver added more. Where the
-covering work belongs to a later block, the row says so. Figures come from the runs named in the
-last column. Severity is blocking (the block would be signed off wrong), serious (a row or fault
-would pass on a broken design) or minor.
+design work began, and two later rounds of the plan's design review added more. Rows 1 to 29 carry
+the numbers of the plan's design review, so a finding number means the same here and in the plan.
+The project's own rows follow from 30. They come from later reads of the plan and of the built
+driver. Where the covering work belongs to a later step of the plan's order of work, the row names
+the step. Figures of built rows come from the runs named in the last column, and figures of planned
+rows are the plan review's. Severity is blocking (the block would be signed off wrong), serious (a
+row or fault would pass on a broken design) or minor.
 
 Findings of the first review
 ----------------------------
@@ -29,8 +32,9 @@ Findings of the first review
      - MODE follows its comparator at all times. READY needs VDD valid, VDDIO_Q above 90 % of the low
        end of MODE's range, the codes latched, and all of these unchanged for a counted number of CLK
        cycles. A MODE change after release drops READY.
-     - Belongs to the monitor, which is not built yet. The power_up bench (rows mode_select and
-       power_up_release) and the crossing run with a 100 µs VDDIO ramp will cover it.
+     - Belongs to the monitor (step 6 of the order of work), which is not built yet. The power_up
+       bench (rows mode_select and power_up_release) and the crossing run with a 100 µs VDDIO ramp
+       will cover it.
    * - 2
      - The crowbar figure as the signed charge through VSSIO or VDDIO is negative on a correct design,
        because the leg that turns off returns its channel and overlap charge through its source.
@@ -57,16 +61,17 @@ Findings of the first review
      - serious
      - Judge the current in a 0 V source at the PAD pin, and open the 1 kΩ, take OE low and stop CLK
        before the quiescent window.
-     - Belongs to the power_up bench, which is not written yet. The edges bench already reads PAD
-       current through a 0 V source at the pin for its OE check (case 2 of the second review).
+     - Belongs to the power_up bench, which is written with the leg control and the whole block (step
+       7 of the order of work). The edges bench already reads PAD current through a 0 V source at the
+       pin for its OE check (row 31).
    * - 5
      - At the plan's per-run times CI took about 93 minutes on two cores before the build, DRC and LVS,
        against 60 minutes.
      - blocking
      - A CPU ledger with measured seconds per run, a settled start for edges, a short worst-case eye
        pattern, and faults held against single-mode rows.
-     - ``doc/ci_budget.md``, with the seconds per run from signoff's report and a timed ``make check``
-       on two cores.
+     - The CI budget, with the seconds per run from signoff's report and a timed ``make check`` on two
+       cores.
    * - 6
      - Detectors on VDD read the core supply. At a supply crossing the strongest pull-up gets the most
        legs and the two rise slews differ by more than the 3.0 window.
@@ -74,7 +79,8 @@ Findings of the first review
      - The detectors, gate drive and leg control run from VDDIO_Q. In ``driver`` the codes and MODE are
        shifted up to VDDIO_Q at the cell's edge and the leg enables are decoded there.
      - The edges bench at ``fs_0C_corelo_iohi`` and ``sf_0C_corehi_iolo`` in both modes, in every
-       signoff run. The detectors themselves are a later block.
+       signoff run. The detectors are built later, with the corner detectors (step 5 of the order of
+       work).
    * - 7
      - The pull-down gate was driven from VDD while its width was sized at Vgs = VDDIO, which gives
        about 0.47 V/ns at 3.3 V, below the 0.8 V/ns minimum.
@@ -101,8 +107,15 @@ Findings of the first review
      - ``tests/test_rating.py``, whose cases hold every rated kind, with a resistor and a MIM
        capacitor in the netlist, and the rating bench at every CI corner in both modes.
 
-Cases of the second review
---------------------------
+Second round: the built driver and the revised detector plan
+------------------------------------------------------------
+
+After the driver was built, its extracted netlist was probed with short decks and a random fault
+draw, and the revised plan of the corner detectors, the power-on reset and the budgets was read
+again. Rows 11 to 13 were found on the extracted driver of commit de857f4 and are built. Their
+figures before the repair come from a spec-only signoff run of that driver with the delay figures
+added to the edges bench, and the figures after it from the whole signoff run of commit bb3d31e.
+The other rows are planned.
 
 .. list-table::
    :header-rows: 1
@@ -113,105 +126,21 @@ Cases of the second review
      - Severity
      - Fix
      - Test or run
-   * - 1
-     - CLK may stop after lock. If it stops in the half period that charges the detector capacitor, the
-       capacitor charges to the rail, and the first latch after CLK restarts reads fast while READY is
-       high. In the 1.8 V mode at sf, 0 °C and 1.62 V the pull-up drops to W0 for one CLK period and
-       gives at most 0.44 V/ns, below 0.5 V/ns.
-     - serious
-     - A code changes only when two measurements in a row agree, and the edges bench waits three
-       detection cycles.
-     - Belongs to the corner detectors, which are not built yet. The codes bench must stop CLK at each
-       level, restart it and check every latched code.
-   * - 2
-     - No bench would notice that OE fails to turn the legs off. With DOUT static and no resistive load
-       a leg that is still on draws no current, so every row and LVS pass.
-     - serious
-     - OE enters every leg enable of ``driver``, so every leg is off while OE is low.
-     - The project's own row ``oe_hiz``: the edges bench connects 1 kΩ from PAD to VDDIO/2, takes OE low
-       at both DOUT levels and prints the largest PAD pin current, which must stay under 10 µA at every
-       CI corner in both modes. The power_up bench is to check the same with READY high once it
-       exists.
-
-Findings while building the driver
-----------------------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - D1
-     - The PMOS rows of the plan's drive table agree with the current at \|Vds\| = VDDIO, not at
-       VDDIO/2 as the table says. At VDDIO/2 the PMOS gives 17 to 19 % less (for example
-       13.8 µA/µm against 16 at sf, 0 °C, 1.62 V). A tool sized from the table would make the
-       pull-up too narrow.
-     - minor
-     - The tool never uses mid-swing currents. It sizes from the current averaged over the 20–80 %
-       swing, which reproduces the plan's four transients within 4 %.
-     - ``cocoa-drive characterise spec/outbuf.toml`` prints both currents, and the NMOS point of the
-       table (tt, 0 °C, 3.3 V, 334 µA/µm) is held within 5 % by ``tests/test_characterise.py``.
-   * - D2
-     - The first layout lowered the weakest 1.8 V-mode rise slew from 0.558 V/ns on the schematic to
-       0.502 V/ns on the extracted netlist, 0.5 % above the limit, because the leg gate wiring slows
-       the weak predrivers at a cold, low-supply corner.
-     - serious
-     - The sizing step draws and extracts the layout twice more and rescales the leg widths from
-       transients on the extracted netlist.
-     - The layout rounds of the sizing report, and the slew rows of every signoff run.
-   * - D3
-     - On the extracted layout the crowbar-direction charge is almost all PAD-to-supply wiring
-       capacitance (about 140 fF from PAD to VDDIO and 40 fF to VSSIO, so 0.7 % and 0.2 % of
-       CL·VDDIO), not current through two conducting legs. The signed charge then no longer matches
-       the device-only hand value of review item 2.
-     - minor
-     - ``cocoa-drive compare`` takes the extracted PAD-to-supply capacitance out of the bench's signed
-       charge before it compares the rest with the hand value.
-     - ``make check`` after every signoff run, and ``tests/test_compare.py``.
-   * - D4
-     - A variant of nonoverlap_removed that keeps the up and down gates but ties off their sensing
-       inputs still meets ``nonoverlap_gap_rise_3v3`` at every CI corner, because the pull-up gate
-       path is slower than the pull-down path. The gap rows cannot tell a sensing generator from a
-       lucky skew.
-     - serious
-     - The planted fault drives both gate sets from DOUT alone, which the row catches. The tied variant
-       is kept, and the sense check of finding 13 catches it, because no leg gate then depends on the
-       other side's leg gates. It still meets every gap row on the repaired driver (at least 481 ps),
-       because the two DOUT outputs come from the two nodes of the shifter core.
-     - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry on the first
-       driver and once with the edges bench on the repaired one, and ``tests/test_sense.py``.
-   * - D5
-     - Thick-oxide logic at VDDIO_Q = 1.62 V has about 0.6 V of overdrive, so DOUT to PAD takes 4 to
-       15 ns and the nonoverlap gap is 1.4 to 9 ns. An isolated bit at 400 Mb/s is swallowed, and the
-       stretch row ``rate_400`` is missed at every CI corner.
-     - serious (stretch row)
-     - Partly fixed with finding 12, which removed the delay after the sensing. On the repaired driver
-       DOUT to PAD takes 3.5 to 14.6 ns and the gap is 0.95 to 7.0 ns, and ``rate_400`` is still
-       missed at every CI corner (at best 6.5 % at ff_0C_hi in the 3.3 V mode). Fewer stages
-       between DOUT and the leg gates are the way to a usable eye.
-     - The edges bench prints ``eye_pct`` at every CI corner, and signoff reports the row as missed.
-
-Findings on the extracted driver
---------------------------------
-
-The first three rows were found on the extracted driver of commit de857f4, and row 14 in the
-sizing runs of commit 34490e4. The figures before the
-repair come from a spec-only signoff run of that driver with the delay figures added to the edges
-bench, and the figures after it from the whole signoff run of commit bb3d31e.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 4 30 8 30 28
-
-   * - #
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
+   * - 10
+     - On the driver alone, at tt in the 3.3 V mode with 1 kΩ from PAD to VDDIO/2, VDD collapses to
+       0 V while VDDIO stays up. The cross-coupled level shifters keep their last state, so PAD stays
+       driven (1.61 mA with DOUT high, 36 µs after VDD reached 0 V). A VDDIO-first ramp with VDD at
+       0 V leaves the shifters near mid-rail at VDDIO 1.24 V and turns pull-up leg 0 on (0.74 mA
+       peak). The figures are the plan review's, on the extracted driver of commit de857f4.
+     - blocking
+     - The driver gets an isolation input in the VDDIO_Q domain that forces every leg off. The
+       power-on reset runs from VDDIO_Q and senses VDD, and its default before its logic works is the
+       isolated state.
+     - Planned for the monitor (step 6 of the order of work): the VDD collapse with VDDIO up and the
+       VDDIO ramp with VDD at 0 V in ``make crossings``. Planned for the leg control and the whole
+       block (step 7): the power_up bench on ``outbuf`` with the row power_up_hiz. Until then
+       ``make vddio-first`` covers the VDDIO-first ramp on the driver alone (row 40), and the VDD
+       collapse is open (row 41).
    * - 11
      - In the 1.8 V mode DOUT to PAD took 16.8 ns rising and 28.8 ns falling at ss_0C_lo (12.0 ns of
        skew), and a single 12 ns low pulse never brought PAD below 1.79 V at tt (1.62 V at
@@ -251,6 +180,331 @@ bench, and the figures after it from the whole signoff run of commit bb3d31e.
        must catch. Its one run with the edges bench on the repaired driver met every edges row, so the
        spec rows still miss it.
    * - 14
+     - VDD is at 1.8 V and VDDIO ramps to 3.3 V in 100 µs. VDDIO_Q passes the 1.8 V-mode low level
+       (1.46 V) at 44 µs, while MODE turns to the 3.3 V mode only at a ratio of 1.35 (2.43 V, 74 µs).
+       The 29 µs dwell is far longer than a 64-cycle count (2.56 µs), so READY rises in the 1.8 V mode
+       and PAD is driven with the 1.8 V widths while VDDIO climbs to 2.43 V. Any ramp slower than
+       about 9 µs does this, and so does a power-down. The figures are the plan review's, worked from
+       the plan's numbers.
+     - blocking
+     - Each mode has an upper end to its valid range, and READY needs VDDIO_Q inside the range of the
+       mode that MODE reports. The plan first placed the 1.8 V-mode upper end at about 2.1 V, and
+       finding 22 made it a ratio.
+     - Planned for the monitor (step 6 of the order of work): the 10 µs and 100 µs VDDIO ramps in
+       ``make crossings``, and the thresholds bench, which prints every threshold against the
+       legitimate range of each mode at every CI corner. Planned for the leg control and the whole
+       block (step 7): the MODE errors while READY is high in the power_up bench.
+   * - 15
+     - The CI ledger counted one edges bench, while the plan signed off the sub-cells on their own and
+       ran the edges bench on the whole block as well. The plan also gave both one and three detection
+       cycles as the wait before the edges.
+     - serious
+     - Each sub-cell carries only the benches that judge it alone. The edges bench moves from
+       ``driver`` to ``outbuf`` and waits three detection cycles. The ledger was redone with a limit
+       for each stage (42 minutes on two cores after the detectors and 58 with the whole block, the
+       plan review's figures), and finding 20 rebuilt it again.
+     - Planned for every step from the corner detectors (step 5 of the order of work) on: a timed
+       two-core ``.ci/run`` at the end of the step, held against the ledger of the CI budget. The
+       edges bench moves to ``outbuf`` with the leg control and the whole block (step 7).
+   * - 16
+     - Swapping Vref1 and Vref2 of the P detector gives the right bits at ss, ff, sf and fs, and the
+       pattern PF = 0 with PS = 1 at tt. That pattern gives the typical width, so no slew row changes,
+       and a codes bench that compares values (PF + PS = 1) passes on the broken design.
+     - serious
+     - The codes bench compares both bits with the bit pattern of the code table, and a pattern that
+       is no thermometer code is an error at every corner.
+     - Planned for the corner detectors (step 5 of the order of work): the fault refs_swapped, held
+       against corner_codes_nominal, and a unit test of the codes bench's decoder with the pattern 01.
+   * - 17
+     - In the 3.3 V mode at ss, 25 °C, nominal supply and low MIM capacitance the N detector reads
+       0.587 of VDDIO_Q against an upper reference of 0.584, so NCODE reads fast instead of slow, two
+       steps off. The figures are the plan review's, from a first detector sizing with MIM
+       capacitors.
+     - minor
+     - Either the legs absorb the whole code range (a factor of 1 + 2a in width) at a capacitor
+       corner, or the detector is made insensitive to it. The sizing report says which.
+     - Planned for the corner detectors (step 5 of the order of work): the code map at the capacitor
+       corners in the sizing report. Planned for the full grid, the crossing run and the stretch rows
+       (step 10): the crossing run, which pairs slow devices with low C and fast devices with high C.
+   * - 18
+     - A sweep with the older corner files under ``libs.tech/ngspice`` gave process spreads of ±9 %
+       (NMOS) and ±14 % (PMOS) at 3.3 V and 0 °C, and ratios up to 4.24 across the 1.8 V-mode grid,
+       against ±5 % and ±7 % in the plan. The figures are the plan review's.
+     - not a fault here
+     - The same sweep with the ``libs.tech/combined`` models that signoff supplies gave ±5 % and
+       ±7 %. The plan says that the tool uses the models that signoff supplies.
+     - No further step. Since the driver (step 1 of the order of work) the tool's DC sweeps and sizing
+       transients load the ``libs.tech/combined`` library named in the kit facts.
+   * - 19
+     - A detector whose long-channel device runs at low overdrive has the opposite temperature
+       coefficient to the legs. A pfet_g5v0d10v5 (W 10 µm, L 4 µm, tt) gave 1.1 µA at 0 °C and
+       3.5 µA at 100 °C at \|Vgs\| = 1.2 V, against 144 µA and 109 µA at 3.3 V. Such a detector
+       reads fast at the hot corners, where the 3.3 V legs are weakest, and removes legs there. The
+       figures are the plan review's, from a DC sweep with the combined models.
+     - serious
+     - The detector device runs at the legs' gate drive. The tool prints the detectors' code map over
+       the whole grid, and the legs are sized against it once the block is whole.
+     - Planned for the corner detectors (step 5 of the order of work): the code map, with the hand
+       slew at every grid point, in the sizing report. Planned for the leg control and the whole
+       block (step 7): the edges bench on ``outbuf`` with the codes that the detectors give.
+
+Third round: the monitor and the whole block
+--------------------------------------------
+
+Before the VDDIO detector and the power-on reset were designed, their revised plan, the power_up
+bench and the budget were read again with hand numbers and short ngspice decks. Every row here is
+planned, and finding 29 follows finding 23 as the plan's design review lists it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 20
+     - CI cost of the long benches. A clocked schematic of 434 thick-oxide transistors (CLK shifter,
+       four comparators, a counter) took 26.4 s of CPU for 2 µs at 25 MHz, and one of 1234
+       transistors took 110 s. A ramps bench with 10 µs and 100 µs ramps in both orders would then
+       cost about 3000 s a run, and a power_up bench with two 64-cycle counts about 600 s, against
+       targets of 15 s and 30 s. power_up alone would take about 340 CPU-min at 34 runs. The figures
+       are the plan review's, from schematics without parasitics, so the extracted cells will be
+       slower.
+     - blocking
+     - The count shrinks to 8 cycles, because the slew condition of finding 21 covers slow ramps. In
+       CI the monitor's own rows come from DC threshold sweeps and one short count transient, and the
+       long ramps run in ``make crossings``. power_up keeps CLK-active time near 3 µs. The ledger is
+       rebuilt with these costs and the KLU solver, and a two-core overrun stands in
+       ``signoff/pending`` with its figure.
+     - Planned for the cell interface (step 4 of the order of work): the decks use KLU where the
+       figures agree. Planned for the monitor (step 6) and for the leg control and the whole block
+       (step 7): the measured seconds of the thresholds and power_up runs in the CI budget, and a
+       timed two-core ``.ci/run`` at the end of each step.
+   * - 21
+     - VDD is at 1.8 V and VDDIO ramps to 3.3 V in 100 µs. VDDIO_Q stays inside the 1.8 V valid
+       window for 19.4 µs, so READY rises at 46.8 µs in the 1.8 V mode and PAD is driven at 0.8 to
+       1.0 mA into the load for 16.8 µs. The last release, in the 3.3 V mode, comes 6.5 µs before the
+       90 % point. Any ramp slower than about 13 µs to 3.3 V, or 29 µs to 1.8 V, does this, and so
+       does a slow power-down. A count long enough to cover the dwell breaks the 10 µs release row at
+       a 1 µs ramp. The figures are the plan review's.
+     - serious
+     - READY also needs both supplies to slew slower than about 10 mV/µs. The README states the
+       slowest ramp that the design covers. MODE is judged against the range of the corner's final
+       VDDIO.
+     - Planned for the monitor (step 6 of the order of work): the 100 µs ramps in
+       ``make crossings``, and the threshold of the slew condition in the thresholds bench at every CI
+       corner.
+   * - 22
+     - Levels set from a thick-oxide Vgs move too far over the corners. An nfet_g5v0d10v5 (W 2 µm,
+       L 4 µm, 100 nA, Vds 1 V) gives 0.816 V at tt and 25 °C, and 0.659 V (sf, 100 °C) to 0.904 V
+       (fs, 0 °C). The 1.46 V low level then moves to about 1.62 V at fs or sf and 0 °C, where VDDIO
+       is 1.62 V, so READY never rises. A 2.1 V upper level moves to about 1.77 V at ff and 100 °C,
+       against VDDIO 1.98 V. The figures are the plan review's.
+     - serious
+     - The 1.8 V-mode upper level is a ratio, VDDIO_Q/VDD below about 1.26. The absolute low levels
+       are placed from the measured spread (about 1.30 V and 2.40 V at tt). The sizing report prints
+       every level at all 17 CI corners beside the legitimate range of each mode.
+     - Planned for the monitor (step 6 of the order of work): the thresholds bench at every CI corner
+       in both modes.
+   * - 23
+     - At ff, 100 °C, in the 1.8 V mode with VDDIO at 1.98 V, VDD collapses. The mode comparator
+       flips at VDD = 1.98/1.35, about 1.47 V, while a VDD-valid level that stays below 1.62 V at
+       every corner sits near 1.23 V there. READY can then fall only through the path for a MODE
+       change, which is always later than the MODE port itself, so MODE reports the 3.3 V mode while
+       READY is still high. The figures are the plan review's.
+     - serious
+     - MODE is held by a latch while READY is high. A comparator change clears READY first, and MODE
+       follows only while READY is low.
+     - Planned for the leg control and the whole block (step 7 of the order of work): the VDD
+       collapse of the power_up bench at every CI corner, which prints the MODE errors while READY is
+       high.
+   * - 29
+     - The slew condition of finding 21 while READY is high and the driver switches 20 pF. With a
+       package inductance of a few nH the block's own current (tens of mA from VDDIO and VDDIO_Q)
+       bounces the supply by around 100 mV in a few ns, many volts per µs, so a slew condition that
+       can clear READY would put PAD in high-Z in normal operation. The benches' ideal supplies never
+       show it. It was found by reasoning after the review round, not from a run.
+     - serious
+     - The slew condition only holds READY low before it rises. Once READY is high, only a level
+       condition or a MODE change clears it, each filtered against bounces.
+     - Planned for the monitor (step 6 of the order of work): the monitor's short transient with a
+       100 mV, 2 ns bounce on VDDIO_Q while READY is high, after which READY must still be high.
+
+Third round: the repaired driver after extraction
+-------------------------------------------------
+
+The extracted driver of commit 7375efd was probed with short decks at corners that CI does not run,
+and a random fault draw (seed 20261224) was run on it. Every row here is planned for the driver
+repairs after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - Electromigration in the 3.3 V mode with 20 pF and continuous toggling at sf_0C_hi and
+       fs_0C_hi. The metal2 source bars of the legs (2.25 µm) carry 0.84 mA/µm at 50 Mb/s and up to
+       2.7 mA/µm at 400 Mb/s, and the 4 µm metal3 VDDIO and VSSIO straps 1.54 mA/µm at 400 Mb/s. The
+       kit publishes no electromigration rule. The estimates in use are 0.65 mA/µm for metal1 and
+       metal2 and 1.5 mA/µm for metal3 and metal4 (DC). The figures are the plan review's.
+     - serious
+     - The bars and straps are sized from the mean current at the highest continuous toggle rate that
+       the README states, against these estimates, and the README gives the table.
+     - Planned for the driver repairs after extraction: a toggle run at the strongest corners, with
+       its figures in the README.
+   * - 25
+     - OE and DOUT switch together with PAD parked at VDDIO/2 (tt and ff_0C_hi, 3.3 V mode). The
+       enables arrive one stage before ``up`` and ``dn``, so the old DOUT level drives first. PAD
+       rises to 2.60 and 2.81 V before a fall and dips to 1.58 and 1.70 V before a rise, about a
+       third of VDDIO the wrong way. The gates never overlap, so no crowbar row sees it. The figures
+       are the plan review's.
+     - serious
+     - The OE path is matched to the DOUT path, so that PAD never moves the wrong way by more than
+       10 % of VDDIO when OE rises with a DOUT change. The edges bench adds that case and prints the
+       figure, which a row of the project's own holds.
+     - Planned for the driver repairs after extraction: the OE turnaround case of the edges bench at
+       every CI corner.
+   * - 26
+     - The shortest DOUT pulse that takes PAD to 90 % of the far rail in the 1.8 V mode is 7.3 ns at
+       tt and 11.3 ns at ss_0C_lo, where a 9.25 ns pulse moves PAD by 0.3 %. The nonoverlap wait and
+       the sensing run through six thick-oxide gates at 1.62 V. The figures are the plan review's.
+     - serious
+     - The README states the shortest pulse of each mode from a named run. The path from the sensing
+       to the legs is shortened where the gap rows keep their margin.
+     - Planned for the driver repairs after extraction: the pulse run outside CI (``make pulse``) at
+       tt and ss_0C_lo in both modes.
+   * - 27
+     - Coupling from ``gp0`` and ``pu_off`` pulls ``pu_on1`` to −0.35 V (ff_100C_hi, 3.3 V mode), so
+       an NMOS of the pull-up sense gate sees its body 0.35 V above its source, outside the documented
+       range (VBS 0 to −5.5 V). The rating bench holds magnitudes only and passes it. The figures are
+       the plan review's.
+     - minor
+     - The rating bench holds the sign of each documented range and prints the largest junction
+       forward bias as a figure of its own.
+     - Planned for the driver repairs after extraction: unit tests of the rating bench with a
+       forward-biased body, and the rating bench at every CI corner.
+   * - 28
+     - VDDIO comes up first with VDD absent. At every CI corner ``dn`` settles at VDDIO, so the
+       pull-down side is selected and high-Z rests on the keepers of the OE shifter alone, while the
+       README says that neither side is selected. Every leg stays off (PAD current at most 0.072 µA).
+       The mutant dn_reads_one_node of the fault draw, in which ``dn`` no longer reads the second core
+       node, survives every spec row and the VDDIO-first run for this reason. The figures are the plan
+       review's.
+     - minor
+     - The README says what holds the legs off, and the isolation input of the monitor takes over that
+       job. The mutant is kept as a listed variant.
+     - Planned for the driver repairs after extraction: the VDDIO-first run outside CI
+       (``make vddio-first``) with the VDDIO and VSSIO currents added.
+
+The project's own cases
+-----------------------
+
+These rows are the project's own cases, found while building and probing the driver. They are not
+in the plan's design review.
+
+Cases from a later read of the plan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 30
+     - CLK may stop after lock. If it stops in the half period that charges the detector capacitor, the
+       capacitor charges to the rail, and the first latch after CLK restarts reads fast while READY is
+       high. In the 1.8 V mode at sf, 0 °C and 1.62 V the pull-up drops to W0 for one CLK period and
+       gives at most 0.44 V/ns, below 0.5 V/ns.
+     - serious
+     - A code changes only when two measurements in a row agree, and the edges bench waits three
+       detection cycles.
+     - Belongs to the corner detectors (step 5 of the order of work), which are not built yet. The
+       codes bench must stop CLK at each level, restart it and check every latched code.
+   * - 31
+     - No bench would notice that OE fails to turn the legs off. With DOUT static and no resistive load
+       a leg that is still on draws no current, so every row and LVS pass.
+     - serious
+     - OE enters every leg enable of ``driver``, so every leg is off while OE is low.
+     - The project's own row ``oe_hiz``: the edges bench connects 1 kΩ from PAD to VDDIO/2, takes OE low
+       at both DOUT levels and prints the largest PAD pin current, which must stay under 10 µA at every
+       CI corner in both modes. The power_up bench is to check the same with READY high once it
+       exists.
+
+Findings while building the driver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row 37 was found later than the others, in the sizing runs of commit 34490e4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 32
+     - The PMOS rows of the plan's drive table agree with the current at \|Vds\| = VDDIO, not at
+       VDDIO/2 as the table says. At VDDIO/2 the PMOS gives 17 to 19 % less (for example
+       13.8 µA/µm against 16 at sf, 0 °C, 1.62 V). A tool sized from the table would make the
+       pull-up too narrow.
+     - minor
+     - The tool never uses mid-swing currents. It sizes from the current averaged over the 20–80 %
+       swing, which reproduces the plan's four transients within 4 %.
+     - ``cocoa-drive characterise spec/outbuf.toml`` prints both currents, and the NMOS point of the
+       table (tt, 0 °C, 3.3 V, 334 µA/µm) is held within 5 % by ``tests/test_characterise.py``.
+   * - 33
+     - The first layout lowered the weakest 1.8 V-mode rise slew from 0.558 V/ns on the schematic to
+       0.502 V/ns on the extracted netlist, 0.5 % above the limit, because the leg gate wiring slows
+       the weak predrivers at a cold, low-supply corner.
+     - serious
+     - The sizing step draws and extracts the layout twice more and rescales the leg widths from
+       transients on the extracted netlist.
+     - The layout rounds of the sizing report, and the slew rows of every signoff run.
+   * - 34
+     - On the extracted layout the crowbar-direction charge is almost all PAD-to-supply wiring
+       capacitance (about 140 fF from PAD to VDDIO and 40 fF to VSSIO, so 0.7 % and 0.2 % of
+       CL·VDDIO), not current through two conducting legs. The signed charge then no longer matches
+       the device-only hand value of finding 2.
+     - minor
+     - ``cocoa-drive compare`` takes the extracted PAD-to-supply capacitance out of the bench's signed
+       charge before it compares the rest with the hand value.
+     - ``make check`` after every signoff run, and ``tests/test_compare.py``.
+   * - 35
+     - A variant of nonoverlap_removed that keeps the up and down gates but ties off their sensing
+       inputs still meets ``nonoverlap_gap_rise_3v3`` at every CI corner, because the pull-up gate
+       path is slower than the pull-down path. The gap rows cannot tell a sensing generator from a
+       lucky skew.
+     - serious
+     - The planted fault drives both gate sets from DOUT alone, which the row catches. The tied variant
+       is kept, and the sense check of finding 13 catches it, because no leg gate then depends on the
+       other side's leg gates. It still meets every gap row on the repaired driver (at least 481 ps),
+       because the two DOUT outputs come from the two nodes of the shifter core.
+     - ``tests/faults/variants/nonoverlap_sense_tied.patch``, run once as a fault entry on the first
+       driver and once with the edges bench on the repaired one, and ``tests/test_sense.py``.
+   * - 36
+     - Thick-oxide logic at VDDIO_Q = 1.62 V has about 0.6 V of overdrive, so DOUT to PAD takes 4 to
+       15 ns and the nonoverlap gap is 1.4 to 9 ns. An isolated bit at 400 Mb/s is swallowed, and the
+       stretch row ``rate_400`` is missed at every CI corner.
+     - serious (stretch row)
+     - Partly fixed with finding 12, which removed the delay after the sensing. On the repaired driver
+       DOUT to PAD takes 3.5 to 14.6 ns and the gap is 0.95 to 7.0 ns, and ``rate_400`` is still
+       missed at every CI corner (at best 6.5 % at ff_0C_hi in the 3.3 V mode). Fewer stages
+       between DOUT and the leg gates are the way to a usable eye.
+     - The edges bench prints ``eye_pct`` at every CI corner, and signoff reports the row as missed.
+   * - 37
      - The sizing transients moved from fixed 5 ps steps to adaptive steps, which read the slews 0.1
        to 0.2 % lower. That moved the rounding of two code-step legs in the first layout round, and
        the finished driver has one finger less on pull-up legs 0 and 1 (41 and 92 against 42 and
@@ -267,11 +521,11 @@ bench, and the figures after it from the whole signoff run of commit bb3d31e.
        signoff run of its timed CI pass, in the CI budget, section "Sizing transients".
 
 Review of the repaired driver
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Before the repair was built, a fresh review broke its plan with worked cases on the schematic (one
 NOR3 gate of 4/24 µm for each of ``up`` and ``dn``, no keepers, the sense gates at logic size).
-Row R3 changed the design, and the rest hold or are open as stated.
+Row 40 changed the design, and the rest hold or are open as stated.
 
 .. list-table::
    :header-rows: 1
@@ -282,23 +536,23 @@ Row R3 changed the design, and the rest hold or are open as stated.
      - Severity
      - Fix
      - Test or run
-   * - R1
+   * - 38
      - Shifter headroom at fs, 0 °C, VDDIO 3.63 V. The core switches down to VDD 1.20 V and fails at
        1.15 V, while the 0.42/1 µm PMOS switched down to 1.05 V. At the real crossing (VDD 1.62 V)
        the skew is 0.19 ns.
      - minor
-     - The wider PMOS stays. With the keepers of R3 a standalone core still switched at VDD 1.3 V,
-       0.32 V below the lowest VDD, at fs with VDDIO 3.63 V at 0 °C and at −40 °C, and failed at
-       1.2 V.
+     - The wider PMOS stays. With the keepers of row 40 a standalone core still switched at VDD
+       1.3 V, 0.32 V below the lowest VDD, at fs with VDDIO 3.63 V at 0 °C and at −40 °C, and failed
+       at 1.2 V.
      - The crossing corner ``fs_0C_corelo_iohi`` in every signoff run. The margin runs were made once
        and are not in CI.
-   * - R2
+   * - 39
      - The crossing sf, 0 °C, VDD 1.62 V with VDDIO 3.63 V is not a CI corner. There the skew was
        0.69 ns on the schematic (1.16 ns at VDD 1.4 V), and the slow part is the VDD-side inverter.
      - minor
      - None here. The corner list is the locked specification's.
-     - The full grid outside CI, which is not run yet.
-   * - R3
+     - The full grid outside CI (step 10 of the order of work), which is not run yet.
+   * - 40
      - VDDIO ramps with VDD at 0 V. One node of the DOUT core rises to VDDIO and the other floats at
        0.4 to 1.9 V, and that node now drives an inverter, so VDDIO_Q drew 51 to 183 µA in the 3.3 V
        mode (up to 12.5 µA in the 1.8 V mode) against at most 0.1 µA before. PAD stayed high-Z,
@@ -312,42 +566,44 @@ Row R3 changed the design, and the rest hold or are open as stated.
        both modes, VDDIO_Q then draws at most 0.084 µA and the PAD pin at most 0.048 µA with VDD
        absent, and both stay below 0.09 µA after VDD comes up with OE low.
      - ``make vddio-first`` on the extracted driver at every CI corner, outside CI.
-   * - R4
+   * - 41
      - VDD collapses while VDDIO stays. Every shifter keeps its last level, and PAD stays driven
        (1.6 to 1.8 mA into 1 kΩ to VDDIO/2), as before the repair.
      - blocking until the isolation input exists
      - The isolation input of the power-on reset (finding 10) must also trip when VDD is lost while
        VDDIO stays.
-     - Belongs to the monitor and the power_up bench, which are not built yet.
-   * - R5
+     - Belongs to the monitor (step 6 of the order of work) and the power_up bench (step 7), which
+       are not built yet.
+   * - 42
      - Single 12 ns pulses at every CI corner in both modes came out 11.4 to 12.6 ns wide at full
        swing with no overlap.
      - holds
      - None.
      - ``make pulse`` on the extracted driver.
-   * - R6
+   * - 43
      - Single 3 ns pulses. In the 1.8 V mode the pulse is lost at 16 of 17 corners, and a 90 % swing
        needs 3.5 to 9 ns (2.5 to 5 ns in the 3.3 V mode), because six gates of 0.5 to 0.9 ns lie
        between the sensing and the leg gates. No required row sees this, and ``rate_400`` is a stretch
        row.
      - serious
      - Not fixed. The sense and select gates were made stronger (finding 12), which shortens the chain
-       but does not remove a stage. The shortest pulse that reaches PAD is not yet stated in the README.
+       but does not remove a stage. The shortest pulse that reaches PAD is not yet stated in the
+       README. Finding 26 plans a shorter path from the sensing to the legs and the stated pulse.
      - The edges bench's eye at 400 Mb/s (stretch row ``rate_400``).
-   * - R7
+   * - 44
      - The gap at the fastest corners was 574 ps on the schematic. The other side's gates are already
        at 0.02 V when the sensing declares them off, so the sensing itself is the margin, and the plan's
        wording of a fixed added delay no longer holds.
      - holds
      - The README describes the generator without an added delay (``delay_stages`` is 0).
      - The gap rows at every CI corner.
-   * - R8
+   * - 45
      - The schematic devices have no drain and source areas, so the schematic runs carry no junction
        capacitance. With estimated areas the delays rose 10 to 15 % and every row still held.
      - minor
      - None. The sizing step's layout rounds and every signoff run use the extracted netlist.
      - The layout rounds of the sizing report.
-   * - R9
+   * - 46
      - DOUT changes again before an edge has finished (752 pulses of 0.2 to 9 ns at eight corners).
        The gates never overlapped and the crowbar charge stayed below 0.03 %. A 20 pF load with 1 kΩ
        to VDDIO/2 and OE high kept VOH at least 98.0 % and VOL at most 1.6 % of VDDIO.
