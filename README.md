@@ -23,43 +23,43 @@ Only a sign-off run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OP
 cocoa-drive size spec/outbuf.toml --out build/outbuf
 ```
 
-The command reads and checks the specification, characterises the unit devices, sizes the legs, writes the netlist and draws the layout. Each part can be run on its own:
+The command reads and checks the specification, then sizes every cell of the block in the order that the block needs them, and writes each cell's views. Add `--cell NAME` to size one cell only. Each part can be run on its own:
 
 | command | what it does |
 |---|---|
 | `cocoa-drive check SPEC` | reads the specification and refuses a missing key, a wrong type or unit, a zero or negative load, or a kit that is not installed |
-| `cocoa-drive characterise SPEC` | runs the ngspice DC sweeps of the unit devices and checks that each slew window is wider than the drive spread within one process |
-| `cocoa-drive size SPEC` | all of the steps, ending with the views |
-| `cocoa-drive views SPEC` | writes the netlist and the layout again from the saved sizes in `build/outbuf/sizes.json` |
-| `cocoa-drive compare OUT REPORT` | holds the signed crowbar charge of a signoff run against the sizing report's hand value |
+| `cocoa-drive characterise SPEC` | runs the ngspice DC sweeps of the unit devices, prints the drive table and checks that each slew window is wider than the drive spread within one process |
+| `cocoa-drive size SPEC [--cell NAME]` | sizes each cell, or the one named, and writes its views |
+| `cocoa-drive views SPEC [--cell NAME]` | writes each cell's netlist and layout again from its saved sizes |
 | `cocoa-drive rating --cell CELL` | the rating bench, which signoff runs at every corner (see below) |
-| `cocoa-drive sense NETLIST` | fails unless every leg gate waits for every leg gate of the other side (see below) |
+| `cocoa-drive sense NETLIST` | the driver's own check that every leg gate waits for every leg gate of the other side (see below) |
+| `cocoa-drive compare OUT REPORT` | the driver's own check of the signed crowbar charge of a signoff run against the sizing report's hand value |
 
-The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
+The DC sweeps are cached in `build/char/`, keyed by the model files and the sweep settings, so that a second run costs no simulation. They run only when a cell's sizing step needs the drive table. The sizing transients are cached beside their decks in `build/outbuf/sizing/`, keyed by the deck and the netlist.
 
-The tool's own decks are templates in `benches/`, beside the ones that signoff runs. The tool fills the fields in braces and writes each filled deck into its run folder, where you can repeat it with `ngspice -b`.
+The tool's own decks are templates beside the ones that signoff runs. The tool fills the fields in braces and writes each filled deck into its run folder, where you can repeat it with `ngspice -b`.
 
 | bench | run by | filled copy |
 |---|---|---|
-| `benches/unit_sweep.sp` | `cocoa-drive characterise`, one run for each process and temperature | `build/char/runs/WORKER/sweep.cir` (kept only when a sweep fails) |
-| `benches/sizing_slew.sp` | `cocoa-drive size`, one run for each checked corner and round | `build/outbuf/sizing/ROUND/runs/NN_CORNER/slew.sp` |
+| `benches/unit_sweep.sp` | the drive table, one run for each process and temperature | `build/char/runs/WORKER/sweep.cir` (kept only when a sweep fails) |
+| `benches/driver/sizing_slew.sp` | the sizing step of `driver`, one run for each checked corner and round | `build/outbuf/sizing/ROUND/runs/NN_CORNER/slew.sp` |
 
-The sizing transient uses adaptive steps with tight step control (`reltol=1e-4`, `trtol=1`, steps of at most 100 ps). On the nine decks of the last sizing round of the driver of commit bb3d31e, run once with fixed 5 ps steps and once with this control, no slew or signed crowbar figure moved by more than 0.24 %, and the runs took 0.23 of the CPU time. Because the loop rounds every leg to whole fingers, a driver sized with this control can differ by one finger from one sized with 5 ps steps (the CI budget, section "Sizing transients"). `tests/test_sizing.py` holds this on a small driver (`tests/cases/slew_small.spice`) against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
+The sizing transient of `driver` drives the same 50 Mb/s rise and fall as the edges bench, on the same `.param` timeline, and measures the slews and the signed crowbar charges under the edges bench's names and signs. It uses adaptive steps of at most 100 ps with tight step control (`reltol=1e-4`, `trtol=1`). The CI budget, section "Sizing transients", gives the comparison with fixed 5 ps steps and its cost. `tests/test_sizing.py` holds the two step controls within 1 % of each other on a small driver (`tests/cases/slew_small.spice`), against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
 
 ### Views
 
-Every view of a cell has a folder of its own under the output folder (`build/outbuf` by default).
+Every view has a folder of its own under the output folder (`build/outbuf` by default), with a file for each cell.
 
-| cell | view | path | written by |
-|---|---|---|---|
-| `driver` | sizes | `build/outbuf/sizes.json` | `cocoa-drive size SPEC` |
-| `driver` | sizing report | `build/outbuf/sizing_report.md`, `.json` | `cocoa-drive size SPEC` |
-| `driver` | netlist | `build/outbuf/netlist/driver.spice` | `cocoa-drive size SPEC` or `cocoa-drive views SPEC` |
-| `driver` | layout | `build/outbuf/layout/driver.tcl`, `.mag`, `.gds` | `cocoa-drive size SPEC` or `cocoa-drive views SPEC` |
+| view | path | written by |
+|---|---|---|
+| sizes | `build/outbuf/sizes/CELL.json` | `cocoa-drive size` |
+| sizing report | `build/outbuf/report/CELL.md`, `.json` (only for a cell with a sizing step) | `cocoa-drive size` |
+| netlist | `build/outbuf/netlist/CELL.spice` | `cocoa-drive size` or `cocoa-drive views` |
+| layout | `build/outbuf/layout/CELL.tcl`, `.mag`, `.gds` | `cocoa-drive size` or `cocoa-drive views` |
 
 ## Code
 
-The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_drive/cells/` holds one module for each cell with its circuit, its sizing step and its floorplan. Today `driver` is the only cell.
+The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_drive/cells/` holds a package for each cell. Today `driver` is the only cell.
 
 | module | content |
 |---|---|
@@ -67,13 +67,19 @@ The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_dr
 | `kit.py` | the kit facts: model names, PDK root, model library, Magic start-up file, minimum sizes, ratings, gate charge |
 | `corners.py` | the corner grid of the specification and the points of each mode |
 | `characterise.py` | the DC sweeps of the unit devices and the drive table |
-| `sizing.py` | the hand model, the step `a`, the recentring and the hand crowbar charge |
-| `slewcheck.py`, `extract.py` | the sizing transients and the Magic extraction that the loop runs |
-| `flow.py`, `report.py` | the sizing flow for a cell, and its report |
-| `circuit.py` | devices, gates, cells and the SPICE writer |
+| `circuit.py`, `netlist.py` | devices, gates, gate kinds, cells and the SPICE writer, and the SPICE reader |
 | `layout/` | the laygo2 technology, the row placer and router (`rows.py`, `engine.py`), the leg arrays and the Magic export |
-| `compare.py`, `sense.py`, `rating.py` | the project's own checks |
-| `cells/driver.py` | the `driver` circuit, its leg split and predriver sizes, and its floorplan |
+| `extract.py` | the Magic extraction of a layout |
+| `flow.py`, `report.py`, `cli.py` | the steps of each command, the sizing report writer and the command line |
+| `rating.py` | the rating bench, which runs the rating deck of a cell's bench folder |
+| `cells/__init__.py` | what a cell provides, and the cells of the block in order |
+| `cells/driver/` | the `driver` cell: `circuit.py`, `legs.py` (leg split and predriver sizes), `hand.py`, `points.py`, `transient.py` and `loop.py` (the slew loop), `report.py`, `plan.py` (floorplan), and its own checks `sense.py` and `compare.py` |
+
+### Cells
+
+A cell gives the flow what `CellKind` in `cocoa_drive/cells/__init__.py` lists: a name, a dataclass of sizes whose defaults make a complete cell, a function that builds the circuit from the sizes, a floorplan, and optionally a sizing step and its own checks for the command line. Its benches go in `benches/NAME/`. The flow writes the sizes, the netlist and the layout of every cell, and the sizing report of a cell with a sizing step. A cell without a sizing step is built from its default sizes and needs no table of unit devices.
+
+To add a cell, write its package under `cocoa_drive/cells/` with a `CELL = CellKind(...)`, and put it into `CELLS` in the order that the block needs it. `tests/test_cells.py` then builds it from its default sizes, writes and reads back its netlist, checks it and plans its layout without routing, and the flow, the command line and the layout engine need no change. The same test registers a cell of two logic gates and runs `size` and `views` on it.
 
 ### The specification
 
@@ -95,7 +101,7 @@ The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_dr
 
 The slew rate is taken as SR = Iavg/CL, where Iavg is the drain current per µm averaged over the 20–80 % swing with the gate at VDDIO, from the DC sweeps. The enabled width is W(mode, code) = W0(mode)·(1 + a·s(code)), with s = 2 for a slow process code, 1 for typical and 0 for fast. The tool picks one step `a` that leaves the widest worst-case margin over both modes and both edges, and centres W0 of each mode and device geometrically in its window over every process, temperature from 0 to 100 °C and supply at −10 %, nominal and +10 %.
 
-Each hand value is then checked by a transient of the whole `driver` at the typical corner, at the weakest and strongest corner of each mode and edge, and at `fs_100C_lo` and `sf_0C_hi` in the 3.3 V mode. After each round the tool rescales W0 so that the measured weakest and strongest slews sit about the centre of the window. The loop has a fixed five rounds: three on the schematic, then two on the layout, which is drawn and extracted by Magic (capacitance to substrate, no wire resistance) in each of them. The last round measures the final sizes and is not followed by a rescale. `build/outbuf/sizing_report.md` lists each hand value beside its transient from the last round, the error, and the margin to each slew bound at the weakest and strongest corner, in V/ns and as leg width.
+Each hand value is then checked by a transient of the whole `driver` at the typical corner, at the weakest and strongest corner of each mode and edge, and at `fs_100C_lo` and `sf_0C_hi` in the 3.3 V mode. After each round the tool rescales W0 so that the measured weakest and strongest slews sit about the centre of the window. The loop has a fixed five rounds: three on the schematic, then two on the layout, which is drawn and extracted by Magic (capacitance to substrate, no wire resistance) in each of them. The last round measures the final sizes and is not followed by a rescale. The sizing report `build/outbuf/report/driver.md` lists each hand value beside its transient from the last round, the error, and the margin to each slew bound at the weakest and strongest corner, in V/ns and as leg width.
 
 The widths are split into six legs on each side, shared between the modes: the 3.3 V-mode width, the width that the 1.8 V mode adds, and a code step of each.
 
@@ -130,7 +136,7 @@ A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is AND(down, ena
 
 ## Layout
 
-The layout of `driver` is drawn by `cocoa_drive.layout` and the floorplan in `cocoa_drive/cells/driver.py`. The layout package holds the project's own SKY130 technology for laygo2. Its templates paint Magic layers directly (`mvndiff`, `mvpdiff`, `poly`, `locali`, `metal1` and so on) and cover a thick-oxide transistor of any width, length and finger count with its gate and diffusion contacts, tap strips, closed tap rings and via stacks. laygo2 exports a Magic Tcl script, and Magic writes the `.mag` and the GDS, adding the implants and the thick-oxide marker.
+The layout of `driver` is drawn by `cocoa_drive.layout` and the floorplan in `cocoa_drive/cells/driver/plan.py`. The layout package holds the project's own SKY130 technology for laygo2. Its templates paint Magic layers directly (`mvndiff`, `mvpdiff`, `poly`, `locali`, `metal1` and so on) and cover a thick-oxide transistor of any width, length and finger count with its gate and diffusion contacts, tap strips, closed tap rings and via stacks. laygo2 exports a Magic Tcl script, and Magic writes the `.mag` and the GDS, adding the implants and the thick-oxide marker.
 
 The logic gates are placed in rows, PMOS over NMOS, with the ground rail and substrate taps along the bottom of each row and the supply rail and well taps along the top. Each pin has its own metal2 column, each net its own metal3 track in its row, and a net that leaves its row has a metal4 trunk. The level-shifter input inverters on VDD sit at the end of the first row in an n-well of their own. The pull-up legs sit in an n-well inside an n+ ring on VDDIO_Q and the pull-down legs inside a p+ ring on VSS, with a tap rung under every row of fingers, so both rings lie between any pull-up and any pull-down leg. The PAD strap runs between the two rings, and the VDDIO and VSSIO straps along their outer sides. Every substrate tap is on VSS, so VSS and VSSIO stay separate nets. The floorplan of `driver` tries two to six rows of leg fingers and keeps the count that gives the least area.
 
@@ -148,7 +154,7 @@ Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `
 
 ## Sign-off
 
-`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the delay of each 50 Mb/s edge from DOUT at 50 % of VDD to PAD at 50 % of VDDIO (`delay_rise_ns`, `delay_fall_ns`) and their difference (`delay_skew_ns`, the project's own row `delay_skew`, at most 2 ns), the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/driver/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the delay of each 50 Mb/s edge from DOUT at 50 % of VDD to PAD at 50 % of VDDIO (`delay_rise_ns`, `delay_fall_ns`) and their difference (`delay_skew_ns`, the project's own row `delay_skew`, at most 2 ns), the 400 Mb/s eye and the PAD pin current with OE low. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
 
 ### The sense check
 
@@ -160,12 +166,12 @@ Two benches of `signoff/driver_runs.toml` run through `signoff sim` on the extra
 
 | command | bench | what it prints |
 |---|---|---|
-| `make pulse` | `benches/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | how far PAD travels in one 12 ns low pulse on a settled high and one 12 ns high pulse on a settled low (`low_reach_pct`, `high_reach_pct`), and the pulse widths at 50 % of VDDIO (`pad_low_width_s`, `pad_high_width_s`, none where PAD does not cross) |
-| `make vddio-first` | `benches/vddio_first.sp`, every CI corner, both modes | the settled VDDIO_Q current (`iq_ua`) and PAD pin current (`pad_ua`, PAD held at VDDIO/2) after VDDIO ramps in 1 µs with VDD and every core input at 0 V, and both again (`iq_core_ua`, `pad_core_ua`) after VDD ramps in 1 µs with OE and DOUT low |
+| `make pulse` | `benches/driver/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | how far PAD travels in one 12 ns low pulse on a settled high and one 12 ns high pulse on a settled low (`low_reach_pct`, `high_reach_pct`), and the pulse widths at 50 % of VDDIO (`pad_low_width_s`, `pad_high_width_s`, none where PAD does not cross) |
+| `make vddio-first` | `benches/driver/vddio_first.sp`, every CI corner, both modes | the settled VDDIO_Q current (`iq_ua`) and PAD pin current (`pad_ua`, PAD held at VDDIO/2) after VDDIO ramps in 1 µs with VDD and every core input at 0 V, and both again (`iq_core_ua`, `pad_core_ua`) after VDD ramps in 1 µs with OE and DOUT low |
 
 ### The rating bench
 
-The rating bench holds the row `terminal_rating`: no terminal pair of any device may see more than the kit's rating. signoff runs it as a command at every corner and mode. It reads the extracted netlist, lists every device with its terminals, and runs `benches/rating.sp` with signoff's header and the netlist included: a settled start with DOUT low, one rise, 60 ns high, one fall and 60 ns low, in the corner's mode and codes, into 20 pF. It then takes the largest voltage of each terminal pair of each device from the waveforms and prints `worst_pct`, the largest as a share of its rating, with the device, pair and time on a line of its own.
+The rating bench holds the row `terminal_rating`: no terminal pair of any device may see more than the kit's rating. signoff runs it as a command at every corner and mode. It reads the extracted netlist, lists every device with its terminals, and runs the cell's `rating.sp` (`benches/driver/rating.sp`) with signoff's header and the netlist included: a settled start with DOUT low, one rise, 60 ns high, one fall and 60 ns low, in the corner's mode and codes, into 20 pF. It then takes the largest voltage of each terminal pair of each device from the waveforms and prints `worst_pct`, the largest as a share of its rating, with the device, pair and time on a line of its own.
 
 The ratings are the operating voltages where the SPICE models are valid, from the "Device Details" part of the SkyWater SKY130 PDK documentation. The model files carry none, so they are kept with the other kit facts in `cocoa_drive/kit.py`.
 
