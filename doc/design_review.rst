@@ -253,7 +253,7 @@ Third round: the monitor and the whole block
 
 Before the VDDIO detector and the power-on reset were designed, their revised plan, the power_up
 bench and the budget were read again with hand numbers and short ngspice decks. Every row here is
-planned, and finding 29 follows finding 23 as the plan's design review lists it.
+planned.
 
 .. list-table::
    :header-rows: 1
@@ -320,17 +320,6 @@ planned, and finding 29 follows finding 23 as the plan's design review lists it.
      - Planned for the leg control and the whole block (step 7 of the order of work): the VDD
        collapse of the power_up bench at every CI corner, which prints the MODE errors while READY is
        high.
-   * - 29
-     - The slew condition of finding 21 while READY is high and the driver switches 20 pF. With a
-       package inductance of a few nH the block's own current (tens of mA from VDDIO and VDDIO_Q)
-       bounces the supply by around 100 mV in a few ns, many volts per µs, so a slew condition that
-       can clear READY would put PAD in high-Z in normal operation. The benches' ideal supplies never
-       show it. It was found by reasoning after the review round, not from a run.
-     - serious
-     - The slew condition only holds READY low before it rises. Once READY is high, only a level
-       condition or a MODE change clears it, each filtered against bounces.
-     - Planned for the monitor (step 6 of the order of work): the monitor's short transient with a
-       100 mV, 2 ns bounce on VDDIO_Q while READY is high, after which READY must still be high.
 
 Third round: the repaired driver after extraction
 -------------------------------------------------
@@ -402,6 +391,33 @@ repairs after extraction.
        job. The mutant is kept as a listed variant.
      - Planned for the driver repairs after extraction: the VDDIO-first run outside CI
        (``make vddio-first``) with the VDDIO and VSSIO currents added.
+
+Found after the third round
+---------------------------
+
+The plan's design review lists this case with the monitor's round. It was found by reasoning
+about the slew condition of finding 21 after that round, and it is planned.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 29
+     - The slew condition of finding 21 while READY is high and the driver switches 20 pF. With a
+       package inductance of a few nH the block's own current (tens of mA from VDDIO and VDDIO_Q)
+       bounces the supply by around 100 mV in a few ns, many volts per µs, so a slew condition that
+       can clear READY would put PAD in high-Z in normal operation. The benches' ideal supplies never
+       show it. It was found by reasoning after the review round, not from a run.
+     - serious
+     - The slew condition only holds READY low before it rises. Once READY is high, only a level
+       condition or a MODE change clears it, each filtered against bounces.
+     - Planned for the monitor (step 6 of the order of work): the monitor's short transient with a
+       100 mV, 2 ns bounce on VDDIO_Q while READY is high, after which READY must still be high.
 
 The project's own cases
 -----------------------
