@@ -79,6 +79,8 @@ Vterm_on TERM_ON 0 pwl(0 0 {t_oe} 0 {t_oe + edge} 1)
 * With the default tolerances the clipped crowbar charge and the gaps drift well away
 * from a run with 5 ps steps.
 .options reltol=1e-4 trtol=1
+* The default solver stays, because with KLU the OE-off current and one clipped crowbar
+* charge moved by more than 0.1 %.
 
 .control
 set num_threads=1
