@@ -54,9 +54,9 @@ Cload LOAD 0 {{cload}}
 .csparam cload = {{cload}}
 
 * Cap the step at 100 ps and tighten the step control, which holds the slews and charges of
-* fixed 5 ps steps within 0.3 %. KLU gives the same figures as the default solver, faster.
+* fixed 5 ps steps within 0.3 %. The default solver stays, because with KLU two signed
+* crowbar charges of a whole sizing run moved by more than 0.1 %.
 .options reltol=1e-4 trtol=1
-.options klu
 
 .control
 set num_threads=1
