@@ -278,10 +278,13 @@ planned.
        long ramps run in ``make crossings``. power_up keeps CLK-active time near 3 µs. The ledger is
        rebuilt with these costs and the KLU solver, and a two-core overrun stands in
        ``signoff/pending`` with its figure.
-     - Planned for the cell interface (step 4 of the order of work): the decks use KLU where the
-       figures agree. Planned for the monitor (step 6) and for the leg control and the whole block
-       (step 7): the measured seconds of the thresholds and power_up runs in the CI budget, and a
-       timed two-core ``.ci/run`` at the end of each step.
+     - The solver comparison of the cell interface (step 4 of the order of work), in the CI budget,
+       section "Solver". The rating bench runs with KLU. The edges bench and the sizing transient keep
+       the default solver, because with KLU some of their figures moved by more than 0.1 %, so the
+       ledger counts KLU only for the rating runs. Planned for the monitor (step 6) and for the leg
+       control and the whole block (step 7): the measured seconds of the thresholds and power_up runs
+       in the CI budget, and a timed two-core ``.ci/run`` at the end of each step. The overrun row
+       ``plan:budget:ci_minutes`` stands in ``signoff/pending``.
    * - 21
      - VDD is at 1.8 V and VDDIO ramps to 3.3 V in 100 µs. VDDIO_Q stays inside the 1.8 V valid
        window for 19.4 µs, so READY rises at 46.8 µs in the 1.8 V mode and PAD is driven at 0.8 to
