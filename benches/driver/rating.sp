@@ -47,7 +47,7 @@ Cload PAD 0 {cload}
 * Tighten the step control so that the fast coupling peaks are resolved. At the default
 * tolerance the worst peak read 1 % low against a run with 10 ps steps.
 .options reltol=1e-4
-* KLU gives the default solver's terminal voltages in about 0.6 of its time.
+* KLU gives the default solver's terminal voltages in less time.
 .options klu
 
 .control

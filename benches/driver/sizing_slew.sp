@@ -53,9 +53,9 @@ Cload LOAD 0 {{cload}}
 .csparam io_supply = {{io_supply}}
 .csparam cload = {{cload}}
 
-* Cap the step at 100 ps and tighten the step control, which holds the slews and charges of
-* fixed 5 ps steps within 0.3 %. The default solver stays, because with KLU two signed
-* crowbar charges of a whole sizing run moved by more than 0.1 %.
+* Cap the step at 100 ps and tighten the step control, which keeps the slews and charges of
+* fixed 5 ps steps for much less CPU (the CI budget, section "Sizing transients"). The default
+* solver stays, because with KLU two signed crowbar charges of a sizing run moved by more than 0.1 %.
 .options reltol=1e-4 trtol=1
 
 .control

@@ -171,7 +171,7 @@ Two benches of `signoff/driver_runs.toml` run through `signoff sim` on the extra
 
 ### The rating bench
 
-The rating bench holds the row `terminal_rating`: no terminal pair of any device may see more than the kit's rating. signoff runs it as a command at every corner and mode. It reads the extracted netlist, lists every device with its terminals, and runs the cell's `rating.sp` (`benches/driver/rating.sp`) with signoff's header and the netlist included: a settled start with DOUT low, one rise, 60 ns high, one fall and 60 ns low, in the corner's mode and codes, into 20 pF. The deck uses ngspice's KLU solver, which gave the default solver's figures in about 0.6 of its time (the CI budget, section "Solver"). The bench then takes the largest voltage of each terminal pair of each device from the waveforms and prints `worst_pct`, the largest as a share of its rating, with the device, pair and time on a line of its own.
+The rating bench holds the row `terminal_rating`: no terminal pair of any device may see more than the kit's rating. signoff runs it as a command at every corner and mode. It reads the extracted netlist, lists every device with its terminals, and runs the cell's `rating.sp` (`benches/driver/rating.sp`) with signoff's header and the netlist included: a settled start with DOUT low, one rise, 60 ns high, one fall and 60 ns low, in the corner's mode and codes, into 20 pF. The deck uses ngspice's KLU solver, which gives the default solver's figures in less time (the CI budget, section "Solver"). The bench then takes the largest voltage of each terminal pair of each device from the waveforms and prints `worst_pct`, the largest as a share of its rating, with the device, pair and time on a line of its own.
 
 The ratings are the operating voltages where the SPICE models are valid, from the "Device Details" part of the SkyWater SKY130 PDK documentation. The model files carry none, so they are kept with the other kit facts in `cocoa_drive/kit.py`.
 

@@ -4,15 +4,44 @@ CI must end within 60 minutes on a machine with two cores, and a two-core run mu
 
 ## Ledger
 
-LEDGER
+The ledger comes from the final timed run of the cell interface (commit 96e8bb5, the second column of the next table), a clean clone with an empty HOME and `CI=true`, pinned to two cores. The seconds of a signoff run are taken from its run folder under `build/signoff/outbuf`, from the time its deck (or command file) was written to the time its log was last written. The spec check runs two simulations at a time on the two cores, so its seconds are close to CPU seconds. The faults check runs more at once (its 37.4 minutes of runs took 11.1 minutes), so the seconds of a fault run are about 1.7 times its CPU seconds. The times of `make` are taken from the stage lines of `.ci/run` and the times of the files in `build/`.
+
+| item | runs in a CI pass | seconds per run (mean, max) | minutes on two cores |
+|---|---|---|---|
+| install: venv and pip | 1 | | 0.4 |
+| DC sweeps of the unit devices, both types, 150 points | 25 | | 1.1 |
+| sizing transients, three schematic and two layout rounds, with two layouts, two extractions and the views | 45 | | 5.3 |
+| unit tests (210) and the sense check | | | 0.7 |
+| DRC, LVS and extraction of `driver` | 1 each | 8.6, 3.7, 3.6 | 0.3 |
+| edges, 17 CI corners in both modes | 34 | 35.1, 50.5 | 12.6 (spec check, with rating) |
+| rating, 17 CI corners in both modes, KLU | 34 | 8.5, 13.3 | |
+| fault leg_halved: `make size` from the cache, then edges in the 1.8 V mode | 1 + 17 | 12.5 (build); 58.3, 98.0 | 11.1 (faults check) |
+| fault nonoverlap_removed: views, then edges in the 3.3 V mode | 1 + 17 | 3.8 (build); 73.8, 115.4 | |
+| fault leg_halved_layout: views, then LVS | 1 | 4.6 (build) | |
+| fault sense_partial: views, then the sense check | 1 | 3.8 (build) | |
+| `cocoa-drive compare` and the open items | 1 | | under 0.1 |
+| whole `.ci/run` | | | 31.3 |
+
+The signoff run is three quarters of the pass, and its 68 edges runs (34 for the rows and 34 for the two faults) are most of that. The whole block will add the codes, thresholds and power_up benches, which the plan puts at about 106 CPU minutes more, so the pass will not fit in 60 minutes on two cores as it stands. That is the open row `plan:budget:ci_minutes`.
 
 ## Timed runs on two cores
 
-TIMED
+`.ci/run` was timed in a clean clone with an empty HOME and `CI=true`, pinned to two cores with `taskset -c 0,1` on an 8-core machine, with nothing else running. Both runs ended with `SIGNOFF OPEN` (every failing item on the open list) and exit code 0. The first column is commit 7375efd, before the cell interface, and the second commit 96e8bb5, after it.
+
+| part | 7375efd | 96e8bb5 |
+|---|---|---|
+| install (venv from commit 96e8bb5 on) | 14 s | 22 s |
+| `make`: DC sweeps, five sizing rounds, views | 6 min 11 s | 6 min 29 s |
+| unit tests and the sense check | 47 s (201 tests) | 44 s (210 tests) |
+| `signoff run signoff/outbuf.toml` | 27 min 51 s (spec 960 s, faults 710 s) | 23 min 43 s (spec 755 s, faults 668 s) |
+| whole `.ci/run` | 35 min 4 s | 31 min 19 s |
+| mean seconds of an edges run, of a rating run | 42.7, 13.1 | 35.1, 8.5 |
+
+Both runs built the same sizes, netlist and GDS, and every figure of every edges run is the same in both. The rating runs moved by at most 0.005 % with KLU. Of the 3.4 minutes that the spec check gained, KLU in the rating bench accounts for about 1.3 (2.6 minutes of run time on two cores). The rest came from the edges runs, whose deck was the same in both runs and which took 18 % less time in the second, which is how much this machine moves between runs (section "Solver").
 
 ## Solver
 
-ngspice-45 is built with two direct linear solvers, Sparse 1.3 (the default) and KLU, which a deck selects with `.options klu`. Both were run on the edges and rating benches of the extracted driver at tt and at the weakest and strongest corner of each mode (1.8 V mode: sf_0C_lo and fs_0C_corelo_iohi; 3.3 V mode: fs_100C_lo and sf_0C_hi, taken from the slews of the signoff run), and on the six sizing transients of the last sizing round at tt and at the weakest and strongest corner of each mode. The build was the clean clone of commit 7375efd in the timed run below. Each pair of runs differed only in the one line, ran side by side on two otherwise idle cores, and was run twice. Every run printed which solver it used, and each repeat printed exactly the figures of its first run.
+ngspice-45 is built with two direct linear solvers, Sparse 1.3 (the default) and KLU, which a deck selects with `.options klu`. Both were run on the edges and rating benches of the extracted driver at tt and at the weakest and strongest corner of each mode (1.8 V mode: sf_0C_lo and fs_0C_corelo_iohi; 3.3 V mode: fs_100C_lo and sf_0C_hi, taken from the slews of the signoff run), and on the six sizing transients of the last sizing round at tt and at the weakest and strongest corner of each mode. The build was the clean clone of commit 7375efd of the timed run above. Each pair of runs differed only in the one line, ran side by side on two otherwise idle cores, and was run twice. Every run printed which solver it used, and each repeat printed exactly the figures of its first run.
 
 | bench | runs compared | CPU time, KLU against the default (two passes) | largest difference of a figure | decision |
 |---|---|---|---|---|
@@ -31,7 +60,7 @@ CPU times on this machine move by up to 60 % between runs of the same deck (47.9
 
 ## Sizing transients
 
-The sizing transient runs with adaptive steps of at most 100 ps and tight step control (`reltol=1e-4`, `trtol=1`). In place of fixed 5 ps steps this was chosen on the nine decks of the last sizing round of the driver of commit bb3d31e, each run once with both step controls and interleaved so that both saw the same load. No slew moved by more than 0.24 % and no signed crowbar charge by more than 0.11 %. Three copies of the tree ran `cocoa-drive size` side by side on the 8-core machine, and an `ngspice` wrapper on `PATH` recorded the user and system seconds of every run. The copies shared the machine, so only the ratios carry over.
+The sizing transient runs with adaptive steps of at most 100 ps and tight step control (`reltol=1e-4`, `trtol=1`). This control replaced fixed 5 ps steps after the nine decks of the last sizing round of the driver of commit bb3d31e were run once with each, interleaved so that both saw the same load. No slew moved by more than 0.24 % and no signed crowbar charge by more than 0.11 %. To measure the cost, three copies of the tree ran `cocoa-drive size` side by side on the 8-core machine, and an `ngspice` wrapper on `PATH` recorded the user and system seconds of every run. The copies shared the machine, so only the ratios carry over.
 
 | sizing transient deck | runs | CPU seconds, total | mean per run | CPU minutes of the whole `cocoa-drive size` |
 |---|---|---|---|---|
@@ -39,6 +68,6 @@ The sizing transient runs with adaptive steps of at most 100 ps and tight step c
 | fixed 20 ps steps (tried) | 45 | 969.5 | 21.5 | 16.4 |
 | adaptive steps (in use) | 45 | 618.2 | 13.7 | 12.5 |
 
-The adaptive runs take 0.24 of the CPU time of the 5 ps runs. The sized driver is not quite the same, though. The adaptive runs read the slews 0.1 to 0.2 % lower, which moved the rounding of the code-step legs in the first layout round (6.49 against 6.51 fingers for pull-up leg 2), and the finished driver has one finger less on pull-up legs 0 and 1 (41 and 92 against 42 and 93). This is finding 37 of the design review. `tests/test_sizing.py` holds the two step controls within 1 % on a small driver.
+The adaptive runs take 0.24 of the CPU time of the 5 ps runs. Because the loop rounds every leg to whole fingers, the driver sized with them came out one finger narrower on two pull-up legs (finding 37 of the design review).
 
 The sizing transient now drives the edges bench's 50 Mb/s rise and fall on the edges bench's `.param` timeline (DOUT rises at 40 ns and falls at 60 ns, where it rose at 2 ns and fell at 37 ns before) and measures under the edges bench's names and signs. In the sizing run of this change no transient figure of any round moved by more than 0.14 % from the run of commit 7375efd, and the sizes, netlist and GDS came out the same. On the extracted netlist of the signoff run of commit 7375efd at tt, the sizing deck and the edges bench agree within 0.30 % in every slew (3.3 V-mode rise, 1.4429 against 1.4386 V/ns) and within 0.16 % in every signed crowbar charge. The edges bench takes steps of up to 500 ps.
