@@ -10,7 +10,6 @@ from pathlib import Path
 from . import characterise, corners, report
 from . import spec as specification
 from .cells import CELLS
-from .circuit import Cell
 from .kit import model_library
 from .layout import build_layout
 
@@ -150,7 +149,7 @@ class Flow:
         self.progress(f"[layout {kind.name}]")
         self.progress(f"  wrote {build_layout(cell, self.out / 'layout', kind.floorplan)}")
 
-    def write_netlist(self, cell: Cell):
+    def write_netlist(self, cell):
         folder = self.out / "netlist"
         folder.mkdir(parents=True, exist_ok=True)
         path = folder / f"{cell.name}.spice"

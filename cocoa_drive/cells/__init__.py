@@ -44,9 +44,6 @@ class CellKind:
         """The folder of the cell's own benches."""
         return BENCHES / self.name
 
-    def bench(self, name):
-        return self.benches / name
-
 
 from . import driver  # noqa: E402  (the cells read CellKind from this module)
 

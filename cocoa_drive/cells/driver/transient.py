@@ -9,6 +9,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from ...netlist import NetlistError, read_subcircuits
 from .. import BENCHES
 from .circuit import NAME
 
@@ -32,11 +33,13 @@ def code_levels(code, vdd):
 
 def subcircuit_ports(netlist, cell):
     """Port order of the cell, so that a schematic and an extraction are both instantiated by name."""
-    text = Path(netlist).read_text().replace("\n+", " ")
-    match = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
-    if not match:
+    try:
+        subcircuits, _ = read_subcircuits(netlist)
+    except NetlistError as error:
+        raise SlewCheckError(str(error)) from None
+    if cell.lower() not in subcircuits:
         raise SlewCheckError(f"{netlist} holds no subcircuit {cell}")
-    return match.group(1).split()
+    return subcircuits[cell.lower()].ports
 
 
 def write_deck(point, netlist, lib, cload, clock, folder, cell, bench=BENCH):
