@@ -2,13 +2,15 @@
 
 from dataclasses import dataclass, field
 
-from .kit import DEVICES, MIN_LENGTH_UM
+from .kit import DEVICES, MIN_LENGTH_UM, PASSIVES
 
 # gate kinds that layout can place
 INVERTER = "inv"
 SHIFTER = "shifter"
+# a group of transistors wired as the circuit needs (comparator, switch, charging device)
+GROUP = "group"
 MAX_INPUTS = 3
-LOGIC_KINDS = ({INVERTER, SHIFTER} | {f"nand{count}" for count in range(2, MAX_INPUTS + 1)}
+LOGIC_KINDS = ({INVERTER, SHIFTER, GROUP} | {f"nand{count}" for count in range(2, MAX_INPUTS + 1)}
                | {f"nor{count}" for count in range(2, MAX_INPUTS + 1)})
 # a leg is one output transistor with its own gate, kind by device
 PULL_UP, PULL_DOWN = "pleg", "nleg"
@@ -45,6 +47,27 @@ class Device:
 
 
 @dataclass
+class Passive:
+    """A MIM capacitor or a poly resistor between nets a and b, sizes in um.
+
+    A capacitor's a is its metal3 plate and b its metal4 plate. A resistor's body sits on the
+    substrate, VSS.
+    """
+    name: str
+    kind: str
+    a: str
+    b: str
+    width: float
+    length: float
+
+    def spice(self):
+        model = PASSIVES[self.kind]
+        if self.kind == "mim":
+            return f"XC{self.name} {self.a} {self.b} {model} W={self.width:g} L={self.length:g}"
+        return f"XR{self.name} {self.a} {self.b} VSS {model} W={self.width:g} L={self.length:g}"
+
+
+@dataclass
 class Gate:
     """A logic gate, shifter core or leg: the unit that layout places."""
     name: str
@@ -63,6 +86,7 @@ class Cell:
     ports: list
     gates: list = field(default_factory=list)
     probes: list = field(default_factory=list)
+    passives: list = field(default_factory=list)
 
     @property
     def devices(self):
@@ -72,6 +96,8 @@ class Cell:
         found = set(self.ports)
         for device in self.devices:
             found.update((device.drain, device.gate, device.source, device.body))
+        for passive in self.passives:
+            found.update((passive.a, passive.b))
         return sorted(found)
 
     def spice(self, title=None):
@@ -79,6 +105,9 @@ class Cell:
         for gate in self.gates:
             lines.append(f"* {gate.kind} {gate.name}")
             lines.extend(device.spice() for device in gate.devices)
+        for passive in self.passives:
+            lines.append(f"* {passive.kind} {passive.name}")
+            lines.append(passive.spice())
         lines.append(f".ends {self.name}")
         return "\n".join(lines) + "\n"
 
@@ -152,6 +181,31 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
     ]
     pins = {"A": a, "AB": abar, "Y": out, "YB": outbar}
     return Gate(name, SHIFTER, pins, supply, ground, well, devices, group)
+
+
+def group(name, devices, supply, ground, well, group=""):
+    """Transistors wired freely, each given as (kind, name, drain, gate, source, width, length).
+
+    NMOS bodies go to VSS and PMOS bodies to the well.
+    """
+    made = []
+    for kind, device, drain, gate, source, width, length in devices:
+        body = "VSS" if kind == "nfet" else well
+        made.append(_mos(kind, f"{name}_{device}", drain, gate, source, body, width, length, 1))
+    pins = {}
+    for device in made:
+        for terminal in (device.drain, device.gate, device.source):
+            if terminal not in (supply, ground) and terminal not in pins.values():
+                pins[f"N{len(pins)}"] = terminal
+    return Gate(name, GROUP, pins, supply, ground, well, made, group)
+
+
+def capacitor(name, a, b, width, length):
+    return Passive(name, "mim", a, b, width, length)
+
+
+def resistor(name, a, b, length, width=0.35):
+    return Passive(name, "xres", a, b, width, length)
 
 
 def leg_kind(device_kind):

@@ -21,6 +21,12 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
+# MIM capacitor and the 2 kohm/sq poly resistor
+PASSIVES = {
+    "mim": "sky130_fd_pr__cap_mim_m3_1",
+    "xres": "sky130_fd_pr__res_xhigh_po",
+}
+
 MIN_LENGTH_UM = 0.5
 MIN_WIDTH_UM = 0.42
 
