@@ -204,8 +204,8 @@ def capacitor(name, a, b, width, length):
     return Passive(name, "mim", a, b, width, length)
 
 
-def resistor(name, a, b, length, width=0.35):
-    return Passive(name, "xres", a, b, width, length)
+def resistor(name, a, b, length, width=0.35, kind="xres"):
+    return Passive(name, kind, a, b, width, length)
 
 
 def leg_kind(device_kind):

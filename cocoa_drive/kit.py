@@ -21,10 +21,11 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
 
-# MIM capacitor and the 2 kohm/sq poly resistor
+# MIM capacitor, and the 2 kohm/sq and 300 ohm/sq poly resistors
 PASSIVES = {
     "mim": "sky130_fd_pr__cap_mim_m3_1",
     "xres": "sky130_fd_pr__res_xhigh_po",
+    "hres": "sky130_fd_pr__res_high_po",
 }
 
 MIN_LENGTH_UM = 0.5
