@@ -184,14 +184,16 @@ def shifter_core(name, a, abar, out, outbar, supply, ground, well, wn, wp, lp, w
 
 
 def group(name, devices, supply, ground, well, group=""):
-    """Transistors wired freely, each given as (kind, name, drain, gate, source, width, length).
+    """Transistors wired freely, each given as (kind, name, drain, gate, source, width, length)
+    with an optional finger count after the length.
 
     NMOS bodies go to VSS and PMOS bodies to the well.
     """
     made = []
-    for kind, device, drain, gate, source, width, length in devices:
+    for kind, device, drain, gate, source, width, length, *fingers in devices:
         body = "VSS" if kind == "nfet" else well
-        made.append(_mos(kind, f"{name}_{device}", drain, gate, source, body, width, length, 1))
+        made.append(_mos(kind, f"{name}_{device}", drain, gate, source, body, width, length,
+                         *(fingers or [1])))
     pins = {}
     for device in made:
         for terminal in (device.drain, device.gate, device.source):

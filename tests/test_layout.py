@@ -7,7 +7,7 @@ import pytest
 
 from cocoa_drive.cells import driver
 from cocoa_drive.cells.driver import plan as driver_plan
-from cocoa_drive.circuit import Cell, inverter, leg
+from cocoa_drive.circuit import Cell, group, inverter, leg
 from cocoa_drive.layout import LayoutError, build_layout, engine, legs, magic, rows
 
 
@@ -321,3 +321,96 @@ def test_tap_wells_and_substrate(plan):
     assert any(layer == "mvpsubdiff" for layer, _ in flat)
     assert any(layer == "mvnsubdiff" for layer, _ in flat)
     assert not any(layer in ("ndiff", "pdiff", "nmos", "pmos") for layer, _ in flat)
+
+
+# free transistor groups
+
+LOGIC = dict(supply="VDDIO_Q", ground="VSS", well="VDDIO_Q")
+
+
+def group_cell():
+    """A comparator, a transmission gate, a long charging device and a tied-off dummy."""
+    cell = Cell("groups", ["INP", "INN", "OUT", "BIAS", "A", "B", "EN", "ENB", "VDDIO_Q", "VSS"])
+    cell.gates = [
+        group("cmp", [("nfet", "in0", "x", "INP", "tail", 6.0, 1.0),
+                      ("nfet", "in1", "OUT", "INN", "tail", 6.0, 1.0),
+                      ("pfet", "load0", "x", "x", "VDDIO_Q", 4.0, 2.0),
+                      ("pfet", "load1", "OUT", "x", "VDDIO_Q", 4.0, 2.0),
+                      ("nfet", "tail", "tail", "BIAS", "VSS", 5.0, 2.0, 2)], **LOGIC),
+        group("pass", [("nfet", "n", "A", "EN", "B", 2.0, 0.5),
+                       ("pfet", "p", "A", "ENB", "B", 4.0, 0.5)], **LOGIC),
+        group("charge", [("pfet", "c", "B", "EN", "VDDIO_Q", 1.0, 10.0),
+                         ("nfet", "off", "B", "VSS", "VSS", 1.0, 0.5)], **LOGIC),
+    ]
+    return cell
+
+
+def placed_devices(plan):
+    return {item.device.name: item for row in plan.rows for item in row.devices}
+
+
+def test_group_places_every_device_once():
+    cell = group_cell()
+    print("planning a comparator, a transmission gate and a 10 um channel")
+    plan = engine.plan_logic(cell)
+    placed = placed_devices(plan)
+    assert sorted(placed) == sorted(device.name for device in cell.devices)
+    assert sum(len(row.devices) for row in plan.rows) == len(cell.devices)
+    assert placed["cmp_tail"].device.fingers == 2
+    assert placed["charge_c"].length == 10000
+    for row in plan.rows:
+        owners = {}
+        for net, pins in rows.row_nets(row).items():
+            for slot, _ in pins:
+                owners.setdefault(slot, set()).add(net)
+        assert all(len(nets) == 1 for nets in owners.values())
+
+
+def test_group_nets_on_bars_and_pads():
+    placed = placed_devices(engine.plan_logic(group_cell()))
+
+    # sources on nets take a bar, sources on the own rail do not
+    assert placed["cmp_in0"].source == "bar" and placed["cmp_load0"].source == "rail"
+    assert placed["pass_n"].source == placed["pass_p"].source == "bar"
+
+    # a diode-connected device puts its drain on the column of its own gate pad
+    load = placed["cmp_load0"]
+    assert load.slots["D"] == load.slots["G"]
+
+    # both halves of the transmission gate reach A and B, each through its own gate
+    nmos, pmos = placed["pass_n"], placed["pass_p"]
+    assert nmos.pad != pmos.pad
+    assert (nmos.slots["D"], nmos.slots["S"]) == (pmos.slots["D"], pmos.slots["S"])
+
+
+def test_group_ties_rail_pins_to_the_rail():
+    plan = engine.plan_logic(group_cell())
+    dummy = placed_devices(plan)["charge_off"]
+    assert dummy.ties == {"G": "ground"}
+    row = next(row for row in plan.rows if dummy in row.devices)
+    assert "VSS" not in rows.row_nets(row) and "VSS" not in plan.trunks
+    x, y = dummy.slots["G"] * rows.COLUMN_PITCH, row.rail_y("ground")
+    half = rows.tech.VIA1 // 2
+    assert ("via1", (x - half, y - half, x + half, y + half)) in plan.shapes
+
+
+def test_group_refuses_a_rail_of_other_gates():
+    cell = group_cell()
+    cell.gates.append(inverter("core", "A", "C", "VDD", "VSS", "VDD", 1.0, 2.0))
+    cell.gates[1].devices[0].gate = "VDD"
+    with pytest.raises(LayoutError, match="gate on VDD, a rail of other gates but not of gate pass"):
+        engine.plan_logic(cell)
+
+
+def test_group_refuses_a_drain_on_a_rail():
+    cell = group_cell()
+    cell.gates[2].devices[0].drain = "VDDIO_Q"
+    with pytest.raises(LayoutError, match="drain on the rail VDDIO_Q"):
+        engine.plan_logic(cell)
+
+
+def test_group_fingers_reach_the_netlist():
+    made = group("mirror", [("nfet", "out", "OUT", "BIAS", "VSS", 2.0, 4.0, 4),
+                            ("nfet", "ref", "BIAS", "BIAS", "VSS", 2.0, 4.0)], **LOGIC)
+    assert [device.fingers for device in made.devices] == [4, 1]
+    assert made.devices[0].spice().endswith("W=2 L=4 m=4")

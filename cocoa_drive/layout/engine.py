@@ -78,6 +78,24 @@ def check_cell(cell):
         if gate.kind in LEG_KINDS:
             if len(gate.devices) != 1 or gate.devices[0].kind != LEG_KINDS[gate.kind]:
                 raise LayoutError(f"leg {gate.name} must hold exactly one {LEG_KINDS[gate.kind]}")
+    check_rails(cell)
+
+
+def check_rails(cell):
+    """Refuse a logic device with a gate or source on a rail that its own gate does not have.
+
+    Rows tie a pin only to the rails of its own gate, and any other rail would be routed as a
+    signal, apart from the rail it names.
+    """
+    logic = [gate for gate in cell.gates if not is_leg(gate)]
+    rails = {net for gate in logic for net in (gate.supply, gate.ground)}
+    for gate in logic:
+        for device in gate.devices:
+            for terminal in ("gate", "source"):
+                net = getattr(device, terminal)
+                if net in rails and net not in (gate.supply, gate.ground):
+                    raise LayoutError(f"device {device.name}: {terminal} on {net}, a rail of other "
+                                      f"gates but not of gate {gate.name}")
 
 
 # steps of a cell's plan

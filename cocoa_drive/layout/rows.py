@@ -37,6 +37,7 @@ class Placed:
     source: str
     bar: tuple = (0, 0)
     slots: dict = field(default_factory=dict)
+    ties: dict = field(default_factory=dict)
 
     @property
     def x0(self):
@@ -75,6 +76,11 @@ class Row:
         edge = self.nmos_bottom if placed.kind == "nfet" else self.pmos_top
         return self.base + edge + offset
 
+    def rail_y(self, rail):
+        """Middle of the ground rail at the row's foot, or of the supply rail at its head."""
+        if rail == "ground":
+            return self.base + RAIL // 2
+        return self.base + self.height - RAIL // 2
 
 
 # logic rows
@@ -145,12 +151,19 @@ def place_column(row, gate, pair, slot):
             break
         right += COLUMN_PITCH
 
+    # A gate or source on a rail of the gate is tied to that rail by its column, and never
+    # takes a track or trunk, which would be a second piece of the supply net.
+    rails = {gate.ground: "ground", gate.supply: "supply"}
     for index, item in enumerate(placed):
         item.bar = (left + tech.METAL_MARGIN, right - tech.METAL_MARGIN)
         item.slots = {"G": item.pad}
         for terminal in ("D", "S"):
             if (index, terminal) in assigned:
                 item.slots[terminal] = assigned[(index, terminal)]
+        for terminal in item.slots:
+            net = getattr(item.device, TERMINALS[terminal])
+            if net in rails:
+                item.ties[terminal] = rails[net]
     row.devices += placed
     return right
 
@@ -242,6 +255,8 @@ def row_nets(row):
     nets = {}
     for item in row.devices:
         for terminal, slot in item.slots.items():
+            if terminal in item.ties:
+                continue
             net = getattr(item.device, TERMINALS[terminal])
             nets.setdefault(net, []).append((slot, row.pin_y(item, terminal)))
     return nets
@@ -359,6 +374,17 @@ def route_row(row, trunks, trunk_ys, grids):
                 y = row.pin_y(item, terminal)
                 size = tech.VIA1 // 2
                 shapes.append(box("via1", x - size, y - size, x + size, y + size))
+
+    # tie rail pins down or up to their rail
+    for item in row.devices:
+        for terminal, rail in sorted(item.ties.items()):
+            slot = item.slots[terminal]
+            x, y = slot * COLUMN_PITCH, row.rail_y(rail)
+            ends = sorted((row.pin_y(item, terminal), y))
+            objects.append(columns.route(mn=[[slot, ends[0] // resolution],
+                                             [slot, ends[1] // resolution]], direction="vertical"))
+            size = tech.VIA1 // 2
+            shapes.append(box("via1", x - size, y - size, x + size, y + size))
 
     for net in sorted(nets):
         by_slot = {}
