@@ -51,7 +51,8 @@ class Passive:
     """A MIM capacitor or a poly resistor between nets a and b, sizes in um.
 
     A capacitor's a is its metal3 plate and b its metal4 plate. A resistor's body sits on the
-    substrate, VSS.
+    substrate, VSS. The netlist names a capacitor's metal4 plate first, as Magic extracts it,
+    because LVS holds the plates in order.
     """
     name: str
     kind: str
@@ -63,7 +64,7 @@ class Passive:
     def spice(self):
         model = PASSIVES[self.kind]
         if self.kind == "mim":
-            return f"XC{self.name} {self.a} {self.b} {model} W={self.width:g} L={self.length:g}"
+            return f"XC{self.name} {self.b} {self.a} {model} W={self.width:g} L={self.length:g}"
         return f"XR{self.name} {self.a} {self.b} VSS {model} W={self.width:g} L={self.length:g}"
 
 

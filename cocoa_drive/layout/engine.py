@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass, field
 
 from ..circuit import GATE_KINDS, LEG_KINDS, is_leg
-from . import tech
+from . import passives, tech
 from .rows import LayoutError, draw_row, nanometres, route_row, row_nets, size_row, split_logic
 from .tech import COLUMN_PITCH, TRACK_PITCH, TRUNK_PITCH, box
 
@@ -12,6 +12,8 @@ ROW_GAP = 660
 SUPPLY_STRAP = 2000
 # clear space between the logic rows or their trunks and a supply strap
 STRAP_CLEARANCE = 1000
+# clear space between the top track of the passives' channel and the lowest row
+CHANNEL_GAP = 1000
 # width in nm that plan_logic fills its rows to
 LOGIC_WIDTH = 20000
 
@@ -34,6 +36,7 @@ class Plan:
     rows: list = field(default_factory=list)
     trunks: dict = field(default_factory=dict)
     bbox: tuple = (0, 0, 0, 0)
+    passives: object = None
 
     @property
     def area(self):
@@ -211,8 +214,10 @@ def label_nets(plan, cell, rows, trunks, trunk_ys):
     for net in cell.ports:
         if net not in labelled:
             plan.ports.append((net, *net_label_box(net, trunks, trunk_ys, rows)))
+    done = {name for name, _, _ in plan.labels}
     for net in cell.probes:
-        plan.labels.append((net, *net_label_box(net, trunks, trunk_ys, rows)))
+        if net not in done:
+            plan.labels.append((net, *net_label_box(net, trunks, trunk_ys, rows)))
 
 
 def finish(plan, rows, trunks):
@@ -251,12 +256,18 @@ def close(plan, cell, placed, trunks):
     return finish(plan, placed.rows, trunks)
 
 
-def plan_logic(cell, width=LOGIC_WIDTH, route=True):
-    """Plan a cell of logic gates only, in rows about width nm wide between two supply straps."""
-    check_cell(cell)
+def refuse_legs(cell):
     legs = [gate.name for gate in cell.gates if is_leg(gate)]
     if legs:
         raise LayoutError(f"cell {cell.name}: legs {', '.join(legs)} need a floorplan of their own")
+
+
+def plan_logic(cell, width=LOGIC_WIDTH, route=True):
+    """Plan a cell of logic gates only, in rows about width nm wide between two supply straps."""
+    check_cell(cell)
+    refuse_legs(cell)
+    if cell.passives:
+        raise LayoutError(f"cell {cell.name}: passives need plan_mixed")
     plan = Plan()
     well_strap = (0, SUPPLY_STRAP)
     ground_left = well_strap[1] + STRAP_CLEARANCE + width + STRAP_CLEARANCE
@@ -265,6 +276,47 @@ def plan_logic(cell, width=LOGIC_WIDTH, route=True):
                          (ground_left, ground_left + SUPPLY_STRAP), trunks, 0, route=route)
     bottom = placed.rows[-1].base
     strap_rails(plan, placed.rows, (well_strap, bottom, ()), (placed.ground_strap, bottom, ()))
+    return close(plan, cell, placed, trunks)
+
+
+def plan_mixed(cell, width=LOGIC_WIDTH, route=True):
+    """Plan a cell of logic gates and transistor groups in rows, above a block of MIM
+    capacitors and poly resistors.
+
+    A channel of metal3 tracks between the block and the rows joins each passive pin to its
+    net's metal4 trunk, which reaches down into the channel and never over the block, or to a
+    supply strap. The rows are at least as wide as the block.
+    """
+    check_cell(cell)
+    refuse_legs(cell)
+    passives.check_passives(cell)
+    plan = Plan()
+    well_strap = (0, SUPPLY_STRAP)
+    left = well_strap[1] + STRAP_CLEARANCE
+    block = passives.place_block(plan, cell, left, 0)
+    width = max(width, block.right - left)
+    ground_left = left + width + STRAP_CLEARANCE
+
+    # place the rows above the channel, with trunks down to the tracks of their nets
+    signals = passives.row_signals(cell)
+    below = [net for net in block.tracks if net in signals]
+    outside = [(net, block.tracks[net]) for net in below]
+    trunks = {}
+    placed = place_logic(plan, cell, cell.gates, well_strap,
+                         (ground_left, ground_left + SUPPLY_STRAP), trunks,
+                         block.channel_top + CHANNEL_GAP, below=below, outside=outside,
+                         route=route)
+
+    # join the channel and reach down with the straps where it needs them
+    rows = placed.rows
+    well_net, ground_net = strapped_supply(rows), rows[-1].ground
+    rails = {net for row in rows for net in [row.ground] + [segment[0] for segment in row.segments]}
+    reach = passives.route_channel(plan, cell, block, trunks,
+                                   {well_net: well_strap, ground_net: placed.ground_strap}, rails)
+    bottom = rows[-1].base
+    strap_rails(plan, rows, (well_strap, reach.get(well_net, bottom), ()),
+                (placed.ground_strap, reach.get(ground_net, bottom), ()))
+    plan.passives = block
     return close(plan, cell, placed, trunks)
 
 

@@ -70,6 +70,36 @@ TRACK_END = 200
 TRUNK_END = 200
 TRACK_MIN_LENGTH = 800
 
+# MIM capacitor: capm between a metal3 and a metal4 plate
+MIM_MIN = 2000
+MIM_MAX = 40000
+MIM_PLATE_ENCLOSURE = 140
+# Magic cuts via3 60 nm inside a mimcapcontact, so an 80 nm inset keeps the 140 nm of capm
+# around every via3 (capm.4).
+MIM_CONTACT_INSET = 80
+MIM_TOP_OVERLAP = 40
+# Metal3 of other nets keeps 1.34 um from capm, so the pins sit that far above it plus half
+# their metal3 pad.
+MIM_TO_METAL3 = 1340
+MIM_PIN_PAD = 730
+MIM_PIN_RISE = 1800
+MIM_TOP_PIN = 600
+MIM_TAB = 600
+
+# 2 kohm/sq poly resistor: uhrpoly between xpc contacts
+XRES_WIDTH = 350
+XRES_CONTACT = 2160
+# Magic adds 160 nm to the drawn body, which is the length that the model takes, so a body is
+# drawn that much shorter than its schematic length.
+XRES_END_LENGTH = 160
+XRES_MIN_LENGTH = 500
+XRES_GAP = 480
+XRES_PITCH = XRES_WIDTH + XRES_GAP
+XRES_CUT_INSET = (80, 90)
+XRES_METAL_INSET = (50, 30)
+XRES_VIA_MARGIN = 90
+XRES_BAND = VIA1 + 2 * XRES_VIA_MARGIN
+
 
 def snap(value):
     return int(RESOLUTION * round(value / RESOLUTION))
@@ -222,6 +252,121 @@ def via_stack(bottom, top, x, y):
     return shapes
 
 
+# MIM capacitor
+
+def check_mim(width, length):
+    for size in (width, length):
+        if not MIM_MIN <= size <= MIM_MAX:
+            raise ValueError(f"capacitor side {size} nm is outside {MIM_MIN} to {MIM_MAX} nm")
+        if size % RESOLUTION:
+            raise ValueError(f"capacitor side {size} nm is off the {RESOLUTION} nm grid")
+
+
+def mim_pins(width, length):
+    """The metal2 pin of each plate, above the capacitor: top plate left, bottom plate right."""
+    y = length + MIM_PIN_RISE
+    return {"top": (MIM_TOP_PIN, y), "bottom": (width + MIM_PLATE_ENCLOSURE - MIM_TAB // 2, y)}
+
+
+def mim_shapes(width, length):
+    """MIM capacitor of width (x) by length (y), origin at the capm's lower-left corner.
+
+    The metal4 top plate leads up to a via stack down to metal2, and the metal3 bottom plate
+    has a tab at its upper-right corner with a via2.
+    """
+    check_mim(width, length)
+    inset, enclosure = MIM_CONTACT_INSET, MIM_PLATE_ENCLOSURE
+    top = inset - MIM_TOP_OVERLAP
+    shapes = [box("mimcap", 0, 0, width, length),
+              box("mimcapcontact", inset, inset, width - inset, length - inset),
+              box("metal4", top, top, width - top, length - top),
+              box("metal3", -enclosure, -enclosure, width + enclosure, length + enclosure)]
+    pins = mim_pins(width, length)
+
+    # lead the top plate to its pin
+    x, y = pins["top"]
+    shapes.append(box("metal4", x - TRUNK_WIDTH // 2, length - top, x + TRUNK_WIDTH // 2, y))
+    shapes += via_stack("metal2", "metal4", x, y)
+
+    # extend the bottom plate to its pin
+    x, y = pins["bottom"]
+    shapes.append(box("metal3", width + enclosure - MIM_TAB, length, width + enclosure,
+                      y + MIM_PIN_PAD // 2))
+    shapes += via_stack("metal2", "metal3", x, y)
+    return shapes
+
+
+# poly resistor
+
+def check_xres(width, length):
+    if width != XRES_WIDTH:
+        raise ValueError(f"resistor width {width} nm is not the {XRES_WIDTH} nm that the "
+                         f"layout draws")
+    if length < XRES_MIN_LENGTH:
+        raise ValueError(f"resistor length {length} nm is below {XRES_MIN_LENGTH} nm")
+    if length % RESOLUTION:
+        raise ValueError(f"resistor length {length} nm is off the {RESOLUTION} nm grid")
+
+
+def xres_layout(lengths):
+    """Shapes and node pins of poly resistor strips in series, side by side.
+
+    lengths are the schematic lengths in nm. Strip i runs from node i to node i + 1, and the
+    strips join alternately at the top and at the bottom with metal1, so node k lies at the
+    bottom for even k and at the top for odd k. A node's pin is the point between its strips
+    (or beside an end strip) where a via1 can go.
+    """
+    for length in lengths:
+        check_xres(XRES_WIDTH, length)
+    contact, pitch = XRES_CONTACT, XRES_PITCH
+    bodies = [length - XRES_END_LENGTH for length in lengths]
+    count = len(lengths)
+    band = XRES_BAND
+    shapes, pins = [], []
+
+    # find each top node's band, at the top of its taller strip
+    def strips(node):
+        return [index for index in (node - 1, node) if 0 <= index < count]
+
+    tops = {node: max(bodies[index] for index in strips(node)) + contact - XRES_METAL_INSET[1]
+            for node in range(1, count + 1, 2)}
+
+    # draw strips and contacts
+    for index, body in enumerate(bodies):
+        x = index * pitch
+        shapes.append(box("uhrpoly", x, 0, x + XRES_WIDTH, body))
+        top_node = index + 1 if index % 2 == 0 else index
+        for y0, y1, metal_top in ((-contact, 0, -XRES_METAL_INSET[1]),
+                                  (body, body + contact, tops[top_node])):
+            shapes.append(box("xpc", x, y0, x + XRES_WIDTH, y1))
+            cut_x, cut_y = XRES_CUT_INSET
+            shapes.append(box("viali", x + cut_x, y0 + cut_y, x + XRES_WIDTH - cut_x, y1 - cut_y))
+            metal_x, metal_y = XRES_METAL_INSET
+            shapes.append(box("metal1", x + metal_x, y0 + metal_y, x + XRES_WIDTH - metal_x,
+                              metal_top))
+
+    # join the strips of each node and find its pin
+    for node in range(count + 1):
+        x = node * pitch - XRES_GAP // 2
+        if node % 2:
+            y1 = tops[node]
+            y0 = y1 - band
+        else:
+            y0 = -contact + XRES_METAL_INSET[1]
+            y1 = y0 + band
+        joined = strips(node)
+        reach = VIA1 // 2 + XRES_VIA_MARGIN
+        left = min(joined[0] * pitch + XRES_METAL_INSET[0], x - reach)
+        right = max(joined[-1] * pitch + XRES_WIDTH - XRES_METAL_INSET[0], x + reach)
+        shapes.append(box("metal1", left, y0, right, y1))
+        pins.append((x, (y0 + y1) // 2))
+    return shapes, pins
+
+
+def xres_shapes(lengths):
+    return xres_layout(lengths)[0]
+
+
 # laygo2 templates
 
 def _bbox(shapes):
@@ -262,6 +407,8 @@ TEMPLATES = {
     "ring": ShapeTemplate("ring", ring),
     "via": ShapeTemplate("via", via_stack),
     "shapes": ShapeTemplate("shapes", lambda shapes: shapes),
+    "mim": ShapeTemplate("mim", mim_shapes),
+    "xres": ShapeTemplate("xres", xres_shapes),
 }
 
 
