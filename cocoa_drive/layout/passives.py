@@ -131,13 +131,13 @@ def make_items(cell):
     uses = net_uses(cell)
     capacitors = [passive for passive in cell.passives if passive.kind == "mim"]
     resistors = [passive for passive in cell.passives if passive.kind == "xres"]
-    items = {}
+    items = []
     for passive in capacitors:
         width, length = sizes(passive)
         pins = tech.mim_pins(width, length)
-        items[passive.name] = Item("mim", {"width": width, "length": length}, [passive.name],
-                                   [passive.b, passive.a], [pins["top"], pins["bottom"]],
-                                   [True, True], False)
+        items.append(Item("mim", {"width": width, "length": length}, [passive.name],
+                          [passive.b, passive.a], [pins["top"], pins["bottom"]], [True, True],
+                          False))
     for chain in chains(resistors):
         lengths = tuple(sizes(resistor)[1] for resistor, _ in chain)
         nets = [chain[0][1][0]] + [nets[1] for _, nets in chain]
@@ -145,11 +145,10 @@ def make_items(cell):
         # only where it reaches something else.
         risers = [uses[net] > (1 if index in (0, len(chain)) else 2)
                   for index, net in enumerate(nets)]
-        items[chain[0][0].name] = Item("xres", {"lengths": lengths},
-                                       [resistor.name for resistor, _ in chain], nets,
-                                       tech.xres_layout(lengths)[1], risers, True)
-    order = [passive.name for passive in cell.passives if passive.name in items]
-    return [items[name] for name in order]
+        items.append(Item("xres", {"lengths": lengths}, [resistor.name for resistor, _ in chain],
+                          nets, tech.xres_layout(lengths)[1], risers, True))
+    order = [passive.name for passive in cell.passives]
+    return sorted(items, key=lambda item: min(order.index(name) for name in item.names))
 
 
 # block and channel

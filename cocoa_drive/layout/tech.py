@@ -92,7 +92,8 @@ XRES_CONTACT = 2160
 # Magic adds 160 nm to the drawn body, which is the length that the model takes, so a body is
 # drawn that much shorter than its schematic length.
 XRES_END_LENGTH = 160
-XRES_MIN_LENGTH = 500
+# The drawn body must be no shorter than its width (P+ poly.1a).
+XRES_MIN_LENGTH = XRES_WIDTH + XRES_END_LENGTH
 XRES_GAP = 480
 XRES_PITCH = XRES_WIDTH + XRES_GAP
 XRES_CUT_INSET = (80, 90)
