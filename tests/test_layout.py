@@ -307,13 +307,17 @@ def test_least_area_choice_ignores_order(cell, monkeypatch):
     assert chosen[0] == chosen[1]
 
 
-def test_column_slots_are_unique_per_net(plan):
+def assert_slots_unique(plan):
     for row in plan.rows:
         owners = {}
         for net, pins in rows.row_nets(row).items():
             for slot, _ in pins:
                 owners.setdefault(slot, set()).add(net)
         assert all(len(nets) == 1 for nets in owners.values())
+
+
+def test_column_slots_are_unique_per_net(plan):
+    assert_slots_unique(plan)
 
 
 def test_tap_wells_and_substrate(plan):
@@ -358,12 +362,7 @@ def test_group_places_every_device_once():
     assert sum(len(row.devices) for row in plan.rows) == len(cell.devices)
     assert placed["cmp_tail"].device.fingers == 2
     assert placed["charge_c"].length == 10000
-    for row in plan.rows:
-        owners = {}
-        for net, pins in rows.row_nets(row).items():
-            for slot, _ in pins:
-                owners.setdefault(slot, set()).add(net)
-        assert all(len(nets) == 1 for nets in owners.values())
+    assert_slots_unique(plan)
 
 
 def test_group_nets_on_bars_and_pads():
@@ -394,18 +393,23 @@ def test_group_ties_rail_pins_to_the_rail():
     assert ("via1", (x - half, y - half, x + half, y + half)) in plan.shapes
 
 
-def test_group_refuses_a_rail_of_other_gates():
-    cell = group_cell()
+def move_to_core_rail(cell):
     cell.gates.append(inverter("core", "A", "C", "VDD", "VSS", "VDD", 1.0, 2.0))
     cell.gates[1].devices[0].gate = "VDD"
-    with pytest.raises(LayoutError, match="gate on VDD, a rail of other gates but not of gate pass"):
-        engine.plan_logic(cell)
 
 
-def test_group_refuses_a_drain_on_a_rail():
-    cell = group_cell()
+def move_drain_to_rail(cell):
     cell.gates[2].devices[0].drain = "VDDIO_Q"
-    with pytest.raises(LayoutError, match="drain on the rail VDDIO_Q"):
+
+
+@pytest.mark.parametrize("change, message", [
+    (move_to_core_rail, "gate on VDD, a rail of other gates but not of gate pass"),
+    (move_drain_to_rail, "drain on the rail VDDIO_Q"),
+])
+def test_group_refuses_pins_on_rails_it_cannot_reach(change, message):
+    cell = group_cell()
+    change(cell)
+    with pytest.raises(LayoutError, match=message):
         engine.plan_logic(cell)
 
 

@@ -103,17 +103,6 @@ def test_mim_pins_sit_on_their_plates():
     assert any(layer == "via2" and box[0] < bottom_x < box[2] for layer, box in shapes)
 
 
-@pytest.mark.parametrize("width, length, message", [
-    (1995, 20000, "1995 nm is outside 2000 to 40000 nm"),
-    (20000, 40005, "40005 nm is outside 2000 to 40000 nm"),
-    (20002, 20000, "off the 5 nm grid"),
-])
-def test_mim_sizes_past_the_limits_fail(width, length, message):
-    with pytest.raises(ValueError, match=message):
-        tech.mim_shapes(width, length)
-    tech.mim_shapes(2000, 40000)
-
-
 # poly resistor template
 
 def test_resistor_strips_and_contacts():
@@ -152,16 +141,24 @@ def test_resistor_joins_take_the_taller_strip_in_either_order():
     assert tops[0] == tops[1]
 
 
-@pytest.mark.parametrize("width, length, message", [
-    (345, 20000, "resistor width 345 nm is not the 350 nm"),
-    (690, 20000, "resistor width 690 nm is not the 350 nm"),
-    (350, 505, "resistor length 505 nm is below 510 nm"),
-    (350, 20002, "off the 5 nm grid"),
+@pytest.mark.parametrize("check, width, length, message", [
+    (tech.check_mim, 1995, 20000, "1995 nm is outside 2000 to 40000 nm"),
+    (tech.check_mim, 20000, 40005, "40005 nm is outside 2000 to 40000 nm"),
+    (tech.check_mim, 20002, 20000, "off the 5 nm grid"),
+    (tech.check_xres, 345, 20000, "resistor width 345 nm is not the 350 nm"),
+    (tech.check_xres, 690, 20000, "resistor width 690 nm is not the 350 nm"),
+    (tech.check_xres, 350, 505, "resistor length 505 nm is below 510 nm"),
+    (tech.check_xres, 350, 20002, "off the 5 nm grid"),
 ])
-def test_resistor_sizes_past_the_limits_fail(width, length, message):
+def test_sizes_past_the_limits_fail(check, width, length, message):
     with pytest.raises(ValueError, match=message):
-        tech.check_xres(width, length)
-    tech.check_xres(350, 510)
+        check(width, length)
+
+
+def test_sizes_at_the_limits_pass():
+    for width, length in ((2000, 40000), (40000, 2000)):
+        tech.mim_shapes(width, length)
+    tech.xres_layout((510, 510))
 
 
 # chains of resistors

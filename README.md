@@ -69,7 +69,7 @@ The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_dr
 | `corners.py` | the corner grid of the specification and the points of each mode |
 | `characterise.py` | the DC sweeps of the unit devices and the drive table |
 | `circuit.py`, `netlist.py` | devices, gates, gate kinds, cells and the SPICE writer, and the SPICE reader |
-| `layout/` | the laygo2 technology, the row placer and router (`rows.py`, `engine.py`), the leg arrays and the Magic export |
+| `layout/` | the laygo2 technology and templates, the row placer and router (`rows.py`, `engine.py`), the leg arrays, the block of passives (`passives.py`) and the Magic export |
 | `extract.py` | the Magic extraction of a layout |
 | `flow.py`, `report.py`, `cli.py` | the steps of each command, the sizing report writer and the command line |
 | `rating.py` | the rating bench, which runs the rating deck of a cell's bench folder |
@@ -154,6 +154,26 @@ Every port is labelled as a pin on metal. The leg gate nets `gp0` to `gp5` and `
 | cell | layout path |
 |---|---|
 | `driver` | laygo2 templates, exported as Magic Tcl, written by Magic. Plain Magic Tcl is used only where laygo2 has no command: the units at the start of the script, the probe labels (laygo2 makes every label a port), the cell name and the GDS write. klayout.db is not used. |
+
+### Transistor groups and passives
+
+A `group` gate (`circuit.group`) is placed in the rows like any other gate, each NMOS paired with a PMOS on the same gate net where there is one. A source on the gate's own rail drops to the rail, and a source on any other net goes to a metal1 bar under the device with its own column. A gate or source on the gate's supply or ground is tied to that rail by its column and takes no track or trunk. The placer refuses a drain on a rail, and a gate or source on a rail of other gates that its own gate does not have, because such a net would be routed apart from its rail. Diode-connected devices, transmission gates, channels up to 10 µm and several fingers need nothing more. A finger count may follow the length in a group's device tuple.
+
+A cell with MIM capacitors or poly resistors (`Cell.passives`) is planned by `engine.plan_mixed`. The passives are placed side by side under the rows, and a channel of metal3 tracks between the two joins every passive pin to its net. A net of the rows reaches its track with its metal4 trunk, which ends in the channel and never crosses a capacitor. The strapped supply and the ground reach theirs by their metal2 straps, and a net of the passives alone is labelled on its track when it is a port. The rows are made at least as wide as the passives. The templates are `mim` and `xres` in `layout/tech.py`, and the block and channel are in `layout/passives.py`.
+
+| rule of the MIM template | value | kit rule |
+|---|---|---|
+| capm width and length | 2 to 40 µm, width along x | capm.1 (1 µm) |
+| metal3 plate around capm | 0.14 µm | capm.3 |
+| mimcapcontact inside capm | 0.08 µm, so via3 lies 0.14 µm inside | capm.4 |
+| metal3 of other nets, and the pin pads, from capm | at least 1.34 µm | capm.11 (Magic), capm.2b_a |
+| space between two passives | 2 µm | capm.2a, capm.2b |
+
+Magic extracts a capacitor as `sky130_fd_pr__cap_mim_m3_1` with w the x side and l the y side, and names the metal4 plate first. signoff's LVS holds the two plates in that order, so `Passive.spice()` writes the metal4 plate (`b`) first.
+
+A resistor is a strip of `uhrpoly` 0.35 µm wide between `xpc` contacts 2.16 µm long. Magic extracts the body as 0.16 µm longer than it is drawn, so the body is drawn 0.16 µm shorter than the schematic length L, and L must be at least 0.51 µm. Resistors in series become strips side by side, 0.48 µm apart and joined alternately at the top and at the bottom by metal1. A node between two strips gets a riser only where it reaches something else, such as a tap to a comparator. Magic extracts each strip as `sky130_fd_pr__res_xhigh_po_0p35` with l = L. signoff's LVS matches that to the netlist's `sky130_fd_pr__res_xhigh_po W=0.35 L=...`, and refuses a schematic width of 0.69 µm or a length that differs, and ngspice simulates both names from the combined models, so the netlist keeps the generic name.
+
+`tests/cases/mixed_trial.py` builds a trial cell of a comparator, a transmission gate, two inverters, a NAND2, capacitors of 20 × 20 µm and 10 × 30 µm and a string of six 20 µm resistors, and `python3 tests/cases/mixed_trial.py` writes its netlist and layout into `build/outbuf`. To sign it off, copy `signoff/outbuf.toml` without its benches, specification rows and faults, set `cells = ["mixed_trial"]` and run `signoff run CONFIG --only drc,lvs,pex`. On commit f6be5a4 that run passed DRC, LVS (23 devices and 6 ports) and extraction, at 2632.5 µm².
 
 ### Leg and strap currents
 
