@@ -45,7 +45,7 @@ class CellKind:
         return BENCHES / self.name
 
 
-from . import driver  # noqa: E402  (the cells read CellKind from this module)
+from . import driver, pvt_detector  # noqa: E402  (the cells read CellKind from this module)
 
 # every cell, in the order that the block needs them
-CELLS = {kind.name: kind for kind in (driver.CELL,)}
+CELLS = {kind.name: kind for kind in (driver.CELL, pvt_detector.CELL)}

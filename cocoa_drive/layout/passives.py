@@ -61,9 +61,11 @@ def check_passives(cell):
             if not value or value <= 0:
                 raise LayoutError(f"passive {passive.name}: {what} {value} um is not positive")
         width, length = sizes(passive)
-        check = tech.check_mim if passive.kind == "mim" else tech.check_xres
         try:
-            check(width, length)
+            if passive.kind == "mim":
+                tech.check_mim(width, length)
+            else:
+                tech.check_xres(width, length, passive.kind)
         except ValueError as error:
             raise LayoutError(f"passive {passive.name}: {error}") from None
         for net in (passive.a, passive.b):
@@ -130,7 +132,7 @@ def make_items(cell):
     """Each capacitor, and each chain of resistors, in the order of the cell's passives."""
     uses = net_uses(cell)
     capacitors = [passive for passive in cell.passives if passive.kind == "mim"]
-    resistors = [passive for passive in cell.passives if passive.kind == "xres"]
+    resistors = [passive for passive in cell.passives if passive.kind != "mim"]
     items = []
     for passive in capacitors:
         width, length = sizes(passive)
@@ -138,15 +140,20 @@ def make_items(cell):
         items.append(Item("mim", {"width": width, "length": length}, [passive.name],
                           [passive.b, passive.a], [pins["top"], pins["bottom"]], [True, True],
                           False))
-    for chain in chains(resistors):
+    kinds = sorted({(resistor.kind, sizes(resistor)[0]) for resistor in resistors})
+    found = [chain for kind in kinds
+             for chain in chains([r for r in resistors if (r.kind, sizes(r)[0]) == kind])]
+    for chain in found:
+        kind, width = chain[0][0].kind, sizes(chain[0][0])[0]
         lengths = tuple(sizes(resistor)[1] for resistor, _ in chain)
         nets = [chain[0][1][0]] + [nets[1] for _, nets in chain]
         # A net between two strips of the chain is joined by their metal1 and needs a riser
         # only where it reaches something else.
         risers = [uses[net] > (1 if index in (0, len(chain)) else 2)
                   for index, net in enumerate(nets)]
-        items.append(Item("xres", {"lengths": lengths}, [resistor.name for resistor, _ in chain],
-                          nets, tech.xres_layout(lengths)[1], risers, True))
+        items.append(Item("xres", {"lengths": lengths, "kind": kind, "width": width},
+                          [resistor.name for resistor, _ in chain], nets,
+                          tech.xres_layout(lengths, kind, width)[1], risers, True))
     order = [passive.name for passive in cell.passives]
     return sorted(items, key=lambda item: min(order.index(name) for name in item.names))
 

@@ -86,7 +86,9 @@ MIM_PIN_RISE = 1800
 MIM_TOP_PIN = 600
 MIM_TAB = 600
 
-# 2 kohm/sq poly resistor: uhrpoly between xpc contacts
+# poly resistors between xpc contacts: the 2 kohm/sq one (uhrpoly) at 0.35 um and the
+# 300 ohm/sq one (xhrpoly) at 2.85 um, widths that Magic extracts as sized devices
+RESISTOR_LAYERS = {("xres", 350): "uhrpoly", ("hres", 2850): "xhrpoly"}
 XRES_WIDTH = 350
 XRES_CONTACT = 2160
 # Magic adds 160 nm to the drawn body, which is the length that the model takes, so a body is
@@ -299,17 +301,18 @@ def mim_shapes(width, length):
 
 # poly resistor
 
-def check_xres(width, length):
-    if width != XRES_WIDTH:
-        raise ValueError(f"resistor width {width} nm is not the {XRES_WIDTH} nm that the "
-                         f"layout draws")
-    if length < XRES_MIN_LENGTH:
-        raise ValueError(f"resistor length {length} nm is below {XRES_MIN_LENGTH} nm")
+def check_xres(width, length, kind="xres"):
+    if (kind, width) not in RESISTOR_LAYERS:
+        drawn = ", ".join(f"{name} {size} nm" for name, size in RESISTOR_LAYERS)
+        raise ValueError(f"resistor width {width} nm of kind {kind} is not drawn (only {drawn})")
+    if length < max(XRES_MIN_LENGTH, width + XRES_END_LENGTH):
+        raise ValueError(f"resistor length {length} nm is below "
+                         f"{max(XRES_MIN_LENGTH, width + XRES_END_LENGTH)} nm")
     if length % RESOLUTION:
         raise ValueError(f"resistor length {length} nm is off the {RESOLUTION} nm grid")
 
 
-def xres_layout(lengths):
+def xres_layout(lengths, kind="xres", width=XRES_WIDTH):
     """Shapes and node pins of poly resistor strips in series, side by side.
 
     lengths are the schematic lengths in nm. Strip i runs from node i to node i + 1, and the
@@ -318,8 +321,9 @@ def xres_layout(lengths):
     (or beside an end strip) where a via1 can go.
     """
     for length in lengths:
-        check_xres(XRES_WIDTH, length)
-    contact, pitch = XRES_CONTACT, XRES_PITCH
+        check_xres(width, length, kind)
+    layer = RESISTOR_LAYERS[(kind, width)]
+    contact, pitch = XRES_CONTACT, width + XRES_GAP
     bodies = [length - XRES_END_LENGTH for length in lengths]
     count = len(lengths)
     band = XRES_BAND
@@ -335,15 +339,15 @@ def xres_layout(lengths):
     # draw strips and contacts
     for index, body in enumerate(bodies):
         x = index * pitch
-        shapes.append(box("uhrpoly", x, 0, x + XRES_WIDTH, body))
+        shapes.append(box(layer, x, 0, x + width, body))
         top_node = index + 1 if index % 2 == 0 else index
         for y0, y1, metal_top in ((-contact, 0, -XRES_METAL_INSET[1]),
                                   (body, body + contact, tops[top_node])):
-            shapes.append(box("xpc", x, y0, x + XRES_WIDTH, y1))
+            shapes.append(box("xpc", x, y0, x + width, y1))
             cut_x, cut_y = XRES_CUT_INSET
-            shapes.append(box("viali", x + cut_x, y0 + cut_y, x + XRES_WIDTH - cut_x, y1 - cut_y))
+            shapes.append(box("viali", x + cut_x, y0 + cut_y, x + width - cut_x, y1 - cut_y))
             metal_x, metal_y = XRES_METAL_INSET
-            shapes.append(box("metal1", x + metal_x, y0 + metal_y, x + XRES_WIDTH - metal_x,
+            shapes.append(box("metal1", x + metal_x, y0 + metal_y, x + width - metal_x,
                               metal_top))
 
     # join the strips of each node and find its pin
@@ -358,14 +362,14 @@ def xres_layout(lengths):
         joined = strips(node)
         reach = VIA1 // 2 + XRES_VIA_MARGIN
         left = min(joined[0] * pitch + XRES_METAL_INSET[0], x - reach)
-        right = max(joined[-1] * pitch + XRES_WIDTH - XRES_METAL_INSET[0], x + reach)
+        right = max(joined[-1] * pitch + width - XRES_METAL_INSET[0], x + reach)
         shapes.append(box("metal1", left, y0, right, y1))
         pins.append((x, (y0 + y1) // 2))
     return shapes, pins
 
 
-def xres_shapes(lengths):
-    return xres_layout(lengths)[0]
+def xres_shapes(lengths, kind="xres", width=XRES_WIDTH):
+    return xres_layout(lengths, kind, width)[0]
 
 
 # laygo2 templates

@@ -1,5 +1,6 @@
 """Corner detector circuit"""
 
+import math
 from dataclasses import dataclass, field
 
 from ...circuit import Cell, capacitor, group, inverter, nand, nor, resistor
@@ -37,7 +38,7 @@ class DetectorSizes:
     })
     # resistance of each detector's string in ohm (300 ohm/sq poly, 2.85 um wide), and the bias
     # resistor (2 kohm/sq poly, 0.35 um wide)
-    string_ohm: float = 40e3
+    string_ohm: float = 60e3
     string_width: float = 2.85
     bias_ohm: float = 150e3
     # comparator: input pair, mode switches, load mirror, tail and bias, second stage
@@ -83,6 +84,10 @@ def string_segments(sizes, side):
 RESISTANCE = {("xres", 0.35): (7000.0, 0.0), ("hres", 2.85): (113.9, 143.0)}
 
 
+# longest piece of a string segment
+MAX_PIECE_UM = 40.0
+
+
 def resistor_length(ohm, kind, width):
     per_um, heads = RESISTANCE[(kind, width)]
     return max(1.0, round((ohm - heads) / per_um / 0.005) * 0.005)
@@ -94,7 +99,7 @@ def comparator(name, plus, minus, out, sizes):
     plus and minus map each mode to its input net. out is high while plus is above minus.
     """
     devices = []
-    for mode, enable in zip(MODES, ("mode_b", "mode_q")):
+    for mode, enable in zip(MODES, ("mode_b", "mode_hi")):
         devices += [
             ("nfet", f"ip{mode}", f"{name}_a", plus[mode], f"{name}_sp{mode}", sizes.pair_w, sizes.pair_l),
             ("nfet", f"im{mode}", f"{name}_b", minus[mode], f"{name}_sm{mode}", sizes.pair_w, sizes.pair_l),
@@ -152,7 +157,7 @@ def build(sizes=None):
 
     # clock, mode and delays
     add([inv("ck0", "CLK_Q", "ckb"), inv("ck1", "ckb", "ck"),
-         inv("md0", "MODE_Q", "mode_b"), inv("md1", "mode_b", "mode_q")])
+         inv("md0", "MODE_Q", "mode_b"), inv("md1", "mode_b", "mode_hi")])
     previous = "ck"
     taps = {}
     for stage in range(sizes.reset_stages):
@@ -174,7 +179,7 @@ def build(sizes=None):
     add([nand("gp0", ["ckb", "rst_b"], "gp0", SUPPLY, GROUND, SUPPLY, dn, dp, group="clock"),
          nand("gp1", ["ckb", "rst_b", "mode_b"], "gp1", SUPPLY, GROUND, SUPPLY, dn, dp, group="clock"),
          nor("gn0", ["ck", "rst"], "gn0", SUPPLY, GROUND, SUPPLY, dn, dp, group="clock"),
-         nor("gn1", ["ck", "rst", "mode_q"], "gn1", SUPPLY, GROUND, SUPPLY, dn, dp, group="clock")])
+         nor("gn1", ["ck", "rst", "mode_hi"], "gn1", SUPPLY, GROUND, SUPPLY, dn, dp, group="clock")])
 
     # P detector: PMOS charges cap_p from 0, N detector: NMOS discharges cap_n from VDDIO_Q
     length = sizes.charge_length_p
@@ -184,7 +189,7 @@ def build(sizes=None):
                SUPPLY, GROUND, SUPPLY, group="detect"),
          group("chn", [("nfet", "c0", "cap_n", "gn0", GROUND, sizes.charge_n[0], sizes.charge_length_n),
                        ("nfet", "c1", "cap_n", "gn1", GROUND, sizes.charge_n[1], sizes.charge_length_n),
-                       ("pfet", "r", "cap_n", "rst_b", SUPPLY, sizes.reset_p, 0.5)],
+                       ("pfet", "r", "cap_n", "rst_b", SUPPLY, sizes.reset_p / 4, 0.5, 4)],
                SUPPLY, GROUND, SUPPLY, group="detect")])
     cell.passives += [capacitor("p", GROUND, "cap_p", *sizes.cap_p),
                       capacitor("n", GROUND, "cap_n", *sizes.cap_n)]
@@ -192,9 +197,14 @@ def build(sizes=None):
     # reference string and comparator bias
     for side in "pn":
         for index, (bottom, top, share) in enumerate(string_segments(sizes, side)):
-            length = resistor_length(share * sizes.string_ohm, "hres", sizes.string_width)
-            cell.passives.append(resistor(f"s{side}{index}", bottom, top, length,
-                                          width=sizes.string_width, kind="hres"))
+            # fold a long segment into pieces in series, each with its own heads
+            pieces = max(1, math.ceil(share * sizes.string_ohm / RESISTANCE[("hres", sizes.string_width)][0]
+                                      / MAX_PIECE_UM))
+            length = resistor_length(share * sizes.string_ohm / pieces, "hres", sizes.string_width)
+            nets = [bottom] + [f"s{side}{index}_{piece}" for piece in range(1, pieces)] + [top]
+            for piece in range(pieces):
+                cell.passives.append(resistor(f"s{side}{index}_{piece}", nets[piece], nets[piece + 1],
+                                              length, width=sizes.string_width, kind="hres"))
     cell.passives.append(resistor("b", SUPPLY, "bias", resistor_length(sizes.bias_ohm, "xres", 0.35)))
     add([group("bias", [("nfet", "d", "bias", "bias", GROUND, sizes.tail_w, sizes.tail_l)],
                SUPPLY, GROUND, SUPPLY, group="compare")])
