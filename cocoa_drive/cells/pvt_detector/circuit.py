@@ -20,13 +20,15 @@ MODES = ("1v8", "3v3")
 class DetectorSizes:
     """Widths and lengths in um, capacitors as W x L of MIM, taps as shares of VDDIO_Q."""
     # charging devices: the first one in both modes, the second added in the 1.8 V mode
-    charge_length_p: float = 2.0
-    charge_length_n: float = 4.0
-    charge_p: list = field(default_factory=lambda: [2.0, 10.5])
-    charge_n: list = field(default_factory=lambda: [1.0, 1.8])
+    charge_length_p: float = 4.0
+    charge_length_n: float = 8.0
+    charge_p: list = field(default_factory=lambda: [4.0, 21.0])
+    charge_n: list = field(default_factory=lambda: [2.0, 3.6])
+    # fingers of the second P device, so that no diffusion lies far from its well tap
+    charge_p_fingers: int = 3
     # gates that drive the charging devices
-    drive_n: float = 2.0
-    drive_p: float = 4.0
+    drive_n: float = 6.0
+    drive_p: float = 12.0
     cap_p: tuple = (22.0, 22.0)
     cap_n: tuple = (22.0, 22.0)
     reset_n: float = 4.0
@@ -40,7 +42,7 @@ class DetectorSizes:
     # resistor (2 kohm/sq poly, 0.35 um wide)
     string_ohm: float = 60e3
     string_width: float = 2.85
-    bias_ohm: float = 150e3
+    bias_ohm: float = 75e3
     # comparator: input pair, mode switches, load mirror, tail and bias, second stage
     pair_w: float = 4.0
     pair_l: float = 1.0
@@ -53,12 +55,15 @@ class DetectorSizes:
     stage_p_l: float = 1.0
     stage_n_w: float = 2.0
     stage_n_l: float = 4.0
-    # logic and the sample and reset delays, in inverters of delay_length
+    # logic, the clock and reset gates, and the sample and reset delays in inverters of
+    # delay_length
     logic_n: float = 1.0
     logic_p: float = 2.0
-    delay_length: float = 2.0
+    clock_n: float = 3.0
+    clock_p: float = 6.0
+    delay_length: float = 1.0
     sample_stages: int = 4
-    reset_stages: int = 6
+    reset_stages: int = 8
     # power-on clear: a long PMOS charging a MIM capacitor
     clear_length: float = 2.0
     clear_cap: tuple = (5.0, 5.0)
@@ -156,7 +161,8 @@ def build(sizes=None):
         return inverter(name, a, y, SUPPLY, GROUND, SUPPLY, n, p, length=length, group=group)
 
     # clock, mode and delays
-    add([inv("ck0", "CLK_Q", "ckb"), inv("ck1", "ckb", "ck"),
+    cn, cp = sizes.clock_n, sizes.clock_p
+    add([inv("ck0", "CLK_Q", "ckb", n=cn, p=cp), inv("ck1", "ckb", "ck", n=cn, p=cp),
          inv("md0", "MODE_Q", "mode_b"), inv("md1", "mode_b", "mode_hi")])
     previous = "ck"
     taps = {}
@@ -169,9 +175,9 @@ def build(sizes=None):
     add([inv("sk0", sample, "sck_b", n=2 * wn, p=2 * wp), inv("sk1", "sck_b", "sck", n=2 * wn, p=2 * wp)])
 
     # reset from reset_stages after the clock rises until it falls
-    add([nand("rs0", ["ck", taps[sizes.reset_stages]], "rst_b", SUPPLY, GROUND, SUPPLY, wn, wp,
+    add([nand("rs0", ["ck", taps[sizes.reset_stages]], "rst_b", SUPPLY, GROUND, SUPPLY, cn, cp,
               group="clock"),
-         inv("rs1", "rst_b", "rst")])
+         inv("rs1", "rst_b", "rst", n=cn, p=cp)])
 
     # charging gates: on while CLK_Q is low and the reset is off, the second device in the
     # 1.8 V mode only
@@ -184,7 +190,8 @@ def build(sizes=None):
     # P detector: PMOS charges cap_p from 0, N detector: NMOS discharges cap_n from VDDIO_Q
     length = sizes.charge_length_p
     add([group("chp", [("pfet", "c0", "cap_p", "gp0", SUPPLY, sizes.charge_p[0], length),
-                       ("pfet", "c1", "cap_p", "gp1", SUPPLY, sizes.charge_p[1], length),
+                       ("pfet", "c1", "cap_p", "gp1", SUPPLY, sizes.charge_p[1] / sizes.charge_p_fingers,
+                        length, sizes.charge_p_fingers),
                        ("nfet", "r", "cap_p", "rst", GROUND, sizes.reset_n, 0.5)],
                SUPPLY, GROUND, SUPPLY, group="detect"),
          group("chn", [("nfet", "c0", "cap_n", "gn0", GROUND, sizes.charge_n[0], sizes.charge_length_n),
@@ -252,5 +259,6 @@ def build(sizes=None):
          nor("lk1", ["lk_n", "clear"], "lk_d", SUPPLY, GROUND, SUPPLY, wn, wp, group="lock")])
     cell.passives.append(capacitor("pc", GROUND, "pc_c", *sizes.clear_cap))
     add(flip_flop("lk", "lk_d", "sck", "sck_b", "LOCKED", None, sizes))
-    cell.probes = ["cap_p", "cap_n"]
+    # label the nets that the codes bench and the sizing runs probe
+    cell.probes = ["cap_p", "cap_n", "sck", "rst"] + [net for side in "pn" for _, net in tap_nets(sizes, side)]
     return cell

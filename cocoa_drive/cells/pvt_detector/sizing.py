@@ -7,7 +7,9 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, replace
 from pathlib import Path
 
+from ... import extract
 from .. import BENCHES, Sizing
+from ...netlist import NetlistError, read_subcircuits
 from .circuit import BITS, MODES, NAME, DetectorSizes, build
 
 CODES = BENCHES / NAME / "codes.sp"
@@ -16,7 +18,8 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 # the process that each tap separates from tt: a P capacitor reads higher where the PMOS is
 # fast, an N capacitor lower where the NMOS is
 FLANK = {("p", "lo"): "ss", ("p", "hi"): "ff", ("n", "lo"): "ff", ("n", "hi"): "ss"}
-ROUNDS = 3
+# one round on the schematic, then rounds on the extracted layout
+ROUNDS = 4
 RESULT = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FIGURES = ("sample_ns", "reset_ns", "s_cap_p", "s_cap_n") + tuple(
     f"s_tap_{side}{mode}_{level}" for side in "pn" for mode in MODES for level in ("lo", "hi"))
@@ -38,11 +41,26 @@ def deck_text(netlist, library, process, vddio_nom, temp=25, supply=1.0, clk_mhz
     if "\nprint errors" not in text:
         raise DetectorSizingError(f"{CODES} has no print of its errors")
     text = text.replace("\nprint errors", "\n" + probes + "\nprint errors", 1)
+    # instantiate the cell in the port order of the netlist, an extraction's included
+    ports = subcircuit_ports(netlist, NAME)
+    text, count = re.subn(rf"^Xdut .* {NAME}$", f"Xdut {' '.join(ports)} {NAME}", text, flags=re.M)
+    if count != 1:
+        raise DetectorSizingError(f"{CODES} instantiates {NAME} {count} times, not once")
     head = [f"* corner detector sizing run, {process}, {vddio_nom} V mode",
             f".lib {library} {process}", f".temp {temp}",
             f".param vddio_nom={vddio_nom} supply={supply} clk_mhz={clk_mhz} p_code=1 n_code=1",
             f".include {netlist}"]
     return "\n".join(head) + "\n" + text + "\n"
+
+
+def subcircuit_ports(netlist, cell):
+    try:
+        subcircuits, _ = read_subcircuits(netlist)
+    except NetlistError as error:
+        raise DetectorSizingError(str(error)) from None
+    if cell.lower() not in subcircuits:
+        raise DetectorSizingError(f"{netlist} holds no subcircuit {cell}")
+    return subcircuits[cell.lower()].ports
 
 
 def parse(text):
@@ -104,61 +122,73 @@ def nearest(voltages, side, mode, tap_volts):
 
 
 def size(context):
-    """Place the reference taps against the schematic's capacitor voltages, correcting each
-    tap by its error at the sampling instant, a fixed number of rounds."""
-    vddio = {"1v8": context.values["vddio"]["1v8"], "3v3": context.values["vddio"]["3v3"]}
+    """Place the reference taps halfway between the corners' capacitor voltages, first on the
+    schematic and then on the extracted layout, correcting each tap by its error at the
+    sampling instant, a fixed number of rounds."""
+    vddio = {mode: context.values["vddio"][mode] for mode in MODES}
     sizes = DetectorSizes()
     folder = context.out / "sizing" / NAME
-    targets = None
     rounds = []
     for round_index in range(ROUNDS):
-        netlist = folder / f"round{round_index}" / f"{NAME}.spice"
-        netlist.parent.mkdir(parents=True, exist_ok=True)
-        netlist.write_text(build(sizes).spice(title=f"{NAME}, sizing round {round_index}"))
-        jobs = [(process, mode) for mode in MODES for process in PROCESSES]
-
-        def one(job):
-            process, mode = job
-            text = deck_text(netlist.resolve(), context.library, process, vddio_nom(mode, vddio))
-            return job, run(folder / f"round{round_index}" / f"{process}_{mode}", text)
-
-        with ThreadPoolExecutor(max_workers=context.workers) as pool:
-            results = dict(pool.map(one, jobs))
+        here = folder / f"round{round_index}"
+        netlist = round_netlist(sizes, here, extracted=round_index > 0)
+        results = simulate(context, netlist, here, vddio)
         voltages = {(side, mode, process): results[(process, mode)][f"s_cap_{side}"]
                     for (process, mode) in results for side in "pn"}
-        if targets is None:
-            targets = place(voltages, vddio)
-        errors = {}
-        for side in "pn":
-            for mode in MODES:
-                for level in ("lo", "hi"):
-                    measured = results[("tt", mode)][f"s_tap_{side}{mode}_{level}"] / vddio[mode]
-                    errors[(side, mode, level)] = measured - targets[side][mode][level]
-        rounds.append({"voltages": voltages, "results": results, "errors": errors,
-                       "taps": {side: {mode: dict(levels) for mode, levels in modes.items()}
-                                for side, modes in sizes.taps.items()}})
-        context.progress(f"  round {round_index}: largest tap error "
-                         f"{1e3 * max(abs(e) * vddio[m] for (s, m, l), e in errors.items()):.2f} mV")
+        targets = place(voltages, vddio)
+        errors = {(side, mode, level):
+                  results[("tt", mode)][f"s_tap_{side}{mode}_{level}"] / vddio[mode]
+                  - targets[side][mode][level]
+                  for side in "pn" for mode in MODES for level in ("lo", "hi")}
+        rounds.append({"netlist": str(netlist), "voltages": voltages, "results": results,
+                       "targets": targets, "errors": errors, "taps": sizes.taps})
+        worst = max(abs(error) * vddio[mode] for (_, mode, _), error in errors.items())
+        context.progress(f"  round {round_index} ({'extracted' if round_index else 'schematic'}): "
+                         f"largest tap error {1e3 * worst:.2f} mV")
         if round_index < ROUNDS - 1:
-            taps = {side: {mode: {level: sizes.taps[side][mode][level] - errors[(side, mode, level)]
+            taps = {side: {mode: {level: round(sizes.taps[side][mode][level]
+                                               - errors[(side, mode, level)], 5)
                                   for level in ("lo", "hi")} for mode in MODES} for side in "pn"}
             sizes = replace(sizes, taps=taps)
-    report, text = describe(rounds, targets, vddio, sizes)
+    report, text = describe(rounds, vddio, sizes)
     return Sizing(sizes, report, text)
 
 
-def vddio_nom(mode, vddio):
-    return vddio[mode]
+def round_netlist(sizes, folder, extracted):
+    """The schematic of the sizes, or the layout of the sizes extracted with capacitance."""
+    cell = build(sizes)
+    folder.mkdir(parents=True, exist_ok=True)
+    schematic = folder / f"{NAME}.spice"
+    schematic.write_text(cell.spice(title=f"{NAME}, sizing round"))
+    if not extracted:
+        return schematic.resolve()
+    from ...layout import build_layout
+    from . import floorplan
+    build_layout(cell, folder / "layout", floorplan)
+    return extract.extract(folder / "layout", NAME, folder / "extracted")
 
 
-def describe(rounds, targets, vddio, sizes):
+def simulate(context, netlist, folder, vddio):
+    """The sizing run at each process corner in both modes, 25 C and nominal supply."""
+    jobs = [(process, mode) for mode in MODES for process in PROCESSES]
+
+    def one(job):
+        process, mode = job
+        text = deck_text(netlist, context.library, process, vddio[mode])
+        return job, run(folder / f"{process}_{mode}", text)
+
+    with ThreadPoolExecutor(max_workers=context.workers) as pool:
+        return dict(pool.map(one, jobs))
+
+
+def describe(rounds, vddio, sizes):
     last = rounds[-1]
-    voltages = last["voltages"]
+    voltages, targets = last["voltages"], last["targets"]
     rows = []
     lines = ["## References", "",
              "Capacitor voltages at the sampling instant of the third measurement, 25 C, nominal "
-             "supply, on the schematic of the last sizing round. Each tap lies halfway between tt "
-             "and ss (lower tap of P, upper tap of N) or ff.", "",
+             "supply, on the extracted layout of the last sizing round. Each tap lies halfway "
+             "between tt and ss (lower tap of P, upper tap of N) or ff.", "",
              "| detector | mode | bit | tap (V) | measured at sampling (V) | nearest corner | gap (mV) |",
              "|---|---|---|---|---|---|---|"]
     for bit, side, level in BITS:
