@@ -1,5 +1,7 @@
 """Corner detector sizing"""
 
+import hashlib
+import json
 import math
 import re
 import subprocess
@@ -79,7 +81,14 @@ def parse(text):
     return found
 
 
-def run(folder, text):
+def run(folder, text, netlist):
+    """Run one sizing deck, or take its figures from the last run of the same deck and netlist."""
+    key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
+    cached = folder / "result.json"
+    if cached.is_file():
+        saved = json.loads(cached.read_text())
+        if saved.get("key") == key:
+            return saved["figures"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
     (folder / "deck.sp").write_text(text)
@@ -93,7 +102,9 @@ def run(folder, text):
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise DetectorSizingError(f"ngspice failed in {folder}, see run.log")
-    return parse(result.stdout)
+    figures = parse(result.stdout)
+    cached.write_text(json.dumps({"key": key, "figures": figures}) + "\n")
+    return figures
 
 
 def place(voltages, vddio):
@@ -175,7 +186,7 @@ def simulate(context, netlist, folder, vddio):
     def one(job):
         process, mode = job
         text = deck_text(netlist, context.library, process, vddio[mode])
-        return job, run(folder / f"{process}_{mode}", text)
+        return job, run(folder / f"{process}_{mode}", text, netlist)
 
     with ThreadPoolExecutor(max_workers=context.workers) as pool:
         return dict(pool.map(one, jobs))
