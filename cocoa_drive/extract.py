@@ -12,9 +12,7 @@ path search [concat "{layout}" [path search]]
 load {cell}
 select top cell
 extract path {folder}
-extract no all
-extract do capacitance
-extract all
+{options}extract all
 ext2spice lvs
 ext2spice cthresh 0
 ext2spice subcircuit top on
@@ -27,8 +25,12 @@ class ExtractError(RuntimeError):
     pass
 
 
-def extract(layout_dir, cell, folder, timeout=600):
-    """Extract cell.mag from layout_dir into folder/cell.spice and return its path."""
+def extract(layout_dir, cell, folder, timeout=600, coupling=False):
+    """Extract cell.mag from layout_dir into folder/cell.spice and return its path.
+
+    With coupling, Magic's defaults extract the capacitance between nets too, not only that to
+    the substrate.
+    """
     layout_dir, folder = Path(layout_dir).resolve(), Path(folder).resolve()
     if not (layout_dir / f"{cell}.mag").is_file():
         raise ExtractError(f"no layout {layout_dir / cell}.mag")
@@ -42,7 +44,8 @@ def extract(layout_dir, cell, folder, timeout=600):
     netlist = folder / f"{cell}.spice"
     netlist.unlink(missing_ok=True)
     script = folder / "extract.tcl"
-    script.write_text(SCRIPT.format(layout=layout_dir, cell=cell, folder=folder, netlist=netlist))
+    script.write_text(SCRIPT.format(layout=layout_dir, cell=cell, folder=folder, netlist=netlist,
+                                    options="" if coupling else "extract no all\nextract do capacitance\n"))
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(script)],
                           cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout)
     (folder / "extract.log").write_text(done.stdout + done.stderr)

@@ -176,7 +176,7 @@ def round_netlist(sizes, folder, extracted):
     from ...layout import build_layout
     from . import floorplan
     build_layout(cell, folder / "layout", floorplan)
-    return extract.extract(folder / "layout", NAME, folder / "extracted")
+    return extract.extract(folder / "layout", NAME, folder / "extracted", coupling=True)
 
 
 def simulate(context, netlist, folder, vddio):
