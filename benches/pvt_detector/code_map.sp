@@ -26,6 +26,7 @@ Vclk CLK_Q 0 pulse(0 {vddio} {{period}} {{edge}} {{edge}} {{period/2 - edge}} {{
 set num_threads=1
 let t_read = 3.9*period
 let t_cap = 3*period + 1n
+let high = period/2 - 200p
 * Loop with option temp and alter, never reset, which would restore the first temperature.
 foreach temp {temps}
   foreach supply {supplies}
@@ -34,7 +35,7 @@ foreach temp {temps}
     let mode = {mode_level}*$supply
     alter @vddio_q[pwl] = [ 0 0 10n $&level ]
     alter @vmode[pwl] = [ 0 0 10n $&mode ]
-    alter @vclk[pulse] = [ 0 $&level 40n 200p 200p 19.8n 40n ]
+    alter @vclk[pulse] = [ 0 $&level $&period 200p 200p $&high $&period ]
     tran 200p $&t_read 0 20n uic
     meas tran pf find v(pf) at=$&t_read
     meas tran ps find v(ps) at=$&t_read

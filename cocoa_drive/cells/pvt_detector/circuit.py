@@ -22,10 +22,10 @@ class DetectorSizes:
     # charging devices: the first one in both modes, the second added in the 1.8 V mode
     charge_length_p: float = 4.0
     charge_length_n: float = 8.0
-    charge_p: list = field(default_factory=lambda: [4.0, 21.0])
+    charge_p: list = field(default_factory=lambda: [6.0, 28.0])
     charge_n: list = field(default_factory=lambda: [2.0, 3.6])
     # fingers of the second P device, so that no diffusion lies far from its well tap
-    charge_p_fingers: int = 3
+    charge_p_fingers: int = 2
     # gates that drive the charging devices
     drive_n: float = 6.0
     drive_p: float = 12.0
@@ -42,19 +42,23 @@ class DetectorSizes:
     # resistor (2 kohm/sq poly, 0.35 um wide)
     string_ohm: float = 60e3
     string_width: float = 2.85
-    bias_ohm: float = 75e3
+    string_switch: float = 8.0
+    bias_ohm: float = 50e3
+    bias_1v8_ohm: float = 12e3
     # comparator: input pair, mode switches, load mirror, tail and bias, second stage
     pair_w: float = 4.0
-    pair_l: float = 1.0
+    pair_l: float = 0.5
     switch_w: float = 4.0
     load_w: float = 4.0
-    load_l: float = 2.0
-    tail_w: float = 4.0
-    tail_l: float = 4.0
+    load_l: float = 1.0
+    tail_w: float = 8.0
+    tail_l: float = 2.0
+    # The second stage trips where the first balances: its PMOS matches the load and its NMOS
+    # sinks half the tail current, which the load carries at balance.
     stage_p_w: float = 4.0
     stage_p_l: float = 1.0
-    stage_n_w: float = 2.0
-    stage_n_l: float = 4.0
+    stage_n_w: float = 4.0
+    stage_n_l: float = 2.0
     # logic, the clock and reset gates, and the sample and reset delays in inverters of
     # delay_length
     logic_n: float = 1.0
@@ -62,8 +66,13 @@ class DetectorSizes:
     clock_n: float = 3.0
     clock_p: float = 6.0
     delay_length: float = 1.0
-    sample_stages: int = 4
-    reset_stages: int = 8
+    # stages before the sample and the reset, in the 1.8 V and the 3.3 V mode; the stages from
+    # slow_from on are longer, because the 3.3 V mode needs about as many nanoseconds from
+    # gates twice as fast
+    sample_stages: tuple = (2, 10)
+    reset_stages: tuple = (4, 12)
+    slow_from: int = 8
+    slow_length: float = 2.0
     # power-on clear: a long PMOS charging a MIM capacitor
     clear_length: float = 2.0
     clear_cap: tuple = (5.0, 5.0)
@@ -72,15 +81,14 @@ class DetectorSizes:
 Sizes = DetectorSizes
 
 
-def tap_nets(sizes, side):
-    """Every tap net of one detector with its share, lowest first."""
-    return sorted((share, f"tap_{side}{mode}_{level}")
-                  for mode, levels in sizes.taps[side].items() for level, share in levels.items())
+def tap_nets(sizes, side, mode):
+    """The taps of one detector and mode with their shares, lowest first."""
+    return sorted((share, f"tap_{side}{mode}_{level}") for level, share in sizes.taps[side][mode].items())
 
 
-def string_segments(sizes, side):
-    """(bottom, top, share of the string) of one detector's string, from VSS up to VDDIO_Q."""
-    nets = [(0.0, GROUND)] + tap_nets(sizes, side) + [(1.0, SUPPLY)]
+def string_segments(sizes, side, mode):
+    """(bottom, top, share of the string) of one string, from its switch up to VDDIO_Q."""
+    nets = [(0.0, f"sb_{side}{mode}")] + tap_nets(sizes, side, mode) + [(1.0, SUPPLY)]
     return [(low[1], high[1], high[0] - low[0]) for low, high in zip(nets, nets[1:])]
 
 
@@ -166,17 +174,26 @@ def build(sizes=None):
          inv("md0", "MODE_Q", "mode_b"), inv("md1", "mode_b", "mode_hi")])
     previous = "ck"
     taps = {}
-    for stage in range(sizes.reset_stages):
+    for stage in range(max(sizes.reset_stages)):
         net = f"dl{stage}"
-        add([inv(f"dl{stage}", previous, net, length=sizes.delay_length)])
+        length = sizes.slow_length if stage >= sizes.slow_from else sizes.delay_length
+        add([inv(f"dl{stage}", previous, net, length=length)])
         taps[stage + 1] = net
         previous = net
-    sample = taps[sizes.sample_stages]
-    add([inv("sk0", sample, "sck_b", n=2 * wn, p=2 * wp), inv("sk1", "sck_b", "sck", n=2 * wn, p=2 * wp)])
 
-    # reset from reset_stages after the clock rises until it falls
-    add([nand("rs0", ["ck", taps[sizes.reset_stages]], "rst_b", SUPPLY, GROUND, SUPPLY, cn, cp,
-              group="clock"),
+    # take the sample and reset delays of the mode, longer in the 3.3 V mode where the gates
+    # are faster
+    for name, stages in (("sd", sizes.sample_stages), ("rd", sizes.reset_stages)):
+        add([nand(f"{name}0", [taps[stages[0]], "mode_b"], f"{name}_a", SUPPLY, GROUND, SUPPLY, wn, wp,
+                  group="clock"),
+             nand(f"{name}1", [taps[stages[1]], "mode_hi"], f"{name}_b", SUPPLY, GROUND, SUPPLY, wn, wp,
+                  group="clock"),
+             nand(f"{name}2", [f"{name}_a", f"{name}_b"], f"{name}_y", SUPPLY, GROUND, SUPPLY, wn, wp,
+                  group="clock")])
+    add([inv("sk0", "sd_y", "sck_b", n=2 * wn, p=2 * wp), inv("sk1", "sck_b", "sck", n=2 * wn, p=2 * wp)])
+
+    # reset from the reset delay after the clock rises until it falls
+    add([nand("rs0", ["ck", "rd_y"], "rst_b", SUPPLY, GROUND, SUPPLY, cn, cp, group="clock"),
          inv("rs1", "rst_b", "rst", n=cn, p=cp)])
 
     # charging gates: on while CLK_Q is low and the reset is off, the second device in the
@@ -202,17 +219,27 @@ def build(sizes=None):
                       capacitor("n", GROUND, "cap_n", *sizes.cap_n)]
 
     # reference string and comparator bias
+    # one string for each detector and mode, switched on in its mode only
     for side in "pn":
-        for index, (bottom, top, share) in enumerate(string_segments(sizes, side)):
-            # fold a long segment into pieces in series, each with its own heads
-            pieces = max(1, math.ceil(share * sizes.string_ohm / RESISTANCE[("hres", sizes.string_width)][0]
-                                      / MAX_PIECE_UM))
-            length = resistor_length(share * sizes.string_ohm / pieces, "hres", sizes.string_width)
-            nets = [bottom] + [f"s{side}{index}_{piece}" for piece in range(1, pieces)] + [top]
-            for piece in range(pieces):
-                cell.passives.append(resistor(f"s{side}{index}_{piece}", nets[piece], nets[piece + 1],
-                                              length, width=sizes.string_width, kind="hres"))
+        for mode, enable in zip(MODES, ("mode_b", "mode_hi")):
+            bottom = f"sb_{side}{mode}"
+            add([group(f"sw{side}{mode}", [("nfet", "n", bottom, enable, GROUND, sizes.string_switch, 0.5)],
+                       SUPPLY, GROUND, SUPPLY, group="compare")])
+            for index, (low, high, share) in enumerate(string_segments(sizes, side, mode)):
+                # fold a long segment into pieces in series, each with its own heads
+                ohm = share * sizes.string_ohm
+                pieces = max(1, math.ceil(ohm / RESISTANCE[("hres", sizes.string_width)][0] / MAX_PIECE_UM))
+                length = resistor_length(ohm / pieces, "hres", sizes.string_width)
+                nets = [low] + [f"s{side}{mode}{index}_{piece}" for piece in range(1, pieces)] + [high]
+                for piece in range(pieces):
+                    cell.passives.append(resistor(f"s{side}{mode}{index}_{piece}", nets[piece],
+                                                  nets[piece + 1], length, width=sizes.string_width,
+                                                  kind="hres"))
     cell.passives.append(resistor("b", SUPPLY, "bias", resistor_length(sizes.bias_ohm, "xres", 0.35)))
+    # add bias current in the 1.8 V mode, where the comparators have a third of the overdrive
+    add([group("bb", [("pfet", "s", "bias_b", "mode_hi", SUPPLY, 4.0, 0.5)], SUPPLY, GROUND, SUPPLY,
+               group="compare")])
+    cell.passives.append(resistor("b2", "bias_b", "bias", resistor_length(sizes.bias_1v8_ohm, "xres", 0.35)))
     add([group("bias", [("nfet", "d", "bias", "bias", GROUND, sizes.tail_w, sizes.tail_l)],
                SUPPLY, GROUND, SUPPLY, group="compare")])
 
@@ -260,5 +287,6 @@ def build(sizes=None):
     cell.passives.append(capacitor("pc", GROUND, "pc_c", *sizes.clear_cap))
     add(flip_flop("lk", "lk_d", "sck", "sck_b", "LOCKED", None, sizes))
     # label the nets that the codes bench and the sizing runs probe
-    cell.probes = ["cap_p", "cap_n", "sck", "rst"] + [net for side in "pn" for _, net in tap_nets(sizes, side)]
+    cell.probes = ["cap_p", "cap_n", "sck", "rst", "gck", "agree"] + [f"c_{bit}" for bit, _, _ in BITS] + [
+        net for side in "pn" for mode in MODES for _, net in tap_nets(sizes, side, mode)]
     return cell

@@ -12,6 +12,7 @@ from pathlib import Path
 from ... import extract
 from .. import BENCHES, Sizing
 from ...netlist import NetlistError, read_subcircuits
+from . import codemap
 from .circuit import BITS, MODES, NAME, DetectorSizes, build
 
 CODES = BENCHES / NAME / "codes.sp"
@@ -162,7 +163,153 @@ def size(context):
                                   for level in ("lo", "hi")} for mode in MODES} for side in "pn"}
             sizes = replace(sizes, taps=taps)
     report, text = describe(rounds, vddio, sizes)
-    return Sizing(sizes, report, text)
+    mapped, map_text = code_map(context, Path(rounds[-1]["netlist"]), folder / "map", vddio)
+    report["code_map"] = mapped
+    return Sizing(sizes, report, text + map_text)
+
+
+def code_map(context, netlist, folder, vddio):
+    """The codes over the whole grid in both modes, one run per process and mode with the
+    temperature and supply looped inside, and the codes at 25 C, nominal supply, with low and
+    high MIM capacitance. Beside each grid point, the hand slews of the present driver."""
+    values = context.values
+    temps = sorted({point.temp for point in context.points})
+    tolerance = values["tolerance"]
+    supplies = (round(1 - tolerance, 4), 1.0, round(1 + tolerance, 4))
+    ports = subcircuit_ports(netlist, NAME)
+    pins = mode_pins(vddio)
+    jobs = [(process, mode, "nom", temps, supplies) for mode in MODES for process in PROCESSES]
+    jobs += [(process, mode, cap, (25.0,), (1.0,)) for cap in ("low", "high") for mode in MODES
+             for process in PROCESSES]
+
+    def one(job):
+        process, mode, cap, job_temps, job_supplies = job
+        text = codemap.deck_text(netlist, ports, context.library, process, vddio[mode], pins[mode],
+                                 job_temps, job_supplies, clk_mhz=values["clock"] / 1e6, cap=cap)
+        here = folder / f"{process}_{mode}_{cap}"
+        log = run_log(here, text, netlist)
+        return (process, mode, cap), codemap.read_points(log, job_temps, job_supplies)
+
+    with ThreadPoolExecutor(max_workers=context.workers) as pool:
+        results = dict(pool.map(one, jobs))
+
+    # judge the hand slew of the present driver with each point's codes
+    driver = load_driver(context)
+    by_bias = {(point.mode, point.process, point.temp, point.vddio): point for point in context.points}
+    rows, outside = [], []
+    for (process, mode, cap), points in results.items():
+        if cap != "nom":
+            continue
+        low, high = values["windows"][mode]
+        for point in points:
+            grid = by_bias[(mode, process, point["temp"], round(vddio[mode] * point["supply"], 4))]
+            row = {"mode": mode, "point": grid.name, "p_code": point["p_code"],
+                   "n_code": point["n_code"], "bits": point["bits"]}
+            if None in (point["p_code"], point["n_code"]):
+                row["rise_vns"] = row["fall_vns"] = None
+                rows.append(row)
+                continue
+            rise, fall = codemap.hand_slews(context.table, driver, grid, point["p_code"],
+                                            point["n_code"], pins[mode], values["cload"])
+            row.update(rise_vns=rise / 1e9, fall_vns=fall / 1e9)
+            rows.append(row)
+            for edge, slew in (("rise", rise), ("fall", fall)):
+                if not low <= slew <= high:
+                    outside.append({**row, "edge": edge, "window": (low / 1e9, high / 1e9)})
+    corners = {f"{process}_{mode}_{cap}": {"p_code": points[0]["p_code"], "n_code": points[0]["n_code"],
+                                           "bits": points[0]["bits"]}
+               for (process, mode, cap), points in results.items() if cap != "nom"}
+    return {"points": rows, "outside": outside, "capacitor_corners": corners}, \
+        describe_map(rows, outside, corners, temps, supplies)
+
+
+def mode_pins(vddio):
+    highest = max(vddio, key=vddio.get)
+    return {mode: int(mode == highest) for mode in vddio}
+
+
+def load_driver(context):
+    """The driver's saved sizes, which the hand slews of the code map use."""
+    from ..driver import DriverSizes
+    path = context.out / "sizes" / "driver.json"
+    if not path.is_file():
+        raise DetectorSizingError(f"no driver sizes at {path}; size the driver first")
+    return DriverSizes(**json.loads(path.read_text()))
+
+
+def run_log(folder, text, netlist):
+    """Run one code map deck and return its output, or the output of the last run of the same
+    deck and netlist."""
+    key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
+    cached = folder / "result.json"
+    if cached.is_file():
+        saved = json.loads(cached.read_text())
+        if saved.get("key") == key:
+            return saved["log"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+    (folder / "deck.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise DetectorSizingError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise DetectorSizingError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise DetectorSizingError(f"ngspice failed in {folder}, see run.log")
+    cached.write_text(json.dumps({"key": key, "log": result.stdout}) + "\n")
+    return result.stdout
+
+
+def code_text(code):
+    return "none" if code is None else str(code)
+
+
+def describe_map(rows, outside, corners, temps, supplies):
+    lines = ["", "## Code map", "",
+             "Codes (P/N) of the extracted layout of the last sizing round at every grid point, "
+             "read after the third CLK rise, one ngspice run per process and mode. A code of none "
+             "means that LOCKED was still low there, or that the pair was no thermometer code "
+             "(the bits are given).", ""]
+    for mode in MODES:
+        here = [row for row in rows if row["mode"] == mode]
+        counts = {}
+        for row in here:
+            for side in "pn":
+                key = (side, row[f"{side}_code"])
+                counts[key] = counts.get(key, 0) + 1
+        lines.append(f"{mode} mode: " + ", ".join(
+            f"{side.upper()} code {code_text(code)} at {counts.get((side, code), 0)} points"
+            for side in "pn" for code in (0, 1, 2, None)) + ".")
+        lines.append("")
+    lines += ["| mode | point | P | N | bits PF PS NF NS LOCKED | hand rise (V/ns) | hand fall (V/ns) |",
+              "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        bits = " ".join(str(row["bits"][name]) for name in ("pf", "ps", "nf", "ns", "locked"))
+        rise = "" if row["rise_vns"] is None else f"{row['rise_vns']:.3f}"
+        fall = "" if row["fall_vns"] is None else f"{row['fall_vns']:.3f}"
+        lines.append(f"| {row['mode']} | {row['point']} | {code_text(row['p_code'])} | "
+                     f"{code_text(row['n_code'])} | {bits} | {rise} | {fall} |")
+    judged = sum(2 for row in rows if row["rise_vns"] is not None)
+    lines += ["", f"Hand slews outside their window: {len(outside)} of {judged} judged "
+              f"({len(rows) - judged // 2} points have no code).", ""]
+    if outside:
+        lines += ["| mode | point | edge | hand slew (V/ns) | window (V/ns) |", "|---|---|---|---|---|"]
+        for row in outside:
+            slew = row["rise_vns"] if row["edge"] == "rise" else row["fall_vns"]
+            lines.append(f"| {row['mode']} | {row['point']} | {row['edge']} | {slew:.3f} | "
+                         f"{row['window'][0]:.3f} to {row['window'][1]:.3f} |")
+    lines += ["", "## Capacitor corners", "",
+              "Codes (P/N) at 25 C and nominal supply with low and high MIM capacitance.", "",
+              "| process | mode | low C | high C |", "|---|---|---|---|"]
+    for mode in MODES:
+        for process in PROCESSES:
+            low, high = corners[f"{process}_{mode}_low"], corners[f"{process}_{mode}_high"]
+            lines.append(f"| {process} | {mode} | {code_text(low['p_code'])}/{code_text(low['n_code'])} | "
+                         f"{code_text(high['p_code'])}/{code_text(high['n_code'])} |")
+    return "\n".join(lines) + "\n"
 
 
 def round_netlist(sizes, folder, extracted):
