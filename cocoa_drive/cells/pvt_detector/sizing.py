@@ -117,11 +117,11 @@ def place(voltages, vddio):
     for side in "pn":
         for mode in MODES:
             typical = voltages[(side, mode, "tt")]
-            levels = {level: (typical + voltages[(side, mode, FLANK[(side, level)])]) / 2 / vddio[mode]
-                      for level in ("lo", "hi")}
-            if not levels["lo"] < levels["hi"]:
+            flanks = {level: voltages[(side, mode, FLANK[(side, level)])] for level in ("lo", "hi")}
+            if not flanks["lo"] < typical < flanks["hi"]:
                 raise DetectorSizingError(f"{side.upper()} detector, {mode} mode: ss and ff do not "
-                                          f"lie on either side of tt ({levels})")
+                                          f"lie on either side of tt ({flanks}, tt {typical})")
+            levels = {level: (typical + flanks[level]) / 2 / vddio[mode] for level in ("lo", "hi")}
             taps.setdefault(side, {})[mode] = levels
     return taps
 
