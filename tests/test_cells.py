@@ -30,7 +30,7 @@ def test_a_registered_cell_builds_and_plans(kind, tmp_path):
     assert subcircuits[kind.name].ports == cell.ports
     found, _ = netlist.devices(path, kind.name)
     print(f"  {len(found)} devices read back, every one rated")
-    assert len(found) == len(cell.devices)
+    assert len(found) == len(cell.devices) + len(cell.passives)
 
     # check it and plan it without routing
     engine.check_cell(cell)

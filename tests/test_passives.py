@@ -145,14 +145,26 @@ def test_resistor_joins_take_the_taller_strip_in_either_order():
     (tech.check_mim, 1995, 20000, "1995 nm is outside 2000 to 40000 nm"),
     (tech.check_mim, 20000, 40005, "40005 nm is outside 2000 to 40000 nm"),
     (tech.check_mim, 20002, 20000, "off the 5 nm grid"),
-    (tech.check_xres, 345, 20000, "resistor width 345 nm is not the 350 nm"),
-    (tech.check_xres, 690, 20000, "resistor width 690 nm is not the 350 nm"),
+    (tech.check_xres, 345, 20000, "resistor width 345 nm of kind xres is not drawn"),
+    (tech.check_xres, 690, 20000, "resistor width 690 nm of kind xres is not drawn"),
     (tech.check_xres, 350, 505, "resistor length 505 nm is below 510 nm"),
     (tech.check_xres, 350, 20002, "off the 5 nm grid"),
 ])
 def test_sizes_past_the_limits_fail(check, width, length, message):
     with pytest.raises(ValueError, match=message):
         check(width, length)
+
+
+@pytest.mark.parametrize("width, length, message", [
+    (2845, 20000, "resistor width 2845 nm of kind hres is not drawn"),
+    (2855, 20000, "resistor width 2855 nm of kind hres is not drawn"),
+    (2850, 3005, "resistor length 3005 nm is below 3010 nm"),
+])
+def test_wide_resistor_sizes_past_the_limits_fail(width, length, message):
+    print(f"300 ohm/sq resistor {width} x {length} nm")
+    with pytest.raises(ValueError, match=message):
+        tech.check_xres(width, length, "hres")
+    tech.check_xres(2850, 3010, "hres")
 
 
 def test_sizes_at_the_limits_pass():
@@ -207,7 +219,7 @@ def test_zero_resistor_fails(trial):
 
 
 def test_resistor_width_other_than_the_kit_size_fails():
-    with pytest.raises(LayoutError, match="passive r0: resistor width 690 nm is not the 350 nm"):
+    with pytest.raises(LayoutError, match="passive r0: resistor width 690 nm of kind xres is not drawn"):
         engine.plan_mixed(one_chain_cell([20.0] * 3, width=0.69))
     engine.plan_mixed(one_chain_cell([20.0] * 3, width=0.35))
 
