@@ -213,8 +213,11 @@ The other rows are planned.
      - serious
      - The codes bench compares both bits with the bit pattern of the code table, and a pattern that
        is no thermometer code is an error at every corner.
-     - Planned for the corner detectors (step 5 of the order of work): the fault refs_swapped, held
-       against corner_codes_nominal, and a unit test of the codes bench's decoder with the pattern 01.
+     - The codes bench counts every bit that differs from the code table's pattern, so 01 is an error
+       at every corner. The fault refs_swapped (a patch of the sizing step, so both views carry it)
+       is held against corner_codes_nominal, and ``tests/test_detector.py`` refuses the pattern 01 in
+       the code map's decoder. corner_codes_nominal itself is not met yet (finding 51), so the fault
+       run shows the row failing but not that the swap alone fails it.
    * - 17
      - In the 3.3 V mode at ss, 25 °C, nominal supply and low MIM capacitance the N detector reads
        0.587 of VDDIO_Q against an upper reference of 0.584, so NCODE reads fast instead of slow, two
@@ -223,9 +226,12 @@ The other rows are planned.
      - minor
      - Either the legs absorb the whole code range (a factor of 1 + 2a in width) at a capacitor
        corner, or the detector is made insensitive to it. The sizing report says which.
-     - Planned for the corner detectors (step 5 of the order of work): the code map at the capacitor
-       corners in the sizing report. Planned for the full grid, the crossing run and the stretch rows
-       (step 10): the crossing run, which pairs slow devices with low C and fast devices with high C.
+     - The sizing report prints the codes at the five process corners with low and with high MIM
+       capacitance in both modes. In its run the 3.3 V-mode codes moved by up to two steps (2/1 at
+       low C and 0/0 at high C at every process), so the detector is not insensitive to the capacitor
+       corner and the legs do not yet absorb it. Which of the two fixes the block takes is open for
+       the leg control (step 7). Planned for step 10: the crossing run, which pairs slow devices with
+       low C and fast devices with high C.
    * - 18
      - A sweep with the older corner files under ``libs.tech/ngspice`` gave process spreads of ±9 %
        (NMOS) and ±14 % (PMOS) at 3.3 V and 0 °C, and ratios up to 4.24 across the 1.8 V-mode grid,
@@ -244,9 +250,12 @@ The other rows are planned.
      - serious
      - The detector device runs at the legs' gate drive. The tool prints the detectors' code map over
        the whole grid, and the legs are sized against it once the block is whole.
-     - Planned for the corner detectors (step 5 of the order of work): the code map, with the hand
-       slew at every grid point, in the sizing report. Planned for the leg control and the whole
-       block (step 7): the edges bench on ``outbuf`` with the codes that the detectors give.
+     - The charging devices' gates swing the full VDDIO_Q from logic gates on VDDIO_Q. The sizing
+       report carries the code map over the 75-point grid in both modes (one run per process and mode
+       on the extracted layout, temperature and supply looped with ``option temp``), with the hand
+       slew of the present driver at every point that has a code. The map is not yet usable: in its
+       run 43 of 75 points of the 1.8 V mode and 12 of the 3.3 V mode had no code (finding 51).
+       Planned for step 7: the edges bench on ``outbuf`` with the codes that the detectors give.
 
 Third round: the monitor and the whole block
 --------------------------------------------
@@ -649,3 +658,49 @@ Row 40 changed the design, and the rest hold or are open as stated.
      - holds
      - None.
      - Review runs only, not in CI.
+   * - 47
+     - The comparators hold the capacitor against taps of a resistor string. With a 3 MΩ string of
+       2 kΩ/sq poly, the tap-side device of each input pair turns off and on as the capacitor ramps
+       past, and its gate charge moved the taps by up to 300 mV at the sampling instant (schematic,
+       tt, 3.3 V mode).
+     - blocking
+     - One string for each detector and mode (60 kΩ of 300 ohm/sq poly, 2.85 µm wide, switched on in
+       its mode), input pairs of 4 × 0.5 µm, and taps set by the sizing step against their voltage at
+       the sampling instant. The residual error was below 2.1 mV after the last round.
+     - The sizing report's tap table, which gives each tap's target beside its voltage at the
+       sampling instant.
+   * - 48
+     - The sizing step's extraction counted only capacitance to the substrate. Magic's default
+       extraction, which signoff's matches (101 fF and 88 fF on the two capacitor nodes), adds about
+       60 fF from the MIM capacitor's metal4 plate to its metal3 plate, so the capacitor voltages of
+       the sizing rounds lay 6 % above those of the signoff run.
+     - serious
+     - The detector's sizing rounds extract with Magic's defaults (``extract.extract(...,
+       coupling=True)``). The driver's rounds keep the old extraction.
+     - The capacitor voltages of the signoff run's codes bench against the sizing report.
+   * - 49
+     - The two-stage comparator's second stage tripped about 0.6 V above the first stage's balance,
+       with a first-stage gain near 15, which gave about 40 mV of systematic offset.
+     - serious
+     - The second stage's PMOS matches the load and its NMOS sinks half the tail current, so it trips
+       where the first stage balances.
+     - The sizing rounds at tt in the 3.3 V mode (no error after the change).
+   * - 50
+     - On the extracted layout the sample and reset delays of the 1.8 V mode were twice those of the
+       schematic, and the reset began 19.5 ns after the CLK rise at ss (25 °C), so the capacitor was not
+       discharged and ss read fast.
+     - blocking
+     - MODE selects the delays: two and four inverters of L = 1 µm in the 1.8 V mode, ten and twelve
+       (the last four of L = 2 µm) in the 3.3 V mode. The sizing report's runs give the sample and
+       reset instants of every corner.
+     - The sizing runs (``sample_ns`` and ``reset_ns``).
+   * - 51
+     - In the 1.8 V mode the comparators settle 4 to 10 ns after the capacitor stops, and on the
+       extracted layout the sample falls about 9 ns after the CLK rise, so the measurements disagree
+       and LOCKED stays low at tt. The 3.3 V mode reads the right code at tt.
+     - blocking
+     - Not fixed. More bias current in the 1.8 V mode (a second bias resistor) did not close it. The
+       fixes left are a faster or clocked comparator, or a sample instant taken from the CLK edges
+       rather than from inverter delays.
+     - Rows corner_codes and corner_codes_nominal, which stay open in the pending list.
+

@@ -44,6 +44,8 @@ The tool's own decks are templates beside the ones that signoff runs. The tool f
 |---|---|---|
 | `benches/unit_sweep.sp` | the drive table, one run for each process and temperature | `build/char/runs/WORKER/sweep.cir` (kept only when a sweep fails) |
 | `benches/driver/sizing_slew.sp` | the sizing step of `driver`, one run for each checked corner and round | `build/outbuf/sizing/ROUND/runs/NN_CORNER/slew.sp` |
+| `benches/pvt_detector/codes.sp` with `sizing_probes.sp` | the sizing step of `pvt_detector`, one run for each process and mode and round | `build/outbuf/sizing/pvt_detector/ROUND/PROCESS_MODE/deck.sp` |
+| `benches/pvt_detector/code_map.sp` | the code map, one run for each process and mode, and one for each process, mode and MIM corner | `build/outbuf/sizing/pvt_detector/map/PROCESS_MODE_CAP/deck.sp` |
 
 The sizing transient of `driver` drives the same 50 Mb/s rise and fall as the edges bench, on the same `.param` timeline, and measures the slews and the signed crowbar charges under the edges bench's names and signs. It uses adaptive steps of at most 100 ps with tight step control (`reltol=1e-4`, `trtol=1`). The CI budget, section "Sizing transients", gives the comparison with fixed 5 ps steps and its cost. `tests/test_sizing.py` holds the two step controls within 1 % of each other on a small driver (`tests/cases/slew_small.spice`), against the 5 ps deck `tests/cases/sizing_slew_5ps.sp`.
 
@@ -60,7 +62,7 @@ Every view has a folder of its own under the output folder (`build/outbuf` by de
 
 ## Code
 
-The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_drive/cells/` holds a package for each cell. Today `driver` is the only cell.
+The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_drive/cells/` holds a package for each cell: `driver` and `pvt_detector`.
 
 | module | content |
 |---|---|
@@ -74,6 +76,7 @@ The package `cocoa_drive` holds the engine that every cell shares, and `cocoa_dr
 | `flow.py`, `report.py`, `cli.py` | the steps of each command, the sizing report writer and the command line |
 | `rating.py` | the rating bench, which runs the rating deck of a cell's bench folder |
 | `cells/__init__.py` | what a cell provides, and the cells of the block in order |
+| `cells/pvt_detector/` | the `pvt_detector` cell: `circuit.py`, `sizing.py` (the reference taps, on the schematic and then on the extracted layout) and `codemap.py` (the code map over the grid and the codes at the MIM corners) |
 | `cells/driver/` | the `driver` cell: `circuit.py`, `legs.py` (leg split and predriver sizes), `hand.py`, `points.py`, `transient.py` and `loop.py` (the slew loop), `report.py`, `plan.py` (floorplan), `currents.py` (the hand currents and widths of the leg metal), and its own checks `sense.py`, `compare.py` and `density.py` |
 
 ### Cells
@@ -132,6 +135,30 @@ DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so
 A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is NOR(dn_b, not enable), where `dn_b` selects the pull-down side when it is low. The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `dn_b` fall only after every pull-up gate is high. Because the pull-down side selects active low, its predriver needs no inverter for the polarity, and each side passes six gates from the sensed leg gates of the other side to its own: two sense gates, the select gate, the predriver's gate and two inverters. `up` reads both DOUT outputs, and `dn_b` reads them through the NOR `dn_d`. With VDDIO up and VDD absent, the keepers hold the DOUT shifter as if DOUT were low, so `dn_b` settles at 0 V and the pull-down side is selected. Every leg is then held off by the OE shifter alone, whose keepers hold OE low and with it every leg enable (`dn_b_v` and `oe_q_v` of `make vddio-first`, see below). The isolation input of the monitor, a later step, takes this job over. No delay is added after the sensing by default (`delay_stages` in the sizes adds pairs of inverters to both sides). The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
 
 OE passes two inverters on VDD before its shifter and four inverters (`enable_stages`) after it, so that when OE rises together with a DOUT change the leg enables arrive after `up` and `dn_b` have taken the new level. The two inverters on VDD match the DOUT shifter's input inverter, which a DOUT fall passes before its shifter core, so the order holds at low VDD too. Without them the enables came first, and the old DOUT level drove PAD by about a third of VDDIO before the new one (Design review findings, finding 25).
+
+### The `pvt_detector` cell
+
+The corner detectors measure the process once per CLK cycle and give two thermometer codes, PF and PS for the PMOS and NF and NS for the NMOS (11 fast, 10 typical, 00 slow). The whole cell runs from VDDIO_Q.
+
+| port | direction | domain | description |
+|---|---|---|---|
+| CLK_Q | input | VDDIO_Q | detector clock, 25 MHz |
+| MODE_Q | input | VDDIO_Q | high in the 3.3 V mode |
+| PF, PS | output | VDDIO_Q | P-corner code |
+| NF, NS | output | VDDIO_Q | N-corner code |
+| LOCKED | output | VDDIO_Q | high once the first code has reached the outputs |
+| VDDIO_Q | supply | | the only supply of the cell |
+| VSS | ground | | ground and substrate |
+
+While CLK_Q is low, a long-channel PMOS (L = 4 µm) charges one MIM capacitor (22 × 22 µm) from 0 V, and a long-channel NMOS (L = 8 µm) discharges another from VDDIO_Q. Their gates swing the full VDDIO_Q, like the legs' gates, so the reading follows the legs over temperature and supply as well as process. In the 1.8 V mode a second device is added on each side. When CLK_Q rises, charging stops and the capacitors hold. Each capacitor faces two comparators, one against each of its two reference taps. A flip-flop samples the comparators a delay after the rise, and the capacitors are reset from a longer delay until CLK_Q falls. MODE selects both delays, because the gates are about twice as fast in the 3.3 V mode. Each comparator is an NMOS pair with a PMOS mirror and a second stage, with one input pair for each mode behind its own switches. Each detector and mode has its own string of 300 Ω/sq poly (60 kΩ), switched on in its mode.
+
+A code reaches the outputs only when two measurements in a row agree. The sampled bits are compared with the last measurement, and a clock gate loads the output flip-flops on agreement. LOCKED rises with the first load. A power-on clear (a long PMOS into a small MIM capacitor) holds LOCKED low for the first cycles after VDDIO_Q comes up, so that the latch cannot power up locked.
+
+The sizing step places each tap halfway between the capacitor voltage at tt and at ss or ff, at 25 °C and nominal supply, first on the schematic and then in three rounds on the extracted layout. Each round corrects every tap by its error at the sampling instant, because the comparators' input pairs pull their taps as the capacitor ramps past. The sizing report `build/outbuf/report/pvt_detector.md` gives the taps, the gap to the nearest corner in mV, the capacitor voltage of every process in both modes, the code map over the grid with the hand slew of the present driver at each point, and the codes at low and high MIM capacitance. The code map runs on the extracted layout of the last round, because its parasitic capacitance moves the capacitor voltages by about 10 % against the schematic.
+
+The codes bench (`benches/pvt_detector/codes.sp`) ramps VDDIO_Q from 0 V, runs three CLK cycles, holds CLK_Q low for 1 µs in a charging half, restarts it and runs three cycles more. It prints `errors`, the count of code bits that differ from the corner's expected pattern over five checks after lock (a check with LOCKED low counts all four bits), the capacitor voltages at the sampling instant, and `iq_ua`, the supply current with CLK stopped.
+
+The detectors do not meet the specification yet. In the 1.8 V mode the comparators settle after the sample, so LOCKED stays low, and the code map and the MIM corners show codes that move with temperature, supply and capacitance (Design review findings, findings 17, 19 and 51). The rows corner_codes and corner_codes_nominal are on the open list. The supply current with CLK stopped is far above the 5 µA stretch row, because the strings and the comparators stay biased.
 
 ## Packages
 
@@ -298,6 +325,7 @@ The row is open and out of reach. On the driver of commit c12d89e (`make check`)
 | `leg_halved_layout` | the layout only: half the fingers of pull-down leg 0 | `lvs` |
 | `nonoverlap_removed` | the predrivers take DOUT directly, bypassing the nonoverlap generator | `spec:nonoverlap_gap_rise_3v3` |
 | `sense_partial` | the second pull-down sense gate reads legs 0 to 2 in place of 3 to 5 | the sense check (`make check`) |
+| `refs_swapped` | the sizing step: the two reference taps of the P detector change places in both modes | `spec:corner_codes_nominal` |
 
 Variants of these faults, with the result of one run of each, are kept in `tests/faults/variants/`.
 
