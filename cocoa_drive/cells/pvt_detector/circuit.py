@@ -44,7 +44,6 @@ class DetectorSizes:
     string_width: float = 2.85
     string_switch: float = 8.0
     bias_ohm: float = 50e3
-    bias_1v8_ohm: float = 12e3
     # comparator: input pair, mode switches, load mirror, tail and bias, second stage
     pair_w: float = 4.0
     pair_l: float = 0.5
@@ -236,10 +235,6 @@ def build(sizes=None):
                                                   nets[piece + 1], length, width=sizes.string_width,
                                                   kind="hres"))
     cell.passives.append(resistor("b", SUPPLY, "bias", resistor_length(sizes.bias_ohm, "xres", 0.35)))
-    # add bias current in the 1.8 V mode, where the comparators have a third of the overdrive
-    add([group("bb", [("pfet", "s", "bias_b", "mode_hi", SUPPLY, 4.0, 0.5)], SUPPLY, GROUND, SUPPLY,
-               group="compare")])
-    cell.passives.append(resistor("b2", "bias_b", "bias", resistor_length(sizes.bias_1v8_ohm, "xres", 0.35)))
     add([group("bias", [("nfet", "d", "bias", "bias", GROUND, sizes.tail_w, sizes.tail_l)],
                SUPPLY, GROUND, SUPPLY, group="compare")])
 
