@@ -42,6 +42,12 @@ DEVICE_CHARGE = {
 }
 
 
+# Mismatch of the thick-oxide devices (sigma of Vth times sqrt(W*L), V*um) and of the MIM
+# capacitor (relative sigma times sqrt(W*L), um), from the kit's combined models
+# (sw_mm_vth0_sky130_fd_pr__nfet_g5v0d10v5, ..._pfet_g5v0d10v5 and sw_mm_cmim in models_global).
+MISMATCH = {"nfet": 8.2e-3, "pfet": 12.0e-3, "mim": 4.7e-3}
+
+
 # Mean current per um of metal width. SkyWater publishes no electromigration rule for the
 # kit, so these are the estimates that the open_pdks maintainer scaled from another aluminium
 # process to the SKY130 metal thicknesses (open-source-silicon.dev forum, "max. allowed current

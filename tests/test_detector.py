@@ -151,3 +151,22 @@ def test_the_cell_has_every_port_and_labels_what_the_benches_probe():
     # the internal buffered MODE must not share a name with the port in any case
     assert "mode_q" not in {net.lower() for net in cell.nets()} - {"mode_q"} or \
         all(net != "mode_q" for net in cell.nets())
+
+
+def test_hand_sigma_of_the_p_capacitor_against_a_hand_calculation():
+    sizes = DetectorSizes()
+    volts = 1.8
+    cap_sigma, offset = sizing.hand_sigma(sizes, "p", "3v3", volts, 3.3)
+    # 12 mV*um over sqrt(6 x 4 um), doubled, over 3.3 - 0.95 V; and 0.47 %*um over 22 um
+    current = 2 * 12e-3 / (24 ** 0.5) / 2.35
+    capacitance = 4.7e-3 / 22
+    print(f"capacitor sigma {1e3 * cap_sigma:.2f} mV, comparator offset {1e3 * offset:.2f} mV")
+    assert cap_sigma == pytest.approx(volts * (current ** 2 + capacitance ** 2) ** 0.5, rel=1e-9)
+    assert 3.5e-3 < cap_sigma < 4.0e-3
+    # pair 4 x 0.5 um and load 4 x 1 um, two of each
+    assert offset == pytest.approx(((2 * 8.2e-3 ** 2 / 2) + (2 * 12e-3 ** 2 / 4)) ** 0.5, rel=1e-9)
+
+
+def test_hand_sigma_refuses_a_supply_below_the_threshold():
+    with pytest.raises(sizing.DetectorSizingError, match="no overdrive"):
+        sizing.hand_sigma(DetectorSizes(), "n", "1v8", 1.0, 0.8)

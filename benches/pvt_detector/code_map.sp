@@ -28,9 +28,9 @@ let t_read = 3.9*period
 let t_cap = 3*period + 1n
 let high = period/2 - 200p
 * Loop with option temp and alter, never reset, which would restore the first temperature.
-foreach temp {temps}
+foreach tdeg {temps}
   foreach supply {supplies}
-    option temp=$temp
+    option temp=$tdeg
     let level = {vddio_nom}*$supply
     let mode = {mode_level}*$supply
     alter @vddio_q[pwl] = [ 0 0 10n $&level ]
@@ -44,7 +44,7 @@ foreach temp {temps}
     meas tran lk find v(locked) at=$&t_read
     meas tran cp find v(xdut.cap_p) at=$&t_cap
     meas tran cn find v(xdut.cap_n) at=$&t_cap
-    echo "point temp=$temp supply=$supply level=$&level pf=$&pf ps=$&ps nf=$&nf ns=$&ns locked=$&lk cap_p=$&cp cap_n=$&cn"
+    echo "point temp=$tdeg supply=$supply level=$&level pf=$&pf ps=$&ps nf=$&nf ns=$&ns locked=$&lk cap_p=$&cp cap_n=$&cn"
     destroy all
   end
 end

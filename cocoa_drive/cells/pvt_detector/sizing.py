@@ -10,6 +10,7 @@ from dataclasses import asdict, replace
 from pathlib import Path
 
 from ... import extract
+from ...kit import DEVICE_CHARGE, MISMATCH
 from .. import BENCHES, Sizing
 from ...netlist import NetlistError, read_subcircuits
 from . import codemap
@@ -339,6 +340,29 @@ def simulate(context, netlist, folder, vddio):
         return dict(pool.map(one, jobs))
 
 
+def hand_sigma(sizes, side, mode, volts, vddio):
+    """Hand sigma in volts of a capacitor voltage and of a comparator's input offset.
+
+    The charging current moves by 2*sigma(Vth)/Vov in saturation and the capacitance by its own
+    mismatch. The offset takes both input devices and both load devices, the loads referred to the
+    input one for one, which bounds their share from above.
+    """
+    kind = "pfet" if side == "p" else "nfet"
+    widths = sizes.charge_p if side == "p" else sizes.charge_n
+    length = sizes.charge_length_p if side == "p" else sizes.charge_length_n
+    width = widths[0] + (widths[1] if mode == "1v8" else 0.0)
+    overdrive = vddio - DEVICE_CHARGE[kind]["vth"]
+    if overdrive <= 0:
+        raise DetectorSizingError(f"{side.upper()} detector, {mode} mode: no overdrive at {vddio} V")
+    current = 2 * MISMATCH[kind] / math.sqrt(width * length) / overdrive
+    cap_w, cap_l = sizes.cap_p if side == "p" else sizes.cap_n
+    capacitance = MISMATCH["mim"] / math.sqrt(cap_w * cap_l)
+    cap_sigma = volts * math.hypot(current, capacitance)
+    pair = math.sqrt(2) * MISMATCH["nfet"] / math.sqrt(sizes.pair_w * sizes.pair_l)
+    load = math.sqrt(2) * MISMATCH["pfet"] / math.sqrt(sizes.load_w * sizes.load_l)
+    return cap_sigma, math.hypot(pair, load)
+
+
 def describe(rounds, vddio, sizes):
     last = rounds[-1]
     voltages, targets = last["voltages"], last["targets"]
@@ -365,6 +389,18 @@ def describe(rounds, vddio, sizes):
         for mode in MODES:
             lines.append(f"| {side.upper()} | {mode} | " + " | ".join(
                 f"{voltages[(side, mode, process)]:.4f}" for process in PROCESSES) + " |")
+    lines += ["", "Hand sigma from the kit's mismatch parameters at tt, with the gap of each tap in "
+              "sigma. The target is at least 6 sigma.", "",
+              "| detector | mode | bit | capacitor sigma (mV) | comparator offset sigma (mV) | "
+              "total (mV) | gap (sigma) |", "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        cap_sigma, offset = hand_sigma(sizes, row["side"], row["mode"],
+                                       voltages[(row["side"], row["mode"], "tt")], vddio[row["mode"]])
+        total = math.hypot(cap_sigma, offset)
+        row.update(cap_sigma_mv=1e3 * cap_sigma, offset_sigma_mv=1e3 * offset,
+                   gap_sigma=row["gap_mv"] / (1e3 * total))
+        lines.append(f"| {row['side'].upper()} | {row['mode']} | {row['bit']} | {1e3 * cap_sigma:.2f} | "
+                     f"{1e3 * offset:.2f} | {1e3 * total:.2f} | {row['gap_sigma']:.1f} |")
     report = {"references": rows, "sizes": asdict(sizes),
               "voltages": {f"{s}_{m}_{p}": v for (s, m, p), v in voltages.items()}}
     return report, "\n".join(lines) + "\n"
