@@ -227,9 +227,9 @@ The other rows are planned.
      - Either the legs absorb the whole code range (a factor of 1 + 2a in width) at a capacitor
        corner, or the detector is made insensitive to it. The sizing report says which.
      - The sizing report prints the codes at the five process corners with low and with high MIM
-       capacitance in both modes. In its run the 3.3 V-mode codes moved by up to two steps (2/1 at
-       low C and 0/0 at high C at every process), so the detector is not insensitive to the capacitor
-       corner and the legs do not yet absorb it. Which of the two fixes the block takes is open for
+       capacitance in both modes. In the run of commit 6f33c15 the 3.3 V-mode codes were 2/1 (P/N) at
+       low C and 0/0 at high C at every process except sf, so the detector reads the capacitor corner
+       rather than the process, and the legs do not yet absorb it. Which of the two fixes the block takes is open for
        the leg control (step 7). Planned for step 10: the crossing run, which pairs slow devices with
        low C and fast devices with high C.
    * - 18
@@ -253,8 +253,10 @@ The other rows are planned.
      - The charging devices' gates swing the full VDDIO_Q from logic gates on VDDIO_Q. The sizing
        report carries the code map over the 75-point grid in both modes (one run per process and mode
        on the extracted layout, temperature and supply looped with ``option temp``), with the hand
-       slew of the present driver at every point that has a code. The map is not yet usable: in its
-       run 43 of 75 points of the 1.8 V mode and 12 of the 3.3 V mode had no code (finding 51).
+       slew of the present driver at every point that has a code. The map is not yet usable: in the
+       run of commit 6f33c15, 30 of 75 points of the 1.8 V mode and 11 of the 3.3 V mode had no P
+       code, and at 25 °C and nominal supply only ss and fs read their process code in both modes
+       (findings 51 and 52). Two of 216 hand slews left their window.
        Planned for step 7: the edges bench on ``outbuf`` with the codes that the detectors give.
 
 Third round: the monitor and the whole block
@@ -695,12 +697,25 @@ Row 40 changed the design, and the rest hold or are open as stated.
        reset instants of every corner.
      - The sizing runs (``sample_ns`` and ``reset_ns``).
    * - 51
-     - In the 1.8 V mode the comparators settle 4 to 10 ns after the capacitor stops, and on the
-       extracted layout the sample falls about 9 ns after the CLK rise, so the measurements disagree
-       and LOCKED stays low at tt. The 3.3 V mode reads the right code at tt.
+     - In the 1.8 V mode the comparators settle 3.4 to 5.5 ns after a 20 mV step on the schematic
+       (4.3 to 8 ns at ss, 1.62 V), about twice that on the extracted layout, and the sample falls
+       about 9 ns after the CLK rise, so near a tap the measurements disagree. At tt in the sizing
+       run the N detector read slow (NF = 0) with the capacitor 19 mV below its tap. A second bias
+       resistor for the 1.8 V mode starved the comparators' headroom, and a step test gave no output
+       transition with it, so it was taken out again.
      - blocking
-     - Not fixed. More bias current in the 1.8 V mode (a second bias resistor) did not close it. The
-       fixes left are a faster or clocked comparator, or a sample instant taken from the CLK edges
-       rather than from inverter delays.
+     - Not fixed. The fixes left are a faster or clocked comparator, or a sample instant taken from
+       the CLK edges rather than from inverter delays, which vary by about four times from 3.63 V to
+       1.62 V.
      - Rows corner_codes and corner_codes_nominal, which stay open in the pending list.
+   * - 52
+     - The comparators' input pairs are 4 × 0.5 µm, small so that their gate charge disturbs the taps
+       little (finding 47). From the kit's mismatch parameters their offset is 11.8 mV (one sigma, both
+       input and both load devices), against 3.1 to 3.9 mV for the capacitor voltage. The gaps of the
+       sizing run of commit 6f33c15 are then 7.0 sigma for the P detector in the 1.8 V mode, 3.9 to
+       4.1 sigma in the 3.3 V mode, and 1.3 to 1.9 sigma for the N detector, against the 6 sigma
+       target.
+     - serious
+     - Not fixed. Larger pairs need taps of lower impedance or a preamplifier in front of them.
+     - The sizing report's sigma table, and corner_codes over 30 samples, which stays open.
 

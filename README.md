@@ -154,11 +154,11 @@ While CLK_Q is low, a long-channel PMOS (L = 4 µm) charges one MIM capacitor (2
 
 A code reaches the outputs only when two measurements in a row agree. The sampled bits are compared with the last measurement, and a clock gate loads the output flip-flops on agreement. LOCKED rises with the first load. A power-on clear (a long PMOS into a small MIM capacitor) holds LOCKED low for the first cycles after VDDIO_Q comes up, so that the latch cannot power up locked.
 
-The sizing step places each tap halfway between the capacitor voltage at tt and at ss or ff, at 25 °C and nominal supply, first on the schematic and then in three rounds on the extracted layout. Each round corrects every tap by its error at the sampling instant, because the comparators' input pairs pull their taps as the capacitor ramps past. The sizing report `build/outbuf/report/pvt_detector.md` gives the taps, the gap to the nearest corner in mV, the capacitor voltage of every process in both modes, the code map over the grid with the hand slew of the present driver at each point, and the codes at low and high MIM capacitance. The code map runs on the extracted layout of the last round, because its parasitic capacitance moves the capacitor voltages by about 10 % against the schematic.
+The sizing step places each tap halfway between the capacitor voltage at tt and at ss or ff, at 25 °C and nominal supply, first on the schematic and then in three rounds on the extracted layout. Each round corrects every tap by its error at the sampling instant, because the comparators' input pairs pull their taps as the capacitor ramps past. The sizing report `build/outbuf/report/pvt_detector.md` gives the taps, the gap to the nearest corner in mV and in hand sigma (from the kit's mismatch parameters for the charging device, the MIM capacitor and the comparator), the capacitor voltage of every process in both modes, the code map over the grid with the hand slew of the present driver at each point, and the codes at low and high MIM capacitance. The code map runs on the extracted layout of the last round, because its parasitic capacitance moves the capacitor voltages by about 10 % against the schematic.
 
 The codes bench (`benches/pvt_detector/codes.sp`) ramps VDDIO_Q from 0 V, runs three CLK cycles, holds CLK_Q low for 1 µs in a charging half, restarts it and runs three cycles more. It prints `errors`, the count of code bits that differ from the corner's expected pattern over five checks after lock (a check with LOCKED low counts all four bits), the capacitor voltages at the sampling instant, and `iq_ua`, the supply current with CLK stopped.
 
-The detectors do not meet the specification yet. In the 1.8 V mode the comparators settle after the sample, so LOCKED stays low, and the code map and the MIM corners show codes that move with temperature, supply and capacitance (Design review findings, findings 17, 19 and 51). The rows corner_codes and corner_codes_nominal are on the open list. The supply current with CLK stopped is far above the 5 µA stretch row, because the strings and the comparators stay biased.
+The detectors do not meet the specification yet. In the 1.8 V mode the comparators settle after the sample near a tap, the comparators' offset (11.8 mV, one sigma) leaves the N detector's taps 1.3 to 1.9 sigma from the nearest corner, and the code map and the MIM corners show codes that move with temperature, supply and capacitance (Design review findings, findings 17, 19, 51 and 52). The rows corner_codes and corner_codes_nominal are on the open list. The supply current with CLK stopped is far above the 5 µA stretch row, because the strings and the comparators stay biased.
 
 ## Packages
 
