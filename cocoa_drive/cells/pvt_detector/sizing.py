@@ -85,28 +85,7 @@ def parse(text):
 
 def run(folder, text, netlist):
     """Run one sizing deck, or take its figures from the last run of the same deck and netlist."""
-    key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
-    cached = folder / "result.json"
-    if cached.is_file():
-        saved = json.loads(cached.read_text())
-        if saved.get("key") == key:
-            return saved["figures"]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (folder / "deck.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise DetectorSizingError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise DetectorSizingError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise DetectorSizingError(f"ngspice failed in {folder}, see run.log")
-    figures = parse(result.stdout)
-    cached.write_text(json.dumps({"key": key, "figures": figures}) + "\n")
-    return figures
+    return parse(run_log(folder, text, netlist))
 
 
 def place(voltages, vddio):
@@ -239,13 +218,13 @@ def load_driver(context):
 
 
 def run_log(folder, text, netlist):
-    """Run one code map deck and return its output, or the output of the last run of the same
-    deck and netlist."""
+    """Run one deck of the sizing step and return its output, or the output of the last run of
+    the same deck and netlist."""
     key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()
     cached = folder / "result.json"
     if cached.is_file():
         saved = json.loads(cached.read_text())
-        if saved.get("key") == key:
+        if saved.get("key") == key and "log" in saved:
             return saved["log"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
