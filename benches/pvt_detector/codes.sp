@@ -84,17 +84,19 @@ while index < length(at_list)
   let index = index + 1
 end
 
-* take the capacitor voltages at the sampling instants of the last two rises before the stop
-let at4 = 2*period + 1n
-let at5 = 3*period + 1n
-meas tran cap_p_4 find v(xdut.cap_p) at=$&at4
-meas tran cap_p_5 find v(xdut.cap_p) at=$&at5
-meas tran cap_n_4 find v(xdut.cap_n) at=$&at4
-meas tran cap_n_5 find v(xdut.cap_n) at=$&at5
-let cap_p_v = cap_p_5
-let cap_n_v = cap_n_5
-let cap_p_share = cap_p_5/io_supply
-let cap_n_share = cap_n_5/io_supply
+* take the capacitor voltages where the flip-flops sample the second and third measurements
+let from_2 = 2*period
+let from_3 = 3*period
+meas tran sample_2 when v(xdut.sck)=$&half rise=1 from=$&from_2
+meas tran sample_3 when v(xdut.sck)=$&half rise=1 from=$&from_3
+meas tran cap_p_2 find v(xdut.cap_p) at=$&sample_2
+meas tran cap_p_3 find v(xdut.cap_p) at=$&sample_3
+meas tran cap_n_2 find v(xdut.cap_n) at=$&sample_2
+meas tran cap_n_3 find v(xdut.cap_n) at=$&sample_3
+let cap_p_v = cap_p_3
+let cap_n_v = cap_n_3
+let cap_p_share = cap_p_3/io_supply
+let cap_n_share = cap_n_3/io_supply
 
 * take the supply current with CLK stopped, after lock
 let iq_from = t_stop + 500n
