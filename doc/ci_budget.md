@@ -38,6 +38,34 @@ The signoff run is four fifths of the pass, and its 68 edges runs (34 for the ro
 
 Both runs built the same sizes, netlist and GDS, and every figure of every edges run is the same in both. The rating runs moved by at most 0.005 % with KLU. Of the 3.4 minutes that the spec check gained, KLU in the rating bench accounts for about 1.3 (2.6 minutes of run time on two cores). The rest came from the edges runs, whose deck was the same in both runs and which took 18 % less time in the second, which is how much this machine moves between runs (section "Solver").
 
+## Corner detectors
+
+The corner detectors add the `pvt_detector` sizing step to `make` and 320 codes runs to the signoff run (310 for the rows corner_codes and corner_codes_nominal, 10 for the fault refs_swapped). The sizing step runs ten decks in each of four rounds (one on the schematic, three on the extracted layout, each with a layout and a Magic extraction), ten code map runs that loop 15 grid points each, and twenty runs at the MIM corners. Its runs are cached by deck and netlist, so the fault's rebuild takes them from the cache.
+
+A codes run was not timed alone on a core before the bench entered CI. In a signoff run of six runs at a time on six cores, a codes run took 7.3 s on average (310 runs), and in the timed two-core run below 6.0 s (310 runs, at most 10.4 s). About 4 s of each is the loading of the kit's models. The deck already runs only the cycles that it needs: three CLK rises to lock, the stop of 1 µs and three rises after it.
+
+`.ci/run` was timed in a clean clone of commit 4e2a7e0 with an empty HOME and `CI=true`, pinned to two cores with `taskset -c 6,7` on the 8-core machine, while other work ran on the other six cores for most of its time (the detector's sizing runs and one signoff sim), so its figures read slow.
+
+| part | commit 4e2a7e0 |
+|---|---|
+| install | 22 s |
+| `make`: the driver's sizing and views, then the detector's | 16 min 36 s |
+| unit tests (358) and the sense check | 1 min 21 s |
+| signoff spec check (edges, rating and codes) | 36 min 42 s |
+| signoff faults check | 37 min 46 s |
+| whole `.ci/run` | 92 min 49 s, SIGNOFF OPEN, exit 0 |
+
+| item | runs in a CI pass | seconds per run (mean, max) | minutes of run time |
+|---|---|---|---|
+| edges, 17 CI corners in both modes | 34 | 64.2, 80.9 | 36.4 |
+| rating | 34 | 9.2, 13.3 | 5.2 |
+| codes, five process corners in both modes, nominal and 30 samples | 310 | 6.0, 10.4 | 31.0 |
+| fault leg_halved (edges, 1.8 V mode) | 17 | 154.2, 342.4 | 43.7 |
+| fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 134.0, 264.8 | 38.0 |
+| fault refs_swapped (codes, nominal) | 10 | 11.2, 17.8 | 1.9 |
+
+The pass does not fit the 48 minutes that the detectors' step allows, nor the 60 minutes of the CI aim, and it stays below the 110 minutes that a landing allows. The faults check runs more simulations at once than it has cores, so its seconds per run are more than CPU seconds. The open row `plan:budget:ci_minutes` carries the figure. The largest items are the edges runs of the rows and of the two faults, the codes runs, and the detector's sizing step in `make`.
+
 ## Edges bench with the OE turnaround cases
 
 The driver repairs after extraction added two OE turnaround cases to the edges bench (30 ns more of simulated time, and a start with OE low) and the driver changed with them (the OE delay, the active-low pull-down select and its enable inverters, 638 extracted transistors against 623, and the leg metal spread over four rows). Which of the driver's changes costs the most run time was not measured. One edges run at tt in the 3.3 V mode was timed alone on one core before the bench entered CI, from its deck to its log as in the ledger:
