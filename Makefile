@@ -12,7 +12,7 @@ SIGNOFF_RUN = set -o pipefail; signoff run signoff/outbuf.toml | tee build/signo
 # commands and the fault builds by name (python3 -m cocoa_drive, make size).
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all install size test check signoff pulse vddio-first toggle lock clean
+.PHONY: all install size test check signoff pulse vddio-first oe-settled oe-skew toggle lock clean
 .DELETE_ON_ERROR:
 
 all: size
@@ -56,6 +56,14 @@ pulse: size
 
 vddio-first: size
 	signoff sim signoff/driver_runs.toml vddio_first --at vddio_nom=1.8,3.3
+
+# OE-off current of a long settled transient beside the operating point, at the hottest
+# corner with the most leakage
+oe-settled: size
+	signoff sim signoff/driver_runs.toml enable_settled --corner ff_100C_hi --at vddio_nom=1.8,3.3
+
+oe-skew: size
+	signoff sim signoff/driver_runs.toml enable_skew --at vddio_nom=1.8,3.3
 
 # Toggle at the corners with the most leg current: ff_0C_hi has the fast codes, which put each
 # side's current on the fewest fingers, and sf_0C_hi carries the most mean current.

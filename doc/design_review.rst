@@ -378,10 +378,12 @@ figures before (commit c009913, or dcfdcde where said, with the same netlist and
        10 % of VDDIO when OE rises with a DOUT change. The edges bench adds that case and prints the
        figure, which a row of the project's own holds.
      - OE passes two inverters on VDD before its shifter and four after it. The row
-       ``oe_turnaround`` (at most 10 %) holds the edges bench's ``oe_turnaround_pct`` at every CI
-       corner in both modes. In the 3.3 V mode PAD moved toward the old level by 23.6 % at tt and
-       22.0 % at ff_0C_hi before (2.43 and 2.61 V before a fall, dcfdcde), and by 0.10 % and 0.09 %
-       after. The largest figure after is 0.21 % (ss_0C_lo, 1.8 V mode).
+       ``oe_turnaround`` (at most 10 %) holds the enable bench's ``oe_turnaround_pct`` at every CI
+       corner in both modes (the edges bench carried the case until rows 62 and 63). In the 3.3 V
+       mode PAD moved toward the old level by 23.6 % at tt and 22.0 % at ff_0C_hi before (2.43 and
+       2.61 V before a fall, dcfdcde), and by 0.10 % and 0.09 % after. The largest figure after is
+       0.21 % (ss_0C_lo, 1.8 V mode), in the edges bench of commit 2d4954a and in the enable bench
+       on the driver of commit 5d76ce9 alike.
    * - 26
      - The shortest DOUT pulse that takes PAD to 90 % of the far rail in the 1.8 V mode is 7.3 ns at
        tt and 11.3 ns at ss_0C_lo, where a 9.25 ns pulse moves PAD by 0.3 %. The nonoverlap wait and
@@ -719,3 +721,44 @@ Row 40 changed the design, and the rest hold or are open as stated.
      - Not fixed. Larger pairs need taps of lower impedance or a preamplifier in front of them.
      - The sizing report's sigma table, and corner_codes over 30 samples, which stays open.
 
+Cases of the enable bench
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These rows come from moving the OE cases out of the edges bench, on the driver of commit 5d76ce9.
+Rows 53 to 61 are the plan's fourth round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 62
+     - A targeted mutant feeds ``oe_b`` from ``oe_q``, so that the pull-down base enable and every
+       code-step and 1.8 V-mode enable skip the four enable stages. Every row held:
+       ``oe_turnaround`` moved from 0.210 to 0.257 % and ``oe_hiz`` read the same. With
+       ``enable_stages`` set to 0 every row held too, and no leg gate of the old level left its off
+       rail by more than 28 mV when OE and DOUT changed together. The two inverters on VDD alone keep
+       the order of finding 25.
+     - holds
+     - None to the circuit. The stages are margin for a DOUT change that arrives after the OE rise,
+       which the README now states: DOUT may follow OE by 469 ps at the worst CI corner (ff_0C_hi,
+       3.3 V mode) with the stages, 492 ps with the mutant, whose pull-up base leg still waits for
+       them, and 234 ps without any. The mutant is kept as a listed variant.
+     - ``make oe-skew`` at every CI corner in both modes, on the driver and on both variants, and
+       the enable bench's ``old_gate_v`` at every CI corner in CI. ``tests/test_skew.py`` runs the
+       search on a stand-in driver.
+   * - 63
+     - The edges bench took the OE-off PAD current as the largest pin current over the last 30 ns of
+       each DOUT level in a transient. It read 0.002 to 0.15 µA, and KLU alone moved it from 0.072
+       to 0.150 µA (fs_100C_lo, 3.3 V mode), because the charging current of the pad capacitance at
+       the solver's tolerance exceeds the leakage.
+     - minor
+     - The enable bench reads the pin current from the operating point with OE low, at both DOUT
+       levels. On the driver of commit 5d76ce9 it is 8 pA to 49 nA over the CI corners.
+     - ``make oe-settled`` at ff_100C_hi in both modes: the mean pin current over the last
+       microsecond of a 2 µs settled transient agrees with the operating point within 0.12 %, while
+       the largest sample reads 3 to 35 times higher.

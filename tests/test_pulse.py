@@ -1,18 +1,17 @@
 """Shortest-pulse search on a stand-in driver"""
 
 import math
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from stand_in import run_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "driver" / "pulse.sp"
 CASES = ROOT / "tests" / "cases"
 STAND_IN = CASES / "pulse_stand_in.spice"
 LOAD = 20e-12
-FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 # PAD moves through a resistor into 20 pF, so 90 % takes R*C*ln(10)
 LN10 = math.log(10)
@@ -36,13 +35,7 @@ def run_search(folder, r_up, r_down, r_leak=1e12, r_tc=0.0, control=None, stand_
     ]
     if control:
         header += [".control", control, ".endc"]
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = folder / "pulse.sp"
-    deck.write_text("\n".join(header) + "\n" + body)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                          timeout=300)
-    figures = {name: float(value) for name, value in FIGURE.findall(done.stdout)}
-    return done.returncode, done.stdout, figures
+    return run_bench(folder, BENCH, header, timeout=300)
 
 
 @pytest.mark.parametrize("widths", [(11.5e-9, 6.9e-9), (6.9e-9, 11.5e-9)], ids=["low-longer", "high-longer"])

@@ -13,19 +13,10 @@
 .param bit_slow = 20n
 .param bit_fast = 2.5n
 .param pattern_bits = 23
-.param t_turn_fall = 2n
-.param t_term_off = {t_turn_fall + 20n}
 .param t_rise = {1/(clk_mhz*1e6)}
 .param t_fall = {t_rise + bit_slow}
 .param t_pattern = {t_fall + bit_slow}
-.param t_oe = {t_pattern + pattern_bits*bit_fast + 20n}
-.param t_high = {t_oe + 10n}
-
-* The 1 kohm and the 20 pF load settle with a 20 ns time constant. DOUT is held high
-* for 12 time constants, so that the current window sees leakage and not the load settling.
-.param t_low = {t_high + 240n}
-.param t_turn_rise = {t_low + 50n}
-.param t_stop = {t_turn_rise + 30n}
+.param t_stop = {t_pattern + pattern_bits*bit_fast + 20n}
 
 Xdut DOUT OE MODE PCODE1 PCODE0 NCODE1 NCODE0 PAD VDD VSS VDDIO_Q VDDIO VSSIO driver
 
@@ -42,15 +33,10 @@ Vpcode1 PCODE1 0 {pf_level}
 Vpcode0 PCODE0 0 {ps_level}
 Vncode1 NCODE1 0 {nf_level}
 Vncode0 NCODE0 0 {ns_level}
-* OE rises together with each DOUT change of the turnaround cases, PAD resting at VDDIO/2
-Voe OE 0 pwl(0 0 {t_turn_fall} 0 {t_turn_fall + edge} {vdd} {t_oe} {vdd} {t_oe + edge} 0
-+ {t_turn_rise} 0 {t_turn_rise + edge} {vdd})
+Voe OE 0 {vdd}
 
-* drive DOUT: the first turnaround fall, one rise and one fall at 50 Mb/s,
-* 00000100000111110111110 at 400 Mb/s, high and low with OE low, then the second
-* turnaround rise
-Vdout DOUT 0 pwl(0 {vdd}
-+ {t_turn_fall} {vdd} {t_turn_fall + edge} 0
+* drive DOUT: one rise and one fall at 50 Mb/s, then 00000100000111110111110 at 400 Mb/s
+Vdout DOUT 0 pwl(0 0
 + {t_rise} 0 {t_rise + edge} {vdd}
 + {t_fall} {vdd} {t_fall + edge} 0
 + {t_pattern + 5*bit_fast} 0 {t_pattern + 5*bit_fast + edge} {vdd}
@@ -58,27 +44,16 @@ Vdout DOUT 0 pwl(0 {vdd}
 + {t_pattern + 11*bit_fast} 0 {t_pattern + 11*bit_fast + edge} {vdd}
 + {t_pattern + 16*bit_fast} {vdd} {t_pattern + 16*bit_fast + edge} 0
 + {t_pattern + 17*bit_fast} 0 {t_pattern + 17*bit_fast + edge} {vdd}
-+ {t_pattern + 22*bit_fast} {vdd} {t_pattern + 22*bit_fast + edge} 0
-+ {t_high} 0 {t_high + edge} {vdd}
-+ {t_low} {vdd} {t_low + edge} 0
-+ {t_turn_rise} 0 {t_turn_rise + edge} {vdd})
++ {t_pattern + 22*bit_fast} {vdd} {t_pattern + 22*bit_fast + edge} 0)
 
-* load PAD through the pin current sense, and switch in 1 kohm to VDDIO/2 for the
-* turnaround cases and with OE low
+* load PAD through the pin current sense
 Vpad PAD LOAD 0
 Cload LOAD 0 {cload}
-Sterm LOAD TERM TERM_ON 0 termination
-Vterm TERM 0 {io_supply/2}
-Vterm_on TERM_ON 0 pwl(0 1 {t_term_off} 1 {t_term_off + edge} 0 {t_oe} 0 {t_oe + edge} 1)
-.model termination sw vt=0.5 vh=0 ron=1k roff=1e12
 
 * pass the timeline to the measurements
 .csparam t_rise = {t_rise}
 .csparam t_fall = {t_fall}
 .csparam t_pattern = {t_pattern}
-.csparam t_low = {t_low}
-.csparam t_turn_fall = {t_turn_fall}
-.csparam t_turn_rise = {t_turn_rise}
 .csparam t_stop = {t_stop}
 .csparam bit_fast = {bit_fast}
 .csparam edge = {edge}
@@ -90,8 +65,7 @@ Vterm_on TERM_ON 0 pwl(0 1 {t_term_off} 1 {t_term_off + edge} 0 {t_oe} 0 {t_oe +
 * With the default tolerances the clipped crowbar charge and the gaps drift well away
 * from a run with 5 ps steps.
 .options reltol=1e-4 trtol=1
-* The default solver stays, because with KLU the OE-off current and one clipped crowbar
-* charge moved by more than 0.1 %.
+* The default solver stays, because with KLU a clipped crowbar charge moved by 1.8 %.
 
 .control
 set num_threads=1
@@ -183,36 +157,13 @@ while bit < length(pattern)
 end
 let eye_pct = 100*(high_min - low_max)/io_supply
 
-* take the largest PAD pin current over the last 30 ns of each DOUT level with OE low
-let pin_current = abs(i(vpad))
-let high_from = t_low - 30n
-let low_from = t_turn_rise - 30n
-meas tran pin_high_a max pin_current from=$&high_from to=$&t_low
-meas tran pin_low_a max pin_current from=$&low_from to=$&t_turn_rise
-let oe_off_ua = 1e6*(pin_high_a + pin_low_a + abs(pin_high_a - pin_low_a))/2
-
-* Take the largest move of PAD toward the old DOUT level when OE rises with a DOUT
-* change, from the OE edge until PAD has moved a tenth of VDDIO the right way.
-let pad_40 = 0.4*io_supply
-let pad_60 = 0.6*io_supply
-meas tran turn_fall_rest find v(pad) at=$&t_turn_fall
-meas tran turn_fall_away when v(pad)=$&pad_40 fall=1 from=$&t_turn_fall
-meas tran turn_fall_peak max v(pad) from=$&t_turn_fall to=$&turn_fall_away
-meas tran turn_rise_rest find v(pad) at=$&t_turn_rise
-meas tran turn_rise_away when v(pad)=$&pad_60 rise=1 from=$&t_turn_rise
-meas tran turn_rise_dip min v(pad) from=$&t_turn_rise to=$&turn_rise_away
-let toward_high = turn_fall_peak - turn_fall_rest
-let toward_low = turn_rise_rest - turn_rise_dip
-let oe_turnaround_pct = 100*(toward_high + toward_low + abs(toward_high - toward_low))/(2*io_supply)
-
 * print the figures
 print delay high_min low_max
 print delay_rise_ns delay_fall_ns delay_skew_ns
 print slew_rise_vns slew_fall_vns
 print crowbar_rise_pct crowbar_fall_pct crowbar_rise_signed_pct crowbar_fall_signed_pct
 print gap_rise_ps gap_fall_ps
-print eye_pct oe_off_ua
-print turn_fall_peak turn_rise_dip oe_turnaround_pct
+print eye_pct
 .endc
 
 .end

@@ -136,6 +136,8 @@ A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is NOR(dn_b, not
 
 OE passes two inverters on VDD before its shifter and four inverters (`enable_stages`) after it, so that when OE rises together with a DOUT change the leg enables arrive after `up` and `dn_b` have taken the new level. The two inverters on VDD match the DOUT shifter's input inverter, which a DOUT fall passes before its shifter core, so the order holds at low VDD too. Without them the enables came first, and the old DOUT level drove PAD by about a third of VDDIO before the new one (Design review findings, finding 25).
 
+The two inverters on VDD alone keep that order when OE and DOUT change together: with `enable_stages` set to 0, no leg gate of the old level left its off rail by more than 28 mV at any CI corner in either mode. The four stages are margin for a DOUT change that arrives after the OE rise. With them, DOUT may follow OE by 469 ps before a leg gate of the old level leaves its off rail by 0.5 V (ff_0C_hi, 3.3 V mode, the worst CI corner), and without them by 234 ps. The figures are from `make oe-skew` on the driver of commit 5d76ce9, and from the same run in a copy whose saved sizes set `enable_stages` to 0 (section "Runs outside CI"). Keep DOUT and OE from the same clock edge, and let OE lead DOUT by no more than this.
+
 ### The `pvt_detector` cell
 
 The corner detectors measure the process once per CLK cycle and give two thermometer codes, PF and PS for the PMOS and NF and NS for the NMOS (11 fast, 10 typical, 00 slow). The whole cell runs from VDDIO_Q.
@@ -234,7 +236,13 @@ The same run at 100, 110 and 120 Mb/s on commit c12d89e, after the changes to th
 
 ## Sign-off
 
-`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/driver/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the delay of each 50 Mb/s edge from DOUT at 50 % of VDD to PAD at 50 % of VDDIO (`delay_rise_ns`, `delay_fall_ns`) and their difference (`delay_skew_ns`, the project's own row `delay_skew`, at most 2 ns), the 400 Mb/s eye and the PAD pin current with OE low. It also raises OE together with a DOUT change twice, with PAD resting at VDDIO/2 through 1 kΩ: at the start, as DOUT falls, and at the end, as DOUT rises. The larger move of PAD toward the old DOUT level, as a share of VDDIO, is `oe_turnaround_pct`, which the project's own row `oe_turnaround` holds to at most 10 %. After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
+`signoff run signoff/outbuf.toml` runs the kit's DRC (KLayout deck and Magic's full rules), LVS with sizes, extraction, the testbenches on the extracted netlist at every corner of the locked specification table, and the planted faults. The testbench `benches/driver/edges.sp` prints the slew rates, the crowbar charge (clipped to the crowbar direction, and signed), the nonoverlap gap at the leg gates on each edge, the delay of each 50 Mb/s edge from DOUT at 50 % of VDD to PAD at 50 % of VDDIO (`delay_rise_ns`, `delay_fall_ns`) and their difference (`delay_skew_ns`, the project's own row `delay_skew`, at most 2 ns), and the 400 Mb/s eye. OE is high throughout.
+
+The testbench `benches/driver/enable.sp` runs the OE cases, each from an operating point with OE low and PAD resting at VDDIO/2 through 1 kΩ. It takes the PAD pin current of that operating point with DOUT high and with DOUT low, and the larger is `oe_off_ua`, which the project's own row `oe_hiz` holds to at most 10 µA. It then raises OE together with a DOUT fall, and again, from the other operating point, together with a DOUT rise. The larger move of PAD toward the old DOUT level, as a share of VDDIO, is `oe_turnaround_pct`, which the project's own row `oe_turnaround` holds to at most 10 %. The bench also prints `old_gate_v`, the furthest that any leg gate of the old level leaves its off rail during the two cases. On the driver of commit 5d76ce9 it is 32 mV at most over the CI corners, all of it coupling (`signoff sim signoff/outbuf.toml enable`).
+
+The pin current is read from the operating point and not from a transient, because in a transient the charging current of the 20 pF load at the solver's tolerance hides the leakage. The earlier edges bench took the largest pin current over the last 30 ns of each DOUT level, which read 0.002 to 0.15 µA and moved by a factor of two with the solver alone. `make oe-settled` holds the operating point against a transient that settles for 2 µs at ff_100C_hi, the corner with the most leakage. The mean pin current over its last microsecond agrees with the operating point within 0.12 % at both DOUT levels in both modes, while the largest sample over the same microsecond reads 3 to 35 times higher (0.071 to 0.54 µA against 0.016 to 0.024 µA, driver of commit 5d76ce9).
+
+After the run, `make check` calls `cocoa-drive compare`, which holds the signed crowbar charge at tt against the hand value of the sizing report within a factor of two, after taking out the extracted wiring capacitance from PAD to the leg supplies.
 
 ### The sense check
 
@@ -242,15 +250,19 @@ The gap rows cannot tell a generator that senses every leg gate from one that is
 
 ### Runs outside CI
 
-Three benches of `signoff/driver_runs.toml` run through `signoff sim` on the extracted driver and are not part of CI:
+Five benches of `signoff/driver_runs.toml` run through `signoff sim` on the extracted driver and are not part of CI:
 
 | command | bench | what it prints |
 |---|---|---|
 | `make pulse` | `benches/driver/pulse.sp`, at tt and at ss, 0 °C, low supply, both modes | the shortest DOUT pulse that takes PAD to 90 % of the far rail, for a low pulse on a settled high (`shortest_low_ns`, PAD below 10 % of VDDIO), for a high pulse on a settled low (`shortest_high_ns`, PAD above 90 %), and the larger of the two (`shortest_pulse_ns`) |
 | `make vddio-first` | `benches/driver/vddio_first.sp`, every CI corner, both modes | the largest settled VDDIO_Q, VDDIO, VSSIO and PAD pin currents (`iq_ua`, `vddio_ua`, `vssio_ua`, `pad_ua`, PAD held at VDDIO/2) over the last 250 ns after VDDIO ramps in 1 µs with VDD and every core input at 0 V, the same four again (`iq_core_ua`, `vddio_core_ua`, `vssio_core_ua`, `pad_core_ua`) after VDD ramps in 1 µs with OE and DOUT low, and the levels of `d_q`, `d_b`, `up`, `dn_b` and `oe_q` with VDD absent |
+| `make oe-settled` | `benches/driver/enable_settled.sp`, at ff_100C_hi, both modes | for DOUT high and DOUT low, the PAD pin current of the operating point with OE low (`high_op_ua`, `low_op_ua`), and the mean and the largest pin current over the last microsecond of a 2 µs transient in which OE falls at 10 ns and PAD relaxes to VDDIO/2 through 1 kΩ (`high_mean_ua`, `high_peak_ua`, `low_mean_ua`, `low_peak_ua`) |
+| `make oe-skew` | `benches/driver/enable_skew.sp`, every CI corner, both modes | the longest delay of a DOUT fall (`skew_fall_ps`) and of a DOUT rise (`skew_rise_ps`) after an OE rise for which no leg gate of the old level leaves its off rail by more than 0.5 V, and the smaller of the two (`skew_ps`) |
 | `make toggle` | `benches/driver/toggle.sp`, at ff_0C_hi and sf_0C_hi, both modes, 50 to 400 Mb/s | the mean, RMS and peak PAD, VDDIO and VSSIO currents of continuous toggling, and the densities of the leg bars, strips and io straps (section "Leg and strap currents") |
 
 The pulse bench searches each polarity by bisection inside ngspice. Each trial starts from the operating point at the start level, applies one DOUT pulse 2 ns in and runs for 25 ns after it, which covers the slowest DOUT-to-PAD delay (13.2 ns at ss_0C_lo in the 1.8 V mode, in the edges runs of commit c12d89e) and the return of PAD. The first trial of each polarity is the upper bound of 40 ns, and ten halvings between 0.5 ns and 40 ns follow, so a result is at most 39 ps above the shortest width. The run fails, with the reason in its `run.log`, when the upper bound falls short of 90 %, when every trial reaches 90 %, when PAD does not start at its rail, or when PAD is not back within 10 % of it at the end of a trial. The trials after the first are set with `alterparam` and `reset`. A `reset` keeps a temperature from the deck's `.temp` line, which is where signoff puts the corner temperature, but drops one set in a control section. The bench therefore repeats its first trial at the end and fails unless PAD crosses 50 % of VDDIO within 1 ps of the first time. `tests/test_pulse.py` runs the search on a stand-in driver (`tests/cases/pulse_stand_in.spice`).
+
+The skew bench searches in the same way. Each trial starts from the operating point with OE low and PAD at VDDIO/2 through 1 kΩ, raises OE at 2 ns and changes DOUT a lag later, and runs for 10 ns after the DOUT change. A trial holds while every leg gate of the old level (the pull-up gates before a DOUT fall, the pull-down gates before a rise) stays within 0.5 V of its off rail, the threshold of the gap rows. The first trial of each case is the upper bound of 6 ns, and eight halvings follow, so a result is at most 23 ps below the longest lag that holds. The run fails when the upper bound holds, when every lag tried leaks, when a trial stops early, or when the leg gate voltages cannot be read. `tests/test_skew.py` runs the search on a stand-in driver whose tolerance is set by ideal delay lines (`tests/cases/skew_stand_in.spice`), and finds it within the search's resolution for each case and each leg. As a second simulation, single transients of the enable bench with DOUT late by a fixed lag, on the extracted driver at tt in the 3.3 V mode, kept the old gates within 0.42 V of their rail at 635 ps and let them go 0.71 V at 650 ps, where the search gives 633 ps with its next trial at 656 ps.
 
 The shortest pulses of the driver of commit c12d89e (`make pulse`), with the shortest pulse of commit c009913, before the pull-down side selected active low, beside them:
 

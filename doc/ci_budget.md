@@ -78,6 +78,51 @@ The driver repairs after extraction added two OE turnaround cases to the edges b
 
 A rating run at the same corner on commit 2d4954a took 8.0 s alone on one core. The edges run of the timed CI pass at that corner took longer than 53 s because the other cores were busy. At 53 s a run, the 68 edges runs of a pass cost about 30 minutes on two cores, which the two-core budget still holds.
 
+## Enable bench
+
+The OE-off and OE turnaround cases moved from the edges bench into the enable bench (`benches/driver/enable.sp`), which the rows `oe_hiz` and `oe_turnaround` read. The edges bench now starts with OE high and DOUT low and ends 20 ns after its 400 Mb/s pattern, at 157.5 ns of simulated time where it ran 487.5 ns before. The enable bench runs two cases of 32 ns, each from an operating point with OE low, so a CI pass adds 34 enable runs and the two edges faults, which rerun only the edges bench, lose the OE cases.
+
+Each deck was timed alone on one core (`taskset -c 7`, nothing else running but a short test run) at tt in the 3.3 V mode, on the extracted driver of commit 5d76ce9, with the `.spiceinit` that signoff writes. The seconds are user and system CPU of ngspice, from two runs each.
+
+| deck | seconds per run (two runs) |
+|---|---|
+| edges with the OE cases (before) | 58.5, 59.0 |
+| edges without the OE cases (after) | 35.8, 31.7 |
+| enable (after) | 10.9, 11.0 |
+
+The CPU of the two edges faults was taken from one `signoff run signoff/outbuf.toml --only faults` in a copy of the tree with the old edges bench and one in the tree of this change. The two ran side by side on the 8-core machine, and an `ngspice` wrapper on `PATH` recorded the user and system seconds of every run. The shared machine inflates both alike, so the ratio carries over and the seconds do not.
+
+| fault | runs | CPU seconds before (total, mean, max) | after (total, mean, max) |
+|---|---|---|---|
+| leg_halved (edges, 1.8 V mode) | 17 | 626, 36.8, 46.9 | 350, 20.6, 23.6 |
+| nonoverlap_removed (edges, 3.3 V mode) | 17 | 713, 41.9, 53.6 | 403, 23.7, 28.8 |
+
+The two faults take 0.56 of their earlier CPU. In a CI pass the spec rows now cost 34 edges runs at about 34 s and 34 enable runs at about 11 s alone on a core, against 34 edges runs at about 59 s before, so about 26 CPU minutes against 33, and the two faults about 19 against 33 at the alone-on-a-core rates. Both figures are estimates from these per-run times, not from a timed two-core `.ci/run`.
+
+A clean clone of commit 2368f52 ran `.ci/run` with an empty HOME and `CI=true` on all eight cores in 34 min 53 s (SIGNOFF OPEN, exit 0), against 44 min 10 s for commit 5d76ce9 on the same machine. The spec check took 522 s against 579 s, and the faults check 951 s against 1218 s. The run folders give these seconds per run, from deck to log, with eight runs at a time:
+
+| bench | runs | seconds per run (mean, max) |
+|---|---|---|
+| edges | 34 | 39.1, 52.3 |
+| enable | 34 | 13.4, 15.8 |
+| codes, the code rows and detector_iq | 334 | 5.7, 9.9 |
+| fault leg_halved (edges, 1.8 V mode) | 17 | 64.2, 110.5 |
+| fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 70.2, 83.4 |
+| fault refs_swapped (codes, nominal) | 10 | 14.7, 25.5 |
+
+The codes bench now runs at every CI corner in both modes for the stretch row detector_iq, which signoff measured at all 34 points (89 to 410 µA against 5 µA). Of the 334 codes runs, 24 are for that row alone. No timed two-core run was made of this change.
+
+### Solver on the edges and enable benches
+
+The comparison of the section "Solver" was repeated on the new edges bench and on the enable bench, at the same six points (tt in both modes, sf_0C_lo and fs_0C_corelo_iohi in the 1.8 V mode, fs_100C_lo and sf_0C_hi in the 3.3 V mode), each pair side by side on two cores and each pass twice, with signoff's `.spiceinit`. Every repeat printed the same figures as its first run.
+
+| bench | CPU time, KLU against the default (two passes) | largest difference of a row figure | decision |
+|---|---|---|---|
+| edges | 0.64, 0.66 | `crowbar_fall_pct` −1.83 % (0.6614 against 0.6493 %, fs_100C_lo, 3.3 V mode), `delay_skew_ns` −0.39 %, `slew_rise_vns` +0.11 %, at the same point | default solver |
+| enable | 0.75, 0.73 | `oe_off_ua` −0.54 % (sf_0C_hi, 3.3 V mode); `oe_turnaround_pct` and `old_gate_v` agreed exactly | default solver |
+
+Neither bench keeps every figure within 0.1 %, so both keep the default solver. The enable bench's pin current is 15 pA at that point, where the two solvers' operating points differ by 0.08 pA. The comparison was first run without signoff's `.spiceinit` (no `ngbehavior=hsa`), and there `oe_turnaround_pct` at tt in the 3.3 V mode read 3 % below signoff's own run of the same deck, so the figures above come from the rerun with it.
+
 ## Solver
 
 ngspice-45 is built with two direct linear solvers, Sparse 1.3 (the default) and KLU, which a deck selects with `.options klu`. Both were run on the edges and rating benches of the extracted driver at tt and at the weakest and strongest corner of each mode (1.8 V mode: sf_0C_lo and fs_0C_corelo_iohi; 3.3 V mode: fs_100C_lo and sf_0C_hi, taken from the slews of the signoff run), and on the six sizing transients of the last sizing round at tt and at the weakest and strongest corner of each mode. The build was the clean clone of commit 7375efd of the timed run above. Each pair of runs differed only in the one line, ran side by side on two otherwise idle cores, and was run twice. Every run printed which solver it used, and each repeat printed exactly the figures of its first run.
