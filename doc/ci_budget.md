@@ -99,16 +99,16 @@ The CPU of the two edges faults was taken from one `signoff run signoff/outbuf.t
 
 The two faults take 0.56 of their earlier CPU. In a CI pass the spec rows now cost 34 edges runs at about 34 s and 34 enable runs at about 11 s alone on a core, against 34 edges runs at about 59 s before, so about 26 CPU minutes against 33, and the two faults about 19 against 33 at the alone-on-a-core rates. Both figures are estimates from these per-run times, not from a timed two-core `.ci/run`.
 
-A clean clone of commit 2368f52 ran `.ci/run` with an empty HOME and `CI=true` on all eight cores in 34 min 53 s (SIGNOFF OPEN, exit 0), against 44 min 10 s for commit 5d76ce9 on the same machine. The spec check took 522 s against 579 s, and the faults check 951 s against 1218 s. The run folders give these seconds per run, from deck to log, with eight runs at a time:
+A clean clone of commit 1f09a92 ran `.ci/run` with an empty HOME and `CI=true` on all eight cores in 42 min 4 s (SIGNOFF OPEN, exit 0), against 44 min 10 s for commit 5d76ce9. The machine was not free during this run: a `make` of the project and the builds and sizing runs of two other work trees ran beside it, so its figures are upper bounds. The spec check took 913 s against 579 s, and the faults check 922 s against 1218 s. The run folders give these seconds per run, from deck to log, with eight runs at a time:
 
 | bench | runs | seconds per run (mean, max) |
 |---|---|---|
-| edges | 34 | 39.1, 52.3 |
-| enable | 34 | 13.4, 15.8 |
-| codes, the code rows and detector_iq | 334 | 5.7, 9.9 |
-| fault leg_halved (edges, 1.8 V mode) | 17 | 64.2, 110.5 |
-| fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 70.2, 83.4 |
-| fault refs_swapped (codes, nominal) | 10 | 14.7, 25.5 |
+| edges | 34 | 57.8, 83.6 |
+| enable | 34 | 19.2, 26.1 |
+| codes, the code rows and detector_iq | 334 | 11.8, 23.7 |
+| fault leg_halved (edges, 1.8 V mode) | 17 | 50.6, 58.0 |
+| fault nonoverlap_removed (edges, 3.3 V mode) | 17 | 70.6, 139.7 |
+| fault refs_swapped (codes, nominal) | 10 | 11.4, 12.8 |
 
 The codes bench now runs at every CI corner in both modes for the stretch row detector_iq, which signoff measured at all 34 points (89 to 410 µA against 5 µA). Of the 334 codes runs, 24 are for that row alone. No timed two-core run was made of this change.
 
