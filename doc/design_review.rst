@@ -175,10 +175,14 @@ The other rows are planned.
      - serious
      - An own netlist check, ``cocoa-drive sense``, run by ``make check`` on the generated netlist. It
        traces the logic that drives each leg gate and fails unless every pull-up leg gate depends on
-       all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates.
+       all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates. The
+       check also evaluates the logic of each leg gate at switch level, for every state of the other
+       side's leg gates with at least one of them on, and fails if the gate can then be on. This
+       catches a generator whose wiring is complete but whose logic is wrong, such as ``pu_all``
+       built as a NAND.
      - ``tests/test_sense.py``, and the fault ``sense_partial`` in every signoff run, which the check
        must catch. Its one run with the edges bench on the repaired driver met every edges row, so the
-       spec rows still miss it.
+       spec rows still miss it. The fault ``pu_all_nand`` is held the same way.
    * - 14
      - VDD is at 1.8 V and VDDIO ramps to 3.3 V in 100 µs. VDDIO_Q passes the 1.8 V-mode low level
        (1.46 V) at 44 µs, while MODE turns to the 3.3 V mode only at a ratio of 1.35 (2.43 V, 74 µs).

@@ -246,7 +246,11 @@ After the run, `make check` calls `cocoa-drive compare`, which holds the signed 
 
 ### The sense check
 
-The gap rows cannot tell a generator that senses every leg gate from one that is merely skewed the right way, so `make check` also runs `cocoa-drive sense build/outbuf/netlist/driver.spice` on the generated netlist. It finds the legs as the transistors on PAD, traces the logic that drives each leg gate back to the ports and to the other leg gates, and fails unless every pull-up leg gate depends on all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates. A missing or unreadable netlist, or one without legs of both kinds, fails with exit code 2.
+The gap rows cannot tell a generator that senses every leg gate from one that is merely skewed the right way, so `make check` also runs `cocoa-drive sense build/outbuf/netlist/driver.spice` on the generated netlist. It finds the legs as the transistors on PAD, traces the logic that drives each leg gate back to the ports and to the other leg gates, and fails unless every pull-up leg gate depends on all six pull-down leg gates and every pull-down leg gate on all six pull-up leg gates.
+
+Wiring alone does not show that the logic waits, so the check also evaluates it. For each side it takes every state of the other side's six leg gates in which at least one of them is on (63 states per side). The supplies are held at their levels (VDD, VDDIO_Q and VDDIO high, VSS and VSSIO low), and every other port and the side's own leg gates are unknown. Every net of the logic cone starts unknown and is evaluated at switch level until no net changes. A net takes a level only if a path of transistors that are certainly on connects it to a source at that level and no path of transistors that may be on connects it to a source at another or an unknown level. Drive strength is not modelled, so a ratioed fight reads as unknown. The check fails if a leg gate can be on, or is unknown, in any of these states, and prints the first such state with the fewest legs on (`leg gate gn3 can turn on while gp0 is on`).
+
+The check exits with code 2 and does not judge the netlist when the netlist is missing or unreadable, has no legs of one kind, lacks one of the five supply ports, holds resistors (the evaluation follows transistor channels only), or when a state does not settle within one round more than the nets it evaluates. Because levels only move from unknown to 0 or 1, that limit is reached only by a fault in the check itself.
 
 ### Runs outside CI
 
@@ -337,6 +341,7 @@ The row is open and out of reach. On the driver of commit c12d89e (`make check`)
 | `leg_halved_layout` | the layout only: half the fingers of pull-down leg 0 | `lvs` |
 | `nonoverlap_removed` | the predrivers take DOUT directly, bypassing the nonoverlap generator | `spec:nonoverlap_gap_rise_3v3` |
 | `sense_partial` | the second pull-down sense gate reads legs 0 to 2 in place of 3 to 5 | the sense check (`make check`) |
+| `pu_all_nand` | `pu_all` is a NAND in place of a NOR, so `pu_off` rises once either half of the pull-up gates is off | the sense check (`make check`) |
 | `refs_swapped` | the sizing step: the two reference taps of the P detector change places in both modes | `spec:corner_codes_nominal` |
 
 Variants of these faults, with the result of one run of each, are kept in `tests/faults/variants/`.
