@@ -106,6 +106,7 @@ class Flow:
         steps = COMMANDS[command][1]
         self.progress("[check]")
         self.context = Context(self.spec_path, self.out, self.workers, self.progress)
+        self.progress(specification.summary(self.context.spec))
         if "characterise" in steps:
             self.progress(characterise.format_report(self.context.table, self.context.values["vddio"]))
         for kind in self.kinds if command in CELL_COMMANDS else ():

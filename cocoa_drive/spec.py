@@ -40,6 +40,18 @@ QUANTITY = re.compile(r"^\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(\
 # tolerance on a voltage match between a table point and a supply edge
 VOLT_MATCH = 1e-6
 
+# Loads that the tool has sized and laid out, one sizing run at each end (README, "The
+# specification").
+LOAD_RANGE = (10e-12, 30e-12)
+
+# The kit's own cell libraries are characterised at -40, 25 and 100 C, and nothing in the kit
+# states a wider range for its models.
+TEMPERATURE_RANGE = (-40.0, 100.0)
+
+# The corner detectors place their references from runs at this clock only.
+DETECTOR_CLOCK = 25e6
+CLOCK_MATCH = 1e-6
+
 
 class SpecError(ValueError):
     def __init__(self, key, reason):
@@ -139,6 +151,30 @@ def _require(values, key, test, reason):
         raise SpecError(key, reason)
 
 
+def supply_rating():
+    """The lowest documented terminal voltage of any rated device, and that device."""
+    limits = []
+    for name, rating in kit.RATINGS.items():
+        highest = min(max(abs(low), abs(high)) for low, high in rating.documented.values())
+        limits.append((highest, name, rating.source))
+    return min(limits)
+
+
+def _check_supply(key, nominal, tolerance):
+    rating, device, source = supply_rating()
+    high = nominal * (1 + tolerance)
+    if high > rating + VOLT_MATCH:
+        raise SpecError(key, f"{nominal:g} V +{tolerance * 100:g} % reaches {high:.4g} V, above the "
+                             f"{rating:g} V that {device} is rated for ({source})")
+
+
+def _check_range(key, value, bounds, unit, scale, what):
+    low, high = bounds
+    if not low <= value <= high:
+        raise SpecError(key, f"{value / scale:g} {unit} lies outside {low / scale:g} to "
+                             f"{high / scale:g} {unit}, {what}")
+
+
 def load(path):
     path = Path(path)
     try:
@@ -167,10 +203,23 @@ def load(path):
     _require(values, "vdd.nominal", positive, "the supply must be positive")
     _require(values, "vdd.tolerance", share, "the tolerance must lie in 0 to 100 %")
     _require(values, "crowbar.max", positive, "the crowbar limit must be positive")
+    _require(values, "crowbar.max", lambda value: value <= 1,
+             f"{values['crowbar.max'] * 100:g} % of CL*VDDIO is no limit, the share can be at most 100 %")
     _require(values, "nonoverlap.gap_min", positive, "the gap must be positive")
     _require(values, "detector.clock", positive, "the clock must be positive")
     if values["temperature.min"] >= values["temperature.max"]:
         raise SpecError("temperature.min", "must be below temperature.max")
+
+    # ranges that the tool has been shown to serve
+    _check_range("load", values["load"], LOAD_RANGE, "pF", 1e-12,
+                 "the range of loads that the tool has sized and laid out")
+    for key in ("temperature.min", "temperature.max"):
+        _check_range(key, values[key], TEMPERATURE_RANGE, "C", 1.0,
+                     "the temperatures at which the kit's cell libraries are characterised")
+    if abs(values["detector.clock"] - DETECTOR_CLOCK) > CLOCK_MATCH * DETECTOR_CLOCK:
+        raise SpecError("detector.clock", f"{values['detector.clock'] / 1e6:g} MHz is not served, the "
+                        f"corner detectors are sized for {DETECTOR_CLOCK / 1e6:g} MHz only")
+    _check_supply("vdd.nominal", values["vdd.nominal"], values["vdd.tolerance"])
 
     modes = {}
     for name in SCHEMA["mode"]:
@@ -182,8 +231,15 @@ def load(path):
             raise SpecError(f"{key}.slew_min", f"must be below {key}.slew_max "
                             f"({document['mode'][name]['slew_min']} against "
                             f"{document['mode'][name]['slew_max']})")
+        _check_supply(f"{key}.vddio", values[f"{key}.vddio"], values[f"{key}.tolerance"])
         modes[name] = Mode(name, values[f"{key}.vddio"], values[f"{key}.tolerance"],
                            values[f"{key}.slew_min"], values[f"{key}.slew_max"])
+
+    # modes told apart by VDDIO level
+    low, high = modes["1v8"], modes["3v3"]
+    if low.vddio_high >= high.vddio_low:
+        raise SpecError("mode.1v8.vddio", f"the 1.8 V mode reaches {low.vddio_high:.4g} V, not below "
+                        f"the {high.vddio_low:.4g} V where the 3.3 V mode begins")
 
     return Spec(
         path=path,
@@ -199,6 +255,22 @@ def load(path):
         gap_min=values["nonoverlap.gap_min"],
         clock=values["detector.clock"],
     )
+
+
+def summary(spec):
+    """The accepted specification as a short table."""
+    rows = [("load", f"{spec.load * 1e12:g} pF"),
+            ("VDD", f"{spec.vdd:g} V +/-{spec.vdd_tolerance * 100:g} % "
+                    f"({spec.vdd * (1 - spec.vdd_tolerance):.4g} to {spec.vdd * (1 + spec.vdd_tolerance):.4g} V)")]
+    for mode in spec.modes.values():
+        rows.append((f"{mode.name} mode", f"VDDIO {mode.vddio_low:.4g} to {mode.vddio_high:.4g} V, "
+                                          f"slew {mode.slew_min / 1e9:g} to {mode.slew_max / 1e9:g} V/ns"))
+    rows += [("temperature", f"{spec.temp_min:g} to {spec.temp_max:g} C"),
+             ("detector clock", f"{spec.clock / 1e6:g} MHz"),
+             ("crowbar", f"at most {spec.crowbar_max * 100:g} % of CL*VDDIO per edge"),
+             ("nonoverlap", f"gap at least {spec.gap_min * 1e12:g} ps")]
+    width = max(len(name) for name, _ in rows)
+    return "\n".join(f"  {name:<{width}}  {value}" for name, value in rows)
 
 
 def _window_points(spec, mode, table):

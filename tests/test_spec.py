@@ -138,9 +138,73 @@ def test_other_units_scale():
 
 # limits
 
-def test_load_just_above_zero_is_accepted(tmp_path):
-    path = variant(tmp_path, 'load = "20 pF"', 'load = "0.001 fF"')
-    assert spec.load(path).load == pytest.approx(1e-18)
+# each served range, once just inside and once just past
+EDGES = [
+    ("load", 'load = "20 pF"', 'load = "10 pF"', 'load = "9.99 pF"'),
+    ("load", 'load = "20 pF"', 'load = "30 pF"', 'load = "30.01 pF"'),
+    ("temperature.min", 'min = "0 C"', 'min = "-40 C"', 'min = "-40.1 C"'),
+    ("temperature.max", 'max = "100 C"', 'max = "100 C"', 'max = "100.1 C"'),
+    ("detector.clock", 'clock = "25 MHz"', 'clock = "25 MHz"', 'clock = "25.001 MHz"'),
+    ("detector.clock", 'clock = "25 MHz"', 'clock = "25000 kHz"', 'clock = "24.999 MHz"'),
+    ("mode.3v3.vddio", 'vddio = "3.3 V"', 'vddio = "4.545 V"', 'vddio = "4.546 V"'),
+    ("mode.1v8.vddio", 'vddio = "1.8 V"', 'vddio = "2.69 V"', 'vddio = "2.7 V"'),
+    ("vdd.nominal", 'nominal = "1.8 V"', 'nominal = "4.545 V"', 'nominal = "4.546 V"'),
+    ("crowbar.max", 'max = "5 %"', 'max = "100 %"', 'max = "100.1 %"'),
+]
+
+
+@pytest.mark.parametrize("key, old, inside, past", EDGES, ids=[f"{edge[0]} {edge[3]}" for edge in EDGES])
+def test_served_range_just_inside_and_just_past(tmp_path, key, old, inside, past):
+    print(f"{key}: {inside} accepted, {past} refused")
+    spec.load(variant(tmp_path, old, inside))
+    with pytest.raises(spec.SpecError) as caught:
+        spec.load(variant(tmp_path, old, past))
+    print(f"  {caught.value}")
+    assert caught.value.key == key
+    assert str(caught.value).startswith(f"{key}: ")
+
+
+def test_rating_is_the_lowest_documented_device():
+    rating, device, _ = spec.supply_rating()
+    assert rating == pytest.approx(5.0)
+    assert device in ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po",
+                      "sky130_fd_pr__res_xhigh_po") or device.startswith("sky130_fd_pr__diode")
+
+
+# the cases of a new user, each refused from the command line without writing anything
+USER_CASES = [
+    ("load", 'load = "20 pF"', 'load = "2 F"', "10 to 30 pF"),
+    ("mode.3v3.vddio", 'vddio = "3.3 V"', 'vddio = "5 V"', "5 V"),
+    ("detector.clock", 'clock = "25 MHz"', 'clock = "25 GHz"', "25 MHz"),
+    ("temperature.max", 'max = "100 C"', 'max = "300 C"', "-40 to 100 C"),
+    ("crowbar.max", 'max = "5 %"', 'max = "200 %"', "100 %"),
+]
+
+
+@pytest.mark.parametrize("key, old, new, served", USER_CASES, ids=[case[0] for case in USER_CASES])
+@pytest.mark.parametrize("command", ["check", "size"])
+def test_refusal_exits_2_and_writes_nothing(tmp_path, capsys, key, old, new, served, command):
+    out = tmp_path / "out"
+    code = main([command, str(variant(tmp_path, old, new)), "--out", str(out)])
+    captured = capsys.readouterr()
+    print(f"{command} with {new}: exit {code}: {captured.err.strip()}")
+    assert code == 2
+    assert captured.err.startswith(f"cocoa-drive: {key}: ")
+    assert served in captured.err
+    assert "Traceback" not in captured.err
+    assert not out.exists()
+
+
+def test_check_prints_what_it_accepted(capsys):
+    code = main(["check", str(CASES / "spec_good.toml")])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert code == 0
+    for text in ("load            20 pF", "1v8 mode        VDDIO 1.62 to 1.98 V, slew 0.5 to 1.5 V/ns",
+                 "3v3 mode        VDDIO 2.97 to 3.63 V, slew 0.8 to 2.4 V/ns",
+                 "temperature     0 to 100 C", "detector clock  25 MHz",
+                 "crowbar         at most 5 % of CL*VDDIO per edge", "gap at least 50 ps"):
+        assert text in printed
 
 
 def test_equal_window_is_refused_and_a_just_open_one_accepted(tmp_path):

@@ -101,6 +101,17 @@ To add a cell, write its package under `cocoa_drive/cells/` with a `CELL = CellK
 | `nonoverlap.gap_min` | `50 ps` | break-before-make gap at the leg gates |
 | `detector.clock` | `25 MHz` | the corner detectors' clock |
 
+`cocoa-drive check` reads the specification and prints what it accepted: the load, each mode's VDDIO range and slew window, the temperature range, the clock and the limits. A specification that the tool cannot serve is refused with its key and the range that it serves, the command exits with code 2, and nothing is written into the output folder. Every command checks the specification first, so `size` and `views` refuse the same cases.
+
+| key | served | why |
+|---|---|---|
+| `load` | 10 to 30 pF | the loads at which a sizing run has sized and laid out the driver (below) |
+| `vdd.nominal`, `mode.*.vddio` | up to 5.0 V with the tolerance | the lowest rating of the devices on the supplies, the MIM capacitors and poly resistors at 5.0 V (the thick-oxide transistors take 5.5 V between gate and source) |
+| `mode.1v8.vddio` | its upper end below the lower end of the 3.3 V mode | the modes are told apart by the VDDIO level |
+| `temperature.min`, `temperature.max` | −40 to 100 °C | the temperatures at which the kit's own cell libraries are characterised |
+| `detector.clock` | 25 MHz only | the corner detectors place their references from runs at 25 MHz, and their tolerance to another clock has not been measured |
+| `crowbar.max` | up to 100 % | a larger share of CL·VDDIO is no limit |
+
 ### How the legs are sized
 
 The slew rate is taken as SR = Iavg/CL, where Iavg is the drain current per µm averaged over the 20–80 % swing with the gate at VDDIO, from the DC sweeps. The enabled width is W(mode, code) = W0(mode)·(1 + a·s(code)), with s = 2 for a slow process code, 1 for typical and 0 for fast. The tool picks one step `a` that leaves the widest worst-case margin over both modes and both edges, and centres W0 of each mode and device geometrically in its window over every process, temperature from 0 to 100 °C and supply at −10 %, nominal and +10 %.
