@@ -12,6 +12,7 @@ from . import spec as specification
 from .cells import CELLS
 from .kit import model_library
 from .layout import build_layout
+from .layout.legs import FitError
 
 # each command's help and steps, in order
 COMMANDS = {
@@ -109,10 +110,14 @@ class Flow:
         if "characterise" in steps:
             self.progress(characterise.format_report(self.context.table, self.context.values["vddio"]))
         for kind in self.kinds if command in CELL_COMMANDS else ():
-            if "size" in steps:
-                self.size(kind)
-            if "views" in steps:
-                self.views(kind)
+            try:
+                if "size" in steps:
+                    self.size(kind)
+                if "views" in steps:
+                    self.views(kind)
+            except FitError as error:
+                # leg metal that no floorplan holds is a load that the cell cannot serve
+                raise specification.SpecError("load", str(error)) from error
         return self.sizes
 
     def size(self, kind):

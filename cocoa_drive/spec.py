@@ -40,6 +40,12 @@ QUANTITY = re.compile(r"^\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(\
 # tolerance on a voltage match between a table point and a supply edge
 VOLT_MATCH = 1e-6
 
+# Pad loads in F that the driver is sized and laid out for, the ends of the range each shown by
+# a sizing run. The ends are taken with a relative tolerance, so that a load written in other
+# units (10000 fF) is not refused on its rounding.
+LOAD_RANGE = (10e-12, 30e-12)
+LOAD_MATCH = 1e-9
+
 
 class SpecError(ValueError):
     def __init__(self, key, reason):
@@ -83,6 +89,14 @@ class Spec:
     crowbar_max: float
     gap_min: float
     clock: float
+
+
+def check_load(load):
+    """Refuse a pad load outside LOAD_RANGE."""
+    low, high = LOAD_RANGE
+    if not low * (1 - LOAD_MATCH) <= load <= high * (1 + LOAD_MATCH):
+        raise SpecError("load", f"{load * 1e12:g} pF is outside {low * 1e12:g} to "
+                        f"{high * 1e12:g} pF, the loads that the driver is sized and laid out for")
 
 
 def _type_name(value):

@@ -12,6 +12,9 @@ PORTS = ["DOUT", "OE", "MODE", "PCODE1", "PCODE0", "NCODE1", "NCODE0", "PAD",
 # leg order: base shared by both modes, base added in the 1.8 V mode, then the two code steps
 LEG_ROLES = ["base", "base_1v8", "step1", "step1_1v8", "step2", "step2_1v8"]
 
+# pad load of the default specification, in F, for sizes that name none
+LOAD = 20e-12
+
 SHIFTED = [("DOUT", "d_q"), ("OE", "oe_q"), ("MODE", "mode_q"),
            ("PCODE1", "pf_q"), ("PCODE0", "ps_q"), ("NCODE1", "nf_q"), ("NCODE0", "ns_q")]
 
@@ -22,6 +25,8 @@ class DriverSizes:
     leg_finger_p: float = 5.0
     legs_n: list = field(default_factory=lambda: [19, 20, 3, 3, 3, 3])
     legs_p: list = field(default_factory=lambda: [44, 86, 7, 13, 7, 13])
+    # pad load in F that the legs were sized for, which sets the current of the leg metal
+    load: float = LOAD
     logic_n: float = 2.0
     logic_p: float = 4.0
     shifter_n: float = 6.0
@@ -59,6 +64,12 @@ class DriverSizes:
 Sizes = DriverSizes
 
 
+@dataclass
+class DriverCell(Cell):
+    """The driver, with the pad load in F that its leg metal is sized for."""
+    load: float = LOAD
+
+
 def leg_enables(side, oe):
     code_fast, code_slow = ("pf_q", "ps_q") if side == "p" else ("nf_q", "ns_q")
     return {
@@ -90,7 +101,7 @@ def repeat(add, count, make, name, *args, **kwargs):
 def build(sizes=None, name=NAME):
     sizes = sizes or DriverSizes()
     io_supply, ground = "VDDIO_Q", "VSS"
-    cell = Cell(name, list(PORTS))
+    cell = DriverCell(name, list(PORTS), load=sizes.load)
     add = cell.gates.append
     logic = dict(supply=io_supply, ground=ground, well=io_supply, wn=sizes.logic_n,
                  wp=sizes.logic_p)

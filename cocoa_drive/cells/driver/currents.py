@@ -5,14 +5,15 @@ from dataclasses import dataclass
 
 from ...kit import CURRENT_DENSITY_MA_UM
 from ...layout.tech import RESOLUTION
-from .circuit import LEG_ROLES
+from .circuit import LEG_ROLES, LOAD
 from .legs import roles_on
 
-# The bars, strips and straps carry continuous toggling at this bit rate into the default
-# specification's load, at the highest pad supply of each MODE level (+10 %), within the
-# estimates of kit.CURRENT_DENSITY_MA_UM. tests/test_currents.py holds these to spec/outbuf.toml.
+# The bars, strips and straps carry continuous toggling at this bit rate into the load that
+# the legs were sized for, at the highest pad supply of each MODE level (+10 %), within the
+# estimates of kit.CURRENT_DENSITY_MA_UM. The sizing loop scales the leg fingers with the load,
+# and the current of each finger is taken at that same load. A cell without a load of its own
+# takes the default specification's. tests/test_currents.py holds these to spec/outbuf.toml.
 TOGGLE_RATE = 100e6
-LOAD = 20e-12
 VDDIO_HIGH = {1: 3.63, 0: 1.98}
 CODES = (0, 1, 2)
 
@@ -70,15 +71,15 @@ def enabled_fingers(legs, rows, mode_pin, code):
     return total, [sum(count for net, count in groups if net in nets) for groups in rows]
 
 
-def leg_load(legs, rows, rate=TOGGLE_RATE):
-    """Largest currents of a leg array over both modes and every code.
+def leg_load(legs, rows, rate=TOGGLE_RATE, load=LOAD):
+    """Largest currents of a leg array over both modes and every code, into load (F).
 
     The side current is shared by the enabled fingers of the circuit, so that a leg drawn
     with fewer fingers than the circuit has moves no current onto the other fingers.
     """
     finger, side, row_currents = 0.0, 0.0, [0.0] * len(rows)
     for mode_pin, vddio in VDDIO_HIGH.items():
-        current = side_current(vddio, rate)
+        current = side_current(vddio, rate, load)
         side = max(side, current)
         for code in CODES:
             total, drawn = enabled_fingers(legs, rows, mode_pin, code)

@@ -5,6 +5,7 @@ from dataclasses import asdict
 
 from ... import extract
 from ...layout import build_layout
+from ...spec import check_load
 from .. import Sizing
 from . import hand, legs, transient
 from .circuit import NAME, DriverSizes, build
@@ -17,6 +18,7 @@ def size(context):
     """Centre the slews on the schematic, then on the extracted layout."""
     values = context.values
     windows, cload = values["windows"], values["cload"]
+    check_load(cload)
     table = context.table
     points = leg_points(context.points, values["vddio"])
     pins = mode_pins(values["vddio"])
@@ -28,7 +30,7 @@ def size(context):
     rounds += [("layout", index) for index in range(hand.LAYOUT_ROUNDS)]
     records = []
     for number, (view, index) in enumerate(rounds):
-        sizes = legs.size(model, pins, DriverSizes())
+        sizes = legs.size(model, pins, DriverSizes(load=cload))
         folder = context.out / "sizing" / f"{view}{index}"
         netlist = view_netlist(view, sizes, folder)
         chosen = hand.slew_extremes(model, table, points, cload)

@@ -7,6 +7,7 @@ from ...layout import engine, tech
 from ...layout import legs as leg_arrays
 from ...layout.rows import LayoutError, nanometres
 from . import currents
+from .circuit import LOAD
 
 # narrowest io strap that holds a via2 inside its edge inset
 STRAP_INSET = 100
@@ -19,9 +20,11 @@ LEG_ROW_CHOICES = (2, 3, 4, 5, 6)
 @dataclass
 class DriverPlan(engine.Plan):
     """The driver's plan, with the gate head of each leg group, the count of leg rows, the
-    geometry of each leg array ("up", "down") and the width of each io strap by net."""
+    geometry of each leg array ("up", "down"), the width of each io strap by net and the pad
+    load in F that the leg metal carries."""
     leg_heads: list = field(default_factory=list)
     leg_rows: int = 0
+    load: float = LOAD
     legs: dict = field(default_factory=dict)
     straps: dict = field(default_factory=dict)
 
@@ -48,9 +51,11 @@ def floorplan(cell, route=True, leg_rows=None):
     """Plan the driver: both leg arrays side by side at the bottom, the logic rows above them.
 
     Without a leg row count, the count that gives the least area is taken, among those whose
-    rows hold the bars and strips that the leg currents need.
+    rows hold the bars and strips that the leg currents need. The currents are those of the
+    cell's own pad load, or of the default specification's for a cell that has none.
     """
     engine.check_cell(cell)
+    load = getattr(cell, "load", LOAD)
     if leg_rows is None:
         trials, refused = [], []
         for count in LEG_ROW_CHOICES:
@@ -60,7 +65,8 @@ def floorplan(cell, route=True, leg_rows=None):
                 refused.append(f"{count} rows: {error}")
         if not trials:
             raise leg_arrays.FitError(f"cell {cell.name}: no count of leg rows fits, "
-                                      + "; ".join(refused))
+                                      + "; ".join(refused)
+                                      + f", with the leg currents into {load * 1e12:g} pF")
         best = min(trials, key=lambda plan: (plan.area, plan.leg_rows))
         return floorplan(cell, route, best.leg_rows)
     pullups = [gate for gate in cell.gates if is_leg(gate, "pfet")]
@@ -68,7 +74,7 @@ def floorplan(cell, route=True, leg_rows=None):
     logic = [gate for gate in cell.gates if not is_leg(gate)]
     if not pullups or not pulldowns:
         raise LayoutError(f"cell {cell.name} needs pull-up and pull-down legs")
-    plan = DriverPlan(leg_rows=leg_rows)
+    plan = DriverPlan(leg_rows=leg_rows, load=load)
     arrays = place_legs(plan, pullups, pulldowns, leg_rows)
     join_io_straps(plan, arrays, pullups[0].devices[0], pulldowns[0].devices[0])
 
@@ -93,9 +99,9 @@ def gate_nets(legs):
     return nets
 
 
-def leg_geometry(legs, rows):
+def leg_geometry(legs, rows, load=LOAD):
     """Device size, finger rows, widths and conductor widths of one leg array with the given
-    count of rows."""
+    count of rows, into a pad load in F."""
     device = legs[0].devices[0]
     for gate in legs:
         other = gate.devices[0]
@@ -110,20 +116,20 @@ def leg_geometry(legs, rows):
                  for groups in split)
 
     # size the bars and strips for the mean current of continuous toggling
-    load = currents.leg_load(legs, split)
-    bar = max(leg_arrays.MIN_BAR, currents.bar_width(load))
+    leg_load = currents.leg_load(legs, split, load=load)
+    bar = max(leg_arrays.MIN_BAR, currents.bar_width(leg_load))
     bands = leg_arrays.via_bands(width, bar)
-    strip = max(leg_arrays.MIN_STRIP, currents.strip_width(load, width, bands))
+    strip = max(leg_arrays.MIN_STRIP, currents.strip_width(leg_load, width, bands))
     return {"legs": legs, "width": width, "length": length, "rows": split, "outer": outer,
-            "diffusion": widest, "ring_width": widest + 2 * outer, "load": load, "bar": bar,
+            "diffusion": widest, "ring_width": widest + 2 * outer, "load": leg_load, "bar": bar,
             "strip": strip, "via_bands": bands}
 
 
 def place_legs(plan, pullups, pulldowns, leg_rows):
     """Both leg arrays in their rings between the io straps, the pull-down one mirrored, with a
     metal4 trunk over the arrays for each leg gate net."""
-    up = leg_geometry(pullups, leg_rows)
-    down = leg_geometry(pulldowns, leg_rows)
+    up = leg_geometry(pullups, leg_rows, plan.load)
+    down = leg_geometry(pulldowns, leg_rows, plan.load)
 
     plan.legs = {"up": up, "down": down}
 
