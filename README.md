@@ -92,7 +92,7 @@ To add a cell, write its package under `cocoa_drive/cells/` with a `CELL = CellK
 | key | default | meaning |
 |---|---|---|
 | `kit` | `sky130` | the process kit, which must be installed under `$PDK_ROOT` |
-| `load` | `20 pF` | the pad load |
+| `load` | `20 pF` | the pad load, 10 to 30 pF |
 | `vdd.nominal`, `vdd.tolerance` | `1.8 V`, `10 %` | the core supply |
 | `temperature.min`, `temperature.max` | `0 C`, `100 C` | the temperature range |
 | `mode.1v8.vddio`, `mode.3v3.vddio` | `1.8 V`, `3.3 V` | the pad supply of each mode, with its tolerance |
@@ -100,6 +100,8 @@ To add a cell, write its package under `cocoa_drive/cells/` with a `CELL = CellK
 | `crowbar.max` | `5 %` | crowbar charge per edge, as a share of CL·VDDIO |
 | `nonoverlap.gap_min` | `50 ps` | break-before-make gap at the leg gates |
 | `detector.clock` | `25 MHz` | the corner detectors' clock |
+
+The driver is sized and laid out for loads from 10 pF to 30 pF (`LOAD_RANGE` in `cocoa_drive/spec.py`). Its sizing step refuses any other load before it simulates, and names the key `load`. Two sizing runs with the code of commit 6739caa (`cocoa-drive size --cell driver`) showed the ends of the range. The legs took two rows at 10 pF and six rows at 30 pF. In both runs the weakest slew of the last round is the 1.8 V-mode rise at sf_0C_lo (0.554 V/ns at 10 pF and 0.567 V/ns at 30 pF, against 0.5 V/ns), and the strongest is the 1.8 V-mode rise at ss_0C_hi (1.315 and 1.352 V/ns, against 1.5 V/ns). A spec-only signoff run of the 10 pF driver, in a copy whose limits carry the 10 pF load, met every driver row except `forward_bias`, which is open at 20 pF too. The weakest slew of that run was 0.543 V/ns (rise, sf_0C_lo, 1.8 V mode). The 30 pF driver has not been through signoff. The metal2 bars set the upper end, because with the legs of the 10 pF run scaled to the load, no count of leg rows holds them from 35 pF.
 
 ### How the legs are sized
 
@@ -208,7 +210,7 @@ A resistor is a strip of `uhrpoly` 0.35 µm wide between `xpc` contacts 2.16 µm
 
 Every edge moves CL·VDDIO through the metal of one side of the legs, so the source and drain bars (metal2), the strips over each source and drain (metal1) and the io straps (metal3) are sized for the mean current of continuous toggling. SkyWater publishes no electromigration rule for SKY130. The layout uses the estimates that the open_pdks maintainer derived from another aluminium process, scaled to the SKY130 metal thicknesses (open-source-silicon.dev forum, thread "max. allowed current density of the metal layers", February 2022): 0.65 mA/µm for metal1 and metal2 and 1.5 mA/µm for metal3 and metal4, for the mean current. The kit's standard-cell tech LEF gives looser figures (2.8 and 6.8 mA/µm at Tj = 90 °C). Before a tape-out you should check the widths against the foundry's own electromigration rules at the product's junction temperature and lifetime, and count the via1 and via2 cuts of each bar, which this layout does not check.
 
-`cocoa_drive/cells/driver/currents.py` computes every width from one hand current. The current of each side is 1.2·CL·VDDIO·f/2 for a toggle rate of f bits per second at the highest pad supply of each mode (3.63 V and 1.98 V), which is 4.36 mA at 100 Mb/s. The factor 1.2 covers the crowbar charge, the PAD node's own capacitance and the leg gate charge that returns through the sources, which the toggle bench puts at about 5 % (3.3 V mode) and 6 % (1.8 V mode). The side current is shared by the fingers that are on, in the mode and code that give each conductor the most. That is mostly the 3.3 V mode, whose fast code leaves leg 0 alone to carry it. Each leg is spread evenly over the rows of its array, so every row takes its share in every code. A bar carries its row's current, a strip the part that two fingers collect beyond its via, and a strap the whole side. The floorplan refuses a count of leg rows whose two bars do not fit within a finger, and keeps the least area of the others.
+`cocoa_drive/cells/driver/currents.py` computes every width from one hand current. The current of each side is 1.2·CL·VDDIO·f/2 for a toggle rate of f bits per second at the highest pad supply of each mode (3.63 V and 1.98 V), which is 4.36 mA at 100 Mb/s into 20 pF. CL is the load that the legs were sized for, which the sizes keep as `load`. The fingers scale with it, so the current of each finger stays close to that of the 20 pF driver at any load of the range. The factor 1.2 covers the crowbar charge, the PAD node's own capacitance and the leg gate charge that returns through the sources, which the toggle bench puts at about 5 % (3.3 V mode) and 6 % (1.8 V mode). The side current is shared by the fingers that are on, in the mode and code that give each conductor the most. That is mostly the 3.3 V mode, whose fast code leaves leg 0 alone to carry it. Each leg is spread evenly over the rows of its array, so every row takes its share in every code. A bar carries its row's current, a strip the part that two fingers collect beyond its via, and a strap the whole side. The floorplan refuses a count of leg rows whose two bars do not fit within a finger, and keeps the least area of the others.
 
 | conductor | metal | width |
 |---|---|---|
