@@ -40,9 +40,11 @@ QUANTITY = re.compile(r"^\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*(\
 # tolerance on a voltage match between a table point and a supply edge
 VOLT_MATCH = 1e-6
 
-# Loads that the tool has sized and laid out, one sizing run at each end (README, "The
-# specification").
+# Pad loads in F that the driver is sized and laid out for, the ends of the range each shown by
+# a sizing run (README, "The specification"). The ends are taken with a relative tolerance, so
+# that a load written in other units (10000 fF) is not refused on its rounding.
 LOAD_RANGE = (10e-12, 30e-12)
+LOAD_MATCH = 1e-9
 
 # The kit's own cell libraries are characterised at -40, 25 and 100 C, and nothing in the kit
 # states a wider range for its models.
@@ -95,6 +97,14 @@ class Spec:
     crowbar_max: float
     gap_min: float
     clock: float
+
+
+def check_load(load):
+    """Refuse a pad load outside LOAD_RANGE."""
+    low, high = LOAD_RANGE
+    if not low * (1 - LOAD_MATCH) <= load <= high * (1 + LOAD_MATCH):
+        raise SpecError("load", f"{load * 1e12:g} pF is outside {low * 1e12:g} to "
+                        f"{high * 1e12:g} pF, the loads that the driver is sized and laid out for")
 
 
 def _type_name(value):
@@ -211,8 +221,7 @@ def load(path):
         raise SpecError("temperature.min", "must be below temperature.max")
 
     # ranges that the tool has been shown to serve
-    _check_range("load", values["load"], LOAD_RANGE, "pF", 1e-12,
-                 "the range of loads that the tool has sized and laid out")
+    check_load(values["load"])
     for key in ("temperature.min", "temperature.max"):
         _check_range(key, values[key], TEMPERATURE_RANGE, "C", 1.0,
                      "the temperatures at which the kit's cell libraries are characterised")
