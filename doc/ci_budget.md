@@ -155,3 +155,7 @@ The sizing transient runs with adaptive steps of at most 100 ps and tight step c
 The adaptive runs take 0.24 of the CPU time of the 5 ps runs. Because the loop rounds every leg to whole fingers, the driver sized with them came out one finger narrower on two pull-up legs (finding 37 of the design review).
 
 The sizing transient now drives the edges bench's 50 Mb/s rise and fall on the edges bench's `.param` timeline (DOUT rises at 40 ns and falls at 60 ns, where it rose at 2 ns and fell at 37 ns before) and measures under the edges bench's names and signs. In the sizing run of this change no transient figure of any round moved by more than 0.14 % from the run of commit 7375efd, and the sizes, netlist and GDS came out the same. On the extracted netlist of the signoff run of commit 7375efd at tt, the sizing deck and the edges bench agree within 0.30 % in every slew (3.3 V-mode rise, 1.4429 against 1.4386 V/ns) and within 0.16 % in every signed crowbar charge. The edges bench takes steps of up to 500 ps.
+
+## Sense check of function
+
+The sense check's logic evaluation adds no simulation. It takes 0.07 to 0.11 s on the driver netlist (126 cases) and about 1.5 s with the start of Python, once in `make check` and once for the fault `pu_all_nand`, which builds the views and runs the check. A clean clone of commit 549932f ran `.ci/run` with an empty HOME and `CI=true` on all eight cores in 38 min 17 s (SIGNOFF OPEN, exit 0, 425 unit tests). Two studies of the corner detector ran ngspice on up to four cores beside it. The spec check took 613 s and the faults check, now with six faults, 943 s. No timed two-core run was made of this change.
