@@ -56,3 +56,9 @@ def mode_points(corners, modes):
             points.append(ModePoint(corner["name"], mode, corner["process"], corner["temp"],
                                     corner["vdd"], round(nominal * corner["supply"], 4)))
     return points
+
+
+def mode_pins(modes):
+    """MODE level of each mode: high for the one with the highest nominal VDDIO."""
+    highest = max(modes, key=modes.get)
+    return {mode: int(mode == highest) for mode in modes}

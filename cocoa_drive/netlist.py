@@ -181,3 +181,11 @@ def flatten(subcircuits, global_nets, cell, path, instance=INSTANCE):
     if not found:
         raise NetlistError(f"{path}: no device under {cell}")
     return found, wiring
+
+
+def subcircuit_ports(path, cell):
+    """Port order of a cell, so that a schematic and an extraction are both instantiated by name."""
+    subcircuits, _ = read_subcircuits(path)
+    if cell.lower() not in subcircuits:
+        raise NetlistError(f"{path} holds no subcircuit {cell}")
+    return subcircuits[cell.lower()].ports

@@ -62,3 +62,14 @@ def test_a_thin_oxide_device_fails_by_name():
     print("checking a 1.8 V device")
     with pytest.raises(netlist.NetlistError, match="sky130_fd_pr__nfet_01v8 .1, first xdut.xmthin"):
         netlist.devices(CASES / "rating_thin.spice", "stack")
+
+
+def test_ports_follow_the_subcircuit_line_and_a_missing_cell_fails(tmp_path):
+    print("reading the port order of a cell, and of a cell that is not there")
+    path = tmp_path / "cell.spice"
+    path.write_text("* x\n.subckt pvt_detector CLK_Q MODE_Q\n+ VDDIO_Q VSS\nX0 a b c d m\n.ends\n")
+    assert netlist.subcircuit_ports(path, "pvt_detector") == ["CLK_Q", "MODE_Q", "VDDIO_Q", "VSS"]
+    with pytest.raises(netlist.NetlistError, match="no subcircuit driver"):
+        netlist.subcircuit_ports(path, "driver")
+    with pytest.raises(netlist.NetlistError):
+        netlist.subcircuit_ports(tmp_path / "absent.spice", "driver")

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass
 
-from ...corners import ModePoint
+from ...corners import ModePoint, mode_pins
 
 # the codes that the corner detectors give at each process, (P, N)
 PROCESS_CODES = {"tt": (1, 1), "ss": (0, 0), "ff": (2, 2), "sf": (0, 2), "fs": (2, 0)}
@@ -21,12 +21,6 @@ class LegPoint(ModePoint):
 
     def code(self, device):
         return self.p_code if device == "p" else self.n_code
-
-
-def mode_pins(modes):
-    """MODE level of each mode: high for the one with the highest nominal VDDIO."""
-    highest = max(modes, key=modes.get)
-    return {mode: int(mode == highest) for mode in modes}
 
 
 def leg_points(points, modes):

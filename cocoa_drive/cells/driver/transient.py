@@ -9,7 +9,8 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ...netlist import NetlistError, read_subcircuits
+from ...netlist import NetlistError
+from ...netlist import subcircuit_ports as netlist_ports
 from .. import BENCHES
 from .circuit import NAME
 
@@ -32,14 +33,10 @@ def code_levels(code, vdd):
 
 
 def subcircuit_ports(netlist, cell):
-    """Port order of the cell, so that a schematic and an extraction are both instantiated by name."""
     try:
-        subcircuits, _ = read_subcircuits(netlist)
+        return netlist_ports(netlist, cell)
     except NetlistError as error:
         raise SlewCheckError(str(error)) from None
-    if cell.lower() not in subcircuits:
-        raise SlewCheckError(f"{netlist} holds no subcircuit {cell}")
-    return subcircuits[cell.lower()].ports
 
 
 def write_deck(point, netlist, lib, cload, clock, folder, cell, bench=BENCH):

@@ -12,7 +12,9 @@ from pathlib import Path
 from ... import extract
 from ...kit import DEVICE_CHARGE, MISMATCH
 from .. import BENCHES, Sizing
-from ...netlist import NetlistError, read_subcircuits
+from ...corners import mode_pins
+from ...netlist import NetlistError
+from ...netlist import subcircuit_ports as netlist_ports
 from . import codemap
 from .circuit import BITS, MODES, NAME, DetectorSizes, build
 
@@ -59,12 +61,9 @@ def deck_text(netlist, library, process, vddio_nom, temp=25, supply=1.0, clk_mhz
 
 def subcircuit_ports(netlist, cell):
     try:
-        subcircuits, _ = read_subcircuits(netlist)
+        return netlist_ports(netlist, cell)
     except NetlistError as error:
         raise DetectorSizingError(str(error)) from None
-    if cell.lower() not in subcircuits:
-        raise DetectorSizingError(f"{netlist} holds no subcircuit {cell}")
-    return subcircuits[cell.lower()].ports
 
 
 def parse(text):
@@ -201,11 +200,6 @@ def code_map(context, netlist, folder, vddio):
                for (process, mode, cap), points in results.items() if cap != "nom"}
     return {"points": rows, "outside": outside, "capacitor_corners": corners}, \
         describe_map(rows, outside, corners, temps, supplies)
-
-
-def mode_pins(vddio):
-    highest = max(vddio, key=vddio.get)
-    return {mode: int(mode == highest) for mode in vddio}
 
 
 def load_driver(context):
