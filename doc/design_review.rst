@@ -459,6 +459,104 @@ about the slew condition of finding 21 after that round, and it is planned.
      - Planned for the monitor (step 6 of the order of work): the monitor's short transient with a
        100 mV, 2 ns bounce on VDDIO_Q while READY is high, after which READY must still be high.
 
+Fourth round: the corner detectors after a first build
+------------------------------------------------------
+
+After the first corner detector (commits bad7218 to 5d76ce9) read wrong codes, the plan's section
+on the corner detectors was rewritten and its design review worked the cases below. Each fix is
+planned for the redesigned detector (step 5 of the plan's order of work), and no covering run has
+been made on a built detector yet. The charging side and the phase counter were first studied on
+the schematic with the decks in ``benches/pvt_detector/study/`` (report: Corner detector
+charging side and phase timing), and the last column gives their figures where they bear on a row. That study also
+found finding 17 still open for the new charging side: at a MIM corner the P detector reads two
+code steps wrong in the 3.3 V mode (``charge_corners.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 53
+     - The N detector's single device of L = 8 µm moves its drive by only about 2 % between tt and
+       ff or ss at 3.3 V, so the gaps were 15 to 21 mV against a total sigma of 12 mV.
+     - blocking
+     - The weak side is a series stack of thick-oxide devices of L = 0.5 µm with every gate at the
+       full VDDIO_Q swing, which keeps the corner shift of the short device.
+     - Planned: the sizing report's gap table in mV and sigma, and corner_codes over 30 samples.
+       In the study, stacks of 16 devices put tt 90 to 260 mV from every process corner at 25 °C
+       and nominal supply, and 44.9 to 79.5 mV from the nearer reference (``charge_corners.sp``).
+   * - 54
+     - Two clocked latches fire on the held capacitor node while their tap inputs are stiff. The
+       node dips as the latches draw channel charge, which moves the trip point by +60 to +70 mV
+       against a 39 mV gap (P detector, 1.8 V mode).
+     - blocking
+     - Both inputs of every latch see the same capacitance (a MIM capacitor on each tap input equal
+       to the capacitor node's share per latch), or a static preamplifier isolates both. The
+       references are placed from the simulated trip point of the real comparator.
+     - Planned: the sizing report's trip points beside the references, and corner_codes_nominal.
+   * - 55
+     - The four-phase measurement from an arbitrary counter state takes about 28 periods to stop,
+       restart and agree, so one codes run would cost 13 to 19 s and the CI ledger would rise to
+       about 220 to 260 CPU minutes.
+     - blocking
+     - The codes deck starts from ``.ic`` on the phase counter and the agreement registers, stops
+       CLK in the first window after the load only as long as the capacitor needs to reach the
+       rail, and ends at the load after the restart. One run costs at most 10 s alone on a core.
+     - Planned: the timed codes run in ``doc/ci_budget.md`` and the timed two-core ``.ci/run``.
+       A 20-period run of the charging side and the counter, without comparators, took about 2.8 s
+       alone on a core (``charge_cpu.sp``).
+   * - 56
+     - After a VDDIO ramp or a mode change, LOCKED never clears, so READY can release PAD on a code
+       measured during the ramp or in the other mode.
+     - serious
+     - The detector gets an input CLEAR_Q. LOCKED rises again only at a load from two windows that
+       both began after the clear, and the monitor pulses CLEAR_Q at every restart of its count.
+     - Planned: the codes bench with a clear, and the power_up bench on the whole block.
+   * - 57
+     - The sigma cross-check held the hand sigma with the comparator offset against the spread of
+       the capacitor voltage alone, which misses the offset.
+     - minor
+     - The capacitor's hand sigma is compared with the samples' capacitor spread, and the
+       comparator's hand offset with its trip point over the same samples, each within a factor
+       of 2.
+     - Planned: the sizing report's sigma table. In the study the capacitor's spread over 30
+       fixed-seed samples was 1.25 to 1.79 times its hand sigma (``charge_mismatch.sp``). The
+       comparator's part is not yet run.
+   * - 58
+     - The decision is read at the CLK rise that also precharges a latch clocked from CLK.
+     - minor
+     - An SR latch holds each comparator decision until the next one.
+     - Planned: the codes bench at the fastest CI corner.
+   * - 59
+     - The window is one CLK period, so the code moves with the CLK frequency. A CLK 3.5 % slow
+       puts tt on the N reference in the 3.3 V mode.
+     - minor
+     - The README states the CLK frequency tolerance that the references hold. Until then
+       ``cocoa-drive check`` accepts 25 MHz only.
+     - Planned: the sizing report's gaps. ``tests/test_spec.py`` holds the 25 MHz refusal. In the
+       study the references hold a CLK within 3.6 % either way, set by the P detector in the 3.3 V
+       mode, with no room left for mismatch (``charge_corners.sp``).
+   * - 60
+     - When CLK stops outside the window, the railed capacitor after a restart is never exercised,
+       and the stack's inner nodes carry the last window's end voltage through reset.
+     - minor
+     - The codes bench stops CLK in the window. The reset sets the stack's inner nodes as well as
+       the capacitor, and the sizing report gives the detector current in every phase.
+     - Planned: the codes bench, and the sizing report's residue after reset. In the study the
+       residue after one reset period was at most 0.061 mV (``charge_reset.sp``), and the
+       charging side drew 0.2 nA to 5.9 nA in every phase.
+   * - 61
+     - detector_iq was reported as not measured, because the codes deck never used VDD while the
+       row applies at every CI corner.
+     - minor
+     - The codes deck runs at every corner where its rows apply.
+     - signoff's report of detector_iq, measured at all 34 points in the clean-clone run of commit
+       1f09a92 (89 to 410 µA against the 5 µA stretch limit).
+
 The project's own cases
 -----------------------
 
@@ -729,7 +827,7 @@ Cases of the enable bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These rows come from moving the OE cases out of the edges bench, on the driver of commit 5d76ce9.
-Rows 53 to 61 are the plan's fourth round.
+Rows 53 to 61 are the plan's fourth round, above.
 
 .. list-table::
    :header-rows: 1
