@@ -465,9 +465,9 @@ Fourth round: the corner detectors after a first build
 After the first corner detector (commits bad7218 to 5d76ce9) read wrong codes, the plan's section
 on the corner detectors was rewritten and its design review worked the cases below. Each fix is
 planned for the redesigned detector (step 5 of the plan's order of work), and no covering run has
-been made on a built detector yet. The charging side and the phase counter were first studied on
-the schematic with the decks in ``benches/pvt_detector/study/`` (report: Corner detector
-charging side and phase timing), and the last column gives their figures where they bear on a row. That study also
+been made on a built detector yet. The charging side and the phase counter, and the comparator, were
+first studied on the schematic with the decks in ``benches/pvt_detector/study/`` (reports: Corner
+detector charging side and phase timing, and Detector comparator study), and the last column gives their figures where they bear on a row. That study also
 found finding 17 still open for the new charging side: at a MIM corner the P detector reads two
 code steps wrong in the 3.3 V mode (``charge_corners.sp``).
 
@@ -498,6 +498,11 @@ code steps wrong in the 3.3 V mode (``charge_corners.sp``).
        to the capacitor node's share per latch), or a static preamplifier isolates both. The
        references are placed from the simulated trip point of the real comparator.
      - Planned: the sizing report's trip points beside the references, and corner_codes_nominal.
+       In the comparator study (tt, 25 °C, kit ngspice library, ideal string switch) a StrongARM
+       with a 16/1 pair on a 60 kΩ string tripped +50 to +84 mV off on stiff taps, and -7.0 to
+       +15.9 mV off in the 1.8 V mode and -0.6 to +7.9 mV in the 3.3 V mode with 0.224 pF on each
+       tap (``cmp_kick.sp``). The 1.8 V-mode residue is more than the few millivolts aimed at, and
+       its fix is open.
    * - 55
      - The four-phase measurement from an arbitrary counter state takes about 28 periods to stop,
        restart and agree, so one codes run would cost 13 to 19 s and the CI ledger would rise to
@@ -525,12 +530,14 @@ code steps wrong in the 3.3 V mode (``charge_corners.sp``).
        of 2.
      - Planned: the sizing report's sigma table. In the study the capacitor's spread over 30
        fixed-seed samples was 1.25 to 1.79 times its hand sigma (``charge_mismatch.sp``). The
-       comparator's part is not yet run.
+       comparator's trip point spread 2.40 to 2.89 mV over 30 samples against a hand offset of
+       2.90 mV (``cmp_offset.sp``).
    * - 58
      - The decision is read at the CLK rise that also precharges a latch clocked from CLK.
      - minor
      - An SR latch holds each comparator decision until the next one.
-     - Planned: the codes bench at the fastest CI corner.
+     - Planned: the codes bench at the fastest CI corner. The comparator study's latch feeds a
+       NOR SR latch through inverters (``cmp_latch.sp``).
    * - 59
      - The window is one CLK period, so the code moves with the CLK frequency. A CLK 3.5 % slow
        puts tt on the N reference in the 3.3 V mode.
