@@ -5,7 +5,6 @@ from dataclasses import asdict
 
 from ... import extract
 from ...layout import build_layout
-from ...spec import check_load
 from .. import Sizing
 from . import hand, legs, transient
 from .circuit import NAME, DriverSizes, build
@@ -18,7 +17,6 @@ def size(context):
     """Centre the slews on the schematic, then on the extracted layout."""
     values = context.values
     windows, cload = values["windows"], values["cload"]
-    check_load(cload)
     table = context.table
     points = leg_points(context.points, values["vddio"])
     pins = mode_pins(values["vddio"])

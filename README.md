@@ -101,7 +101,7 @@ To add a cell, write its package under `cocoa_drive/cells/` with a `CELL = CellK
 | `nonoverlap.gap_min` | `50 ps` | break-before-make gap at the leg gates |
 | `detector.clock` | `25 MHz` | the corner detectors' clock |
 
-The driver is sized and laid out for loads from 10 pF to 30 pF (`LOAD_RANGE` in `cocoa_drive/spec.py`). `cocoa-drive check` and the driver's sizing step refuse any other load before anything is simulated, and name the key `load`. Two sizing runs (`cocoa-drive size --cell driver`, on the work tree that became commit 6739caa, which differed from it in one message and one comment) showed the ends of the range. The legs took two rows at 10 pF and six rows at 30 pF. In both runs the weakest slew of the last round is the 1.8 V-mode rise at sf_0C_lo (0.554 V/ns at 10 pF and 0.567 V/ns at 30 pF, against 0.5 V/ns), and the strongest is the 1.8 V-mode rise at ss_0C_hi (1.315 and 1.352 V/ns, against 1.5 V/ns). A spec-only signoff run of the 10 pF driver, in a copy whose limits carry the 10 pF load, met every driver row except `forward_bias` (0.540 V at ss_0C_lo in the 1.8 V mode, against 0.487 V at 20 pF), which is open at 20 pF too. The weakest slew of that run was 0.543 V/ns (rise, sf_0C_lo, 1.8 V mode). The 30 pF driver has not been through signoff. The metal2 bars set the upper end, because with the legs of the 10 pF run scaled to the load, no count of leg rows holds them from 35 pF.
+The driver is sized and laid out for loads from 10 pF to 30 pF (`LOAD_RANGE` in `cocoa_drive/spec.py`). Every command checks the specification first and refuses any other load before anything is simulated, naming the key `load`. Two sizing runs (`cocoa-drive size --cell driver`, on the work tree that became commit 6739caa, which differed from it in one message and one comment) showed the ends of the range. The legs took two rows at 10 pF and six rows at 30 pF. In both runs the weakest slew of the last round is the 1.8 V-mode rise at sf_0C_lo (0.554 V/ns at 10 pF and 0.567 V/ns at 30 pF, against 0.5 V/ns), and the strongest is the 1.8 V-mode rise at ss_0C_hi (1.315 and 1.352 V/ns, against 1.5 V/ns). A spec-only signoff run of the 10 pF driver, in a copy whose limits carry the 10 pF load, met every driver row except `forward_bias` (0.540 V at ss_0C_lo in the 1.8 V mode, against 0.487 V at 20 pF), which is open at 20 pF too. The weakest slew of that run was 0.543 V/ns (rise, sf_0C_lo, 1.8 V mode). The 30 pF driver has not been through signoff. The metal2 bars set the upper end, because with the legs of the 10 pF run scaled to the load, no count of leg rows holds them from 35 pF.
 
 `cocoa-drive check` reads the specification and prints what it accepted: the load, each mode's VDDIO range and slew window, the temperature range, the clock and the limits. A specification that the tool cannot serve is refused with its key and the range that it serves, the command exits with code 2, and nothing is written into the output folder. Every command checks the specification first, so `size` and `views` refuse the same cases.
 
