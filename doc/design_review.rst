@@ -871,3 +871,22 @@ Rows 53 to 61 are the plan's fourth round, above.
      - ``make oe-settled`` at ff_100C_hi in both modes: the mean pin current over the last
        microsecond of a 2 µs settled transient agrees with the operating point within 0.12 %, while
        the largest sample reads 3 to 35 times higher.
+
+Found on the built detector
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 64
+     - LOCKED's flip-flop takes ``lk_d``, two gates behind ``agree``, on the load's ``sck`` edge,
+       and misses every load at high poly resistance and low MIM capacitance (3.3 V mode).
+     - serious
+     - Open. The README states it.
+     - Extracted runs, outside CI.

@@ -145,7 +145,7 @@ The widths are split into six legs on each side, shared between the modes: the 3
 
 DOUT, OE, MODE and the codes are level-shifted to VDDIO_Q at the cell's edge, so that the gate drive of both leg types swings the full pad supply. Each shifter is a cross-coupled pair (NMOS 6/0.5 µm, PMOS 1/0.5 µm) behind an inverter on VDD. Two weak NMOS keepers make each pair a latch, so that with VDD absent neither node is left between the rails, where it would draw current through the inverter it drives. The keeper on the output node is the shorter one (0.42/1 µm against 0.42/4 µm), so that every shifter powers up as if its input were low, and PAD stays high-Z while VDDIO comes up before VDD. In a cross-coupled pair the node that the NMOS pulls down moves first and the other node follows through the PMOS, so the DOUT shifter has an output inverter on each node: a DOUT rise is seen first on `d_q` and a DOUT fall first on `d_b`, and the slower node finishes while the nonoverlap generator waits. Both DOUT edges therefore take the same path length to PAD.
 
-A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is NOR(dn_b, not enable), where `dn_b` selects the pull-down side when it is low. The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `dn_b` fall only after every pull-up gate is high. Because the pull-down side selects active low, its predriver needs no inverter for the polarity, and each side passes six gates from the sensed leg gates of the other side to its own: two sense gates, the select gate, the predriver's gate and two inverters. `up` reads both DOUT outputs, and `dn_b` reads them through the NOR `dn_d`. With VDDIO up and VDD absent, the keepers hold the DOUT shifter as if DOUT were low, so `dn_b` settles at 0 V and the pull-down side is selected. Every leg is then held off by the OE shifter alone, whose keepers hold OE low and with it every leg enable (`dn_b_v` and `oe_q_v` of `make vddio-first`, see below). The isolation input of the monitor, a later step, takes this job over. No delay is added after the sensing by default (`delay_stages` in the sizes adds pairs of inverters to both sides). The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
+A pull-up leg gate is NAND(up, enable) and a pull-down leg gate is NOR(dn_b, not enable), where `dn_b` selects the pull-down side when it is low. The nonoverlap generator lets `up` rise only after every pull-down gate is low, and `dn_b` fall only after every pull-up gate is high. Because the pull-down side selects active low, its predriver needs no inverter for the polarity, and each side passes six gates from the sensed leg gates of the other side to its own: two sense gates, the select gate, the predriver's gate and two inverters. `up` reads both DOUT outputs, and `dn_b` reads them through the NOR `dn_d`. When VDDIO comes up while VDD is absent, the keepers hold the DOUT shifter as if DOUT were low, so `dn_b` settles at 0 V and the pull-down side is selected. Every leg is then held off by the OE shifter alone, whose keepers hold OE low and with it every leg enable (`dn_b_v` and `oe_q_v` of `make vddio-first`, see below). A shifter that was set before VDD is lost keeps its level, so if VDD is lost while VDDIO stays up and OE is high, PAD stays driven at its last level (Design review findings, finding 41). The isolation input of the monitor, a later step, takes both jobs over. No delay is added after the sensing by default (`delay_stages` in the sizes adds pairs of inverters to both sides). The leg gate nets are `gp0` to `gp5` and `gn0` to `gn5`, labelled in the layout so that a testbench can probe them after extraction.
 
 OE passes two inverters on VDD before its shifter and four inverters (`enable_stages`) after it, so that when OE rises together with a DOUT change the leg enables arrive after `up` and `dn_b` have taken the new level. The two inverters on VDD match the DOUT shifter's input inverter, which a DOUT fall passes before its shifter core, so the order holds at low VDD too. Without them the enables came first, and the old DOUT level drove PAD by about a third of VDDIO before the new one (Design review findings, finding 25).
 
@@ -161,13 +161,15 @@ The corner detectors measure the process once per CLK cycle and give two thermom
 | MODE_Q | input | VDDIO_Q | high in the 3.3 V mode |
 | PF, PS | output | VDDIO_Q | P-corner code |
 | NF, NS | output | VDDIO_Q | N-corner code |
-| LOCKED | output | VDDIO_Q | high once the first code has reached the outputs |
+| LOCKED | output | VDDIO_Q | goes high with a load of the outputs, and can miss it (see below) |
 | VDDIO_Q | supply | | the only supply of the cell |
 | VSS | ground | | ground and substrate |
 
 While CLK_Q is low, a long-channel PMOS (L = 4 µm) charges one MIM capacitor (22 × 22 µm) from 0 V, and a long-channel NMOS (L = 8 µm) discharges another from VDDIO_Q. Their gates swing the full VDDIO_Q, like the legs' gates, so the reading follows the legs over temperature and supply as well as process. In the 1.8 V mode a second device is added on each side. When CLK_Q rises, charging stops and the capacitors hold. Each capacitor faces two comparators, one against each of its two reference taps. A flip-flop samples the comparators a delay after the rise, and the capacitors are reset from a longer delay until CLK_Q falls. MODE selects both delays, because the gates are about twice as fast in the 3.3 V mode. Each comparator is an NMOS pair with a PMOS mirror and a second stage, with one input pair for each mode behind its own switches. Each detector and mode has its own string of 300 Ω/sq poly (60 kΩ), switched on in its mode.
 
-A code reaches the outputs only when two measurements in a row agree. The sampled bits are compared with the last measurement, and a clock gate loads the output flip-flops on agreement. LOCKED rises with the first load. A power-on clear (a long PMOS into a small MIM capacitor) holds LOCKED low for the first cycles after VDDIO_Q comes up, so that the latch cannot power up locked.
+A code reaches the outputs only when two measurements in a row agree. The sampled bits are compared with the last measurement, and a clock gate loads the output flip-flops on agreement. LOCKED rises with the first load. LOCKED is taken on the same sample edge as the load, two gates behind the clock gate, so a load whose agreement settles close to that edge can pass while LOCKED stays low. This happens with tt and ss transistors at high poly resistance and low MIM capacitance in the 3.3 V mode, where LOCKED stays low while a code is loaded in every cycle.
+
+A power-on clear (a long PMOS into a small MIM capacitor) holds LOCKED low for a few tens of nanoseconds after VDDIO_Q comes up, so it covers only a fast ramp. If CLK_Q runs while VDDIO_Q ramps more slowly, two readings at a partial supply can agree, and LOCKED then rises before VDDIO_Q is up, over a code that is wrong for the full supply (Design review findings, finding 56).
 
 The sizing step places each tap halfway between the capacitor voltage at tt and at ss or ff, at 25 °C and nominal supply, first on the schematic and then in three rounds on the extracted layout. Each round corrects every tap by its error at the sampling instant, because the comparators' input pairs pull their taps as the capacitor ramps past. The sizing report `build/outbuf/report/pvt_detector.md` gives the taps, the gap to the nearest corner in mV and in hand sigma (from the kit's mismatch parameters for the charging device, the MIM capacitor and the comparator), the capacitor voltage of every process in both modes, the code map over the grid with the hand slew of the present driver at each point, and the codes at low and high MIM capacitance. The code map runs on the extracted layout of the last round, because its parasitic capacitance moves the capacitor voltages by about 10 % against the schematic.
 
